@@ -1,0 +1,1 @@
+"""Spectrum figures of the generator's sampled output."""

@@ -1,0 +1,91 @@
+"""Harmonic analysis of a clocked tone sampled over whole periods."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+HARMONICS = range(2, 9)
+
+
+class MeasurementError(ValueError):
+    """Input that cannot give a valid figure."""
+
+
+@dataclass(frozen=True)
+class Spectrum:
+    periods: int
+    peak: float
+    fund_vpp: float
+    fund_phase_deg: float
+    harmonic_dbc: dict
+    harmonic_phase_deg: dict
+    thd_dbc: float
+
+
+def _wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def analyse(samples, period=18):
+    """Fundamental, harmonics 2 to 8 and THD of a tone sampled `period` times a cycle.
+
+    Phases are those of sine terms at the first sample. A harmonic's phase is
+    given relative to the fundamental's (phase_h - h * phase_1), so it does not
+    move when the window starts a clock later.
+    """
+    if int(period) != period or period <= 2 * max(HARMONICS):
+        raise MeasurementError(
+            f"{period} samples a period cannot resolve harmonic {max(HARMONICS)}")
+    period = int(period)
+    values = np.asarray(samples, dtype=float)
+    if values.ndim != 1:
+        raise MeasurementError("samples must be one sequence")
+    count = values.size
+    if count < period:
+        raise MeasurementError(f"{count} samples is less than one period of {period}")
+    if count % period:
+        raise MeasurementError(
+            f"{count} samples is not a whole number of periods of {period}")
+    if not np.all(np.isfinite(values)):
+        bad = int(np.flatnonzero(~np.isfinite(values))[0])
+        raise MeasurementError(f"sample {bad + 1} is not a finite number")
+
+    # DFT at the tone's exact bins, no window
+    periods = count // period
+    index = np.arange(count)
+
+    def bin_phasor(harmonic):
+        kernel = np.exp(-2j * np.pi * harmonic * periods * index / count)
+        return 2.0 * np.dot(values, kernel) / count
+
+    fundamental = bin_phasor(1)
+    peak = float(abs(fundamental))
+    scale = float(np.sqrt(np.mean(values ** 2)))
+    if peak == 0.0 or peak <= 1e-9 * scale:
+        raise MeasurementError("the samples hold no fundamental")
+    fund_phase = np.degrees(np.angle(fundamental)) + 90.0
+
+    # harmonics relative to the fundamental
+    harmonic_dbc = {}
+    harmonic_phase = {}
+    power = 0.0
+    for harmonic in HARMONICS:
+        phasor = bin_phasor(harmonic)
+        ratio = abs(phasor) / peak
+        power += ratio ** 2
+        with np.errstate(divide="ignore"):
+            harmonic_dbc[harmonic] = float(20.0 * np.log10(ratio))
+        phase = np.degrees(np.angle(phasor)) + 90.0
+        harmonic_phase[harmonic] = float(_wrap_degrees(phase - harmonic * fund_phase))
+    with np.errstate(divide="ignore"):
+        thd_dbc = float(10.0 * np.log10(power))
+
+    return Spectrum(
+        periods=periods,
+        peak=peak,
+        fund_vpp=2.0 * peak,
+        fund_phase_deg=float(_wrap_degrees(fund_phase)),
+        harmonic_dbc=harmonic_dbc,
+        harmonic_phase_deg=harmonic_phase,
+        thd_dbc=thd_dbc,
+    )

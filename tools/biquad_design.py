@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Capacitor ratios of the Fleischer-Laker biquad from its design equations.
+
+Prints the pole targets, the ratios the netlist must meet and the ideal
+charge-equation response of the netlist's own capacitor values.
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+STEPS = 18
+WEIGHTS = {1: 3, 2: 6, 3: 8, 4: 9}
+Q_TARGET = 5.0
+W0T = 2 * math.pi / STEPS
+
+
+def set_weight(step):
+    """Signed units of one weight set at a step of the tone."""
+    angle = (step % STEPS) * 20
+    folded = angle if angle <= 180 else angle - 180
+    magnitude = {0: 0, 20: 3, 40: 6, 60: 8, 80: 9, 100: 9, 120: 8, 140: 6, 160: 3, 180: 0}[folded]
+    return magnitude if angle < 180 else -magnitude
+
+
+def input_units(cancel=True):
+    """Signed units switched onto integrator 1 at each step."""
+    if cancel:
+        return np.array([set_weight(q) + set_weight(q + 2) + set_weight(q - 2) for q in range(STEPS)], float)
+    return np.array([set_weight(q) for q in range(STEPS)], float)
+
+
+def pole_targets():
+    """z-plane poles matched to w0 T = 2 pi/18 and Q = 5."""
+    radius = math.exp(-W0T / (2 * Q_TARGET))
+    angle = W0T * math.sqrt(1 - 1 / (4 * Q_TARGET ** 2))
+    return radius, angle
+
+
+def targets():
+    radius, angle = pole_targets()
+    f_over_b = 1 / radius ** 2 - 1
+    ac_over_db = (1 + radius ** 2 - 2 * radius * math.cos(angle)) / radius ** 2
+    return f_over_b, ac_over_db
+
+
+def response(caps, vref=0.25, clocks=STEPS * 60, cancel=True):
+    """Integrator outputs from the charge equations, last two tone periods.
+
+    p1: B (Vo[n] - Vo[n-1]) = C V1[n-1] - F Vo[n]
+    p2: D (V1[n] - V1[n-1]) = -A Vo[n] + x[n] Vref
+    """
+    a, b, c, d, f = (caps[key] for key in "ABCDF")
+    x = input_units(cancel)
+    v1 = vo = 0.0
+    out, first = [], []
+    for n in range(clocks):
+        vo = (b * vo + c * v1) / (b + f)
+        v1 = v1 + (-a * vo + x[n % STEPS] * vref) / d
+        out.append(vo)
+        first.append(v1)
+    return np.array(out[-2 * STEPS:]), np.array(first[-2 * STEPS:])
+
+
+def amplitude(samples):
+    spectrum = np.fft.rfft(samples) / len(samples)
+    return 2 * abs(spectrum[len(samples) // STEPS])
+
+
+def netlist_caps(path):
+    text = Path(path).read_text()
+    caps = {}
+    for key, name in (("A", "xa1p"), ("B", "xb2p"), ("C", "xc2p"), ("D", "xd1p"), ("F", "xf2p")):
+        match = re.search(rf"^{name} .* m=(\d+)", text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"{path}: no m= on {name}")
+        caps[key] = int(match.group(1))
+    return caps
+
+
+def main(path="spice/biquad.sp"):
+    caps = netlist_caps(path)
+    f_over_b, ac_over_db = targets()
+    radius, angle = pole_targets()
+    out, first = response(caps)
+    x = input_units()
+    print(f"pole radius {radius:.6f}, angle {angle:.6f} rad")
+    print(f"F/B target {f_over_b:.5f}, netlist {caps['F'] / caps['B']:.5f}")
+    print(f"AC/DB target {ac_over_db:.5f}, netlist {caps['A'] * caps['C'] / (caps['D'] * caps['B']):.5f}")
+    print(f"input fundamental {amplitude(np.tile(x, 2)):.3f} units")
+    print(f"output {2 * amplitude(out):.4f} Vpp differential, integrator 1 {amplitude(first) / 2:.4f} V a side")
+    print("capacitors (units):", ", ".join(f"{key} {value}" for key, value in caps.items()))
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -2,10 +2,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ
 
-.PHONY: all deps rtl netlists test pytest signoff run clean
+.PHONY: all deps rtl netlists test pytest signoff run records clean
 
 all: rtl netlists
 
@@ -37,7 +37,30 @@ test: deps all pytest signoff
 
 run: deps all
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ
-	$(PYTHON) tools/plot_tone.py $(TYP_RUN)/samples.txt doc/tone_typ.png
+	PYTHONPATH=. $(PYTHON) tools/plot_tone.py $(TYP_RUN)/samples.txt doc/tone_typ.png
 
 clean:
 	rm -rf build
+
+# Recorded runs of the design review (slow, not in CI)
+RECORDS := benches/records/records.toml
+
+build/records/window300.sp: benches/records/start230.sp
+	mkdir -p $(@D)
+	sed 's/nrun=230/nrun=300/' $< > $@
+
+build/records/biquad_offset.sp: spice/biquad.sp
+	mkdir -p $(@D)
+	sed 's/^xota1 vgp vgn /voffset vgp_offset vgp 10m\nxota1 vgp_offset vgn /' $< > $@
+
+build/records/offset10mv.sp: benches/records/start230.sp build/records/biquad_offset.sp
+	mkdir -p $(@D)
+	sed 's#^.include $$ROOT/spice/biquad.sp#.include $$ROOT/build/records/biquad_offset.sp#' $< > $@
+
+records: all build/records/window300.sp build/records/offset10mv.sp
+	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ
+	$(SIGNOFF) sim $(RECORDS) start230 --corner typ
+	$(SIGNOFF) sim $(RECORDS) window300 --corner typ
+	$(SIGNOFF) sim $(RECORDS) offset10mv --corner typ
+	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1
+	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=2

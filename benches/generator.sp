@@ -2,14 +2,42 @@ Cobwave generator: tone, THD and supply current
 .include $ROOT/spice/biquad.sp
 .include $ROOT/spice/wires.sp
 .include $ROOT/spice/cobwave.sp
-.option num_threads=1 method=gear reltol=1e-4
+* rshunt gives the capacitor-only nodes a DC path, without which the operating
+* point failed at slow; 1e12 ohm leaks under 1 pA from any node.
+.option num_threads=1 method=gear reltol=1e-3 rshunt=1e12
 
-* clock n has p1 while CLK is high and p2 while it is low; CLK rises at (n + 1/2) T
-.param tclk={1/fclk}
-.param nreset=20 nrun=230 nsample=36
-.csparam tclk={1/fclk}
-.csparam tfirst={(0.5 + nreset + nrun + 1)/fclk - 1n}
-.csparam tlast={(0.5 + nreset + nrun + nsample)/fclk - 1n}
+* Timing run, typ, 20 clocks from reset with gear and reltol 1e-4: 798 s, 1,300
+* timepoints a clock. With xtrtol 7, trap and reltol 1e-3 a 286-clock start from
+* reset still takes about 30 minutes, so this bench presets both integrators to the
+* ideal steady state and starts its window 100 clocks after the first step.
+* benches/records/start230.sp is the same circuit from reset with 230 clocks.
+
+* clock c has p1 while CLK is high and p2 while it is low; CLK rises at (c + 1/2) T.
+* The sequencer in Icarus sees no reset level at time zero, only an edge, so RST_N
+* pulses low for 0.4 ns at the start. The sequencer then idles for two clocks and
+* plays step 1 in clock 2.
+.param nrun=100 nsample=36
+.param fclock={fclk}
+.csparam tclk={1/fclock}
+.csparam tfirst={(nrun + 3.5)/fclock - 1n}
+.csparam tlast={(nrun + 2.5 + nsample)/fclock - 1n}
+
+* Preset from tools/biquad_design.py (preset): differential V1 = +0.7779 vref and
+* Vo = -0.7554 vref, so that the two idle clocks end on the steady state before step 1.
+.ic v(xdut.xfilter.v1p)={vdd/2 + 0.38895*vref} v(xdut.xfilter.v1n)={vdd/2 - 0.38895*vref}
+.ic v(outp)={vdd/2 - 0.37770*vref} v(outn)={vdd/2 + 0.37770*vref}
+.ic v(xdut.vgp)={vdd/4} v(xdut.vgn)={vdd/4}
+.ic v(xdut.xfilter.vg2p)={vdd/4} v(xdut.xfilter.vg2n)={vdd/4}
+
+* The CMFB control nodes and the weights' top plates have no DC path in the
+* operating point, so they start near their steady state (vbn and VCM).
+.ic v(xdut.xfilter.cmc1)=0.32 v(xdut.xfilter.cmc2)=0.32
+.ic v(xdut.xarray.tp_c1)={vdd/2} v(xdut.xarray.tn_c1)={vdd/2} v(xdut.xarray.tp_c2)={vdd/2} v(xdut.xarray.tn_c2)={vdd/2}
+.ic v(xdut.xarray.tp_c3)={vdd/2} v(xdut.xarray.tn_c3)={vdd/2} v(xdut.xarray.tp_c4)={vdd/2} v(xdut.xarray.tn_c4)={vdd/2}
+.ic v(xdut.xarray.tp_a1)={vdd/2} v(xdut.xarray.tn_a1)={vdd/2} v(xdut.xarray.tp_a2)={vdd/2} v(xdut.xarray.tn_a2)={vdd/2}
+.ic v(xdut.xarray.tp_a3)={vdd/2} v(xdut.xarray.tn_a3)={vdd/2} v(xdut.xarray.tp_a4)={vdd/2} v(xdut.xarray.tn_a4)={vdd/2}
+.ic v(xdut.xarray.tp_b1)={vdd/2} v(xdut.xarray.tn_b1)={vdd/2} v(xdut.xarray.tp_b2)={vdd/2} v(xdut.xarray.tn_b2)={vdd/2}
+.ic v(xdut.xarray.tp_b3)={vdd/2} v(xdut.xarray.tn_b3)={vdd/2} v(xdut.xarray.tp_b4)={vdd/2} v(xdut.xarray.tn_b4)={vdd/2}
 
 * supplies and references through their source impedance
 vdd vdd 0 {vdd}
@@ -19,9 +47,9 @@ vrefn refn 0 {0.6 - vref/2}
 rrefn refn vrefn 100
 
 * clock and controls with real edges
-vclk clks 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2 - 200p} {tclk})
+vclk clks 0 pulse(0 {vdd} {1/(2*fclock)} 200p 200p {1/(2*fclock) - 200p} {1/fclock})
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 {(nreset + 0.25)*tclk} 0 {(nreset + 0.25)*tclk + 200p} {vdd})
+vrst rsts 0 pwl(0 {vdd} 200p {vdd} 400p 0 600p 0 800p {vdd})
 rrst rsts rst_n 50
 vcancel cancels 0 {vdd}
 rcancel cancels cancel 50
@@ -33,8 +61,12 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
+* ngspice drops trtol to 1 when XSPICE devices are present, which tripled the
+* timepoints in the timing run; 7 is the standard value.
+set xtrtol=7
 save v(outp) v(outn) i(vdd)
-tran $&tclk $&tlast $&tfirst 1n
+let tmax = tclk/10
+tran $&tclk $&tlast $&tfirst $&tmax
 
 * mean supply current over the sample window
 let charge = integ(i(vdd))

@@ -2,11 +2,12 @@
 .subckt biquad vgp vgn outp outn p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
 + vbp vbpc vbnc vbn vcm vcmi vdd vss
 
-* switch widths by family, provisional
-.param wa_out=12u wpa_out=24u wa_vg=6u wpa_vg=1u
-.param wc_out=4u wpc_out=8u wc_vg=2u wpc_vg=0.5u
-.param wf_out=1u wpf_out=2u wf_vg=1u wpf_vg=0.3u
-.param wr_vg=2u wpr_vg=0.5u wr_out=2u wpr_out=4u
+* switch widths by family, Ron*C under 0.5 ns at slow and hot_low (tgate_ron bench)
+.param wa_out=110u wpa_out=138u wa_vg=9.6u wpa_vg=0.3u
+.param wc_out=24u wpc_out=34u wc_vg=2.4u wpc_vg=0.3u
+.param wf_out=5u wpf_out=8u wf_vg=0.6u wpf_vg=0.3u
+* reset switches clear the integrators within about 30 ns
+.param wr_vg=0.5u wpr_vg=0.3u wr_out=4.2u wpr_out=6.6u
 
 * Capacitors in 3 x 3 um cap_cmim units (13.98 fF), PLUS plate on the virtual-ground
 * side. Values from the design equations in the datasheet: D/A set w0, F/B sets Q,

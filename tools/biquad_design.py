@@ -96,3 +96,28 @@ def main(path="spice/biquad.sp"):
 
 if __name__ == "__main__":
     main(*sys.argv[1:])
+
+
+def preset(caps, idle_clocks=2, vref=1.0):
+    """Integrator states (V1, Vo) for a start that is already in steady state.
+
+    The sequencer plays nothing for idle_clocks clocks after reset and then
+    starts at step 1. The state returned, run freely through the idle clocks,
+    lands on the periodic steady state just ahead of step 1.
+    """
+    a, b, c, d, f = (caps[key] for key in "ABCDF")
+    x = input_units()
+
+    def clock(state, units):
+        v1, vo = state
+        vo = (b * vo + c * v1) / (b + f)
+        v1 = v1 + (-a * vo + units * vref) / d
+        return np.array([v1, vo])
+
+    # steady state just before step 1
+    state = np.zeros(2)
+    for n in range(STEPS * 200):
+        state = clock(state, x[(n + 1) % STEPS])
+    # free response over the idle clocks, inverted
+    free = np.column_stack([clock(np.eye(2)[k], 0.0) for k in range(2)])
+    return np.linalg.solve(np.linalg.matrix_power(free, idle_clocks), state)

@@ -11,13 +11,15 @@ SETS = "cab"
 SIGNALS = ["bot", "botb", "ref", "refb", "cm", "cmb", "sht", "shtb",
            "str", "strb", "crs", "crsb"]
 
-# switch widths in um (n, p) by family
+# switch widths in um (n, p) by family, for Ron*C under 0.5 ns on 9 units at slow
+# and hot_low; every weight gets the same switches so that each step injects alike
 SWITCH = {
-    "ref": (1.0, 1.0),
-    "cm": (1.0, 1.0),
-    "sht": (0.5, 2.0),
-    "bot": (1.0, 0.3),
-    "vg": (1.0, 0.3),
+    "refp": (0.3, 3.6),
+    "refn": (3.0, 0.3),
+    "cm": (8.0, 12.0),
+    "sht": (0.5, 9.0),
+    "bot": (0.8, 0.3),
+    "vg": (0.8, 0.3),
 }
 
 
@@ -51,8 +53,8 @@ def pair_lines(set_name, weight):
         for unit in range(UNITS[weight]):
             lines.append(f"xc_{pair}{side}{unit} {bottom} {top} cap_cmim w=3u l=3u")
     lines += [
-        tgate(f"ref_{pair}p", "vrefp", tp, *phase("ref").split(), "ref"),
-        tgate(f"ref_{pair}n", "vrefn", tn, *phase("ref").split(), "ref"),
+        tgate(f"ref_{pair}p", "vrefp", tp, *phase("ref").split(), "refp"),
+        tgate(f"ref_{pair}n", "vrefn", tn, *phase("ref").split(), "refn"),
         tgate(f"cm_{pair}p", "vcm", tp, *phase("cm").split(), "cm"),
         tgate(f"cm_{pair}n", "vcm", tn, *phase("cm").split(), "cm"),
         tgate(f"sht_{pair}", tp, tn, *phase("sht").split(), "sht"),

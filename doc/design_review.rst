@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan later added the case at the end of the table. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Integrator 1's inputs had no DC path, so the operating point left each OTA near a rail, and a mid-tone reset needed 230 clocks to ring down.
+     - serious
+     - While RST_N is low, reset switches tie the virtual grounds to VCMI and short the outputs of both integrators. The bench holds RST_N low for 20 clocks.
+     - generator bench, every corner and mismatch sample, starts from reset. The recorded run with RST_N asserted in mid-tone (reset_midtone) is not run yet.
+   * - 2
+     - The start transient leaks 23 to 24 dB below its amplitude into bins 2 to 8, which the THD budget left out.
+     - serious
+     - The window starts 230 clocks after reset release and holds 36 samples.
+     - generator bench. The recorded run with the window at 300 clocks is not run yet.
+   * - 3
+     - An OTA offset of 5 to 10 mV times the number of units switched per step gives a second harmonic of −70 to −64 dBc.
+     - serious
+     - Every pair switches at every clock. An unselected pair holds its top plates at VCM and goes straight, so 78 units a side reach integrator 1 at every step.
+     - weight_array and weight_driver netlists; thd_mismatch row (5 seeds). The recorded run with a 10 mV offset at OTA1's input is not run yet.
+   * - 4
+     - With a constant-gm bias, VDS,sat at 85 C, low resistors and 1.14 V is 1.43 times typical, so the cascodes leave saturation.
+     - serious
+     - Corner hot_low (ss, 1.14 V, 85 C, res bcs, cap wcs). Integrator 1 at ±0.15 V a side, cascode lines from I·R in rppd.
+     - every row at hot_low; ota_loop gain at both ends of the swing for both stages.
+   * - 5
+     - A transmission gate at VCM has close to zero overdrive at ss, 0 C, 1.14 V, so a switch sized from the plan reached 2 kΩ and 6 ns on the largest capacitor.
+     - serious
+     - Every switch family sized from the kit's model at its own node voltage at slow and hot_low, to Ron·C of at most 0.5 ns.
+     - tgate_ron bench and its switch_rc row at every corner; thd and fundamental rows at slow and hot_low.
+   * - 6
+     - The CPU time of a generator run was estimated from too few timepoints a clock.
+     - serious
+     - A 20-clock timing run was made first and sets the bench's minutes.
+     - the timing run recorded in benches/generator.sp; CI wall time in the README.
+   * - 7
+     - The biquad capacitors were missing from the OTA load and settling budgets.
+     - serious
+     - A capacitor table with a 3 × 3 µm unit, A near 117 units, OTA budgets of 300 and 400 µA.
+     - ota_loop rows under each integrator's load in both phases; integrator_settle, recorded at every corner.
+   * - 8
+     - The amplitude allowances filled the ±5 percent window before the typical offset was counted.
+     - serious
+     - Ratios from the design equations, every capacitor a whole number of units, spread budgeted at 4 percent.
+     - fundamental row at every corner; tests/test_biquad_design.py checks the ideal amplitude of the netlist's ratios.
+   * - 9
+     - OTA gain variation, settling and charge injection add in amplitude at the third harmonic.
+     - serious
+     - THD budgeted a harmonic at a time.
+     - generator bench prints h2_dbc to h8_dbc beside thd_dbc.
+   * - 10
+     - The supply table put the sequencer's current in generator.idd_ma, which never includes d_cosim logic.
+     - minor
+     - idd_ma is stated to exclude the sequencer.
+     - supply_current row; datasheet note. The flow's power figure waits for the digital flow.
+   * - 11
+     - At 10 MHz the gap between p2 falling and p1 rising is short, so selects could not be held through the next p1.
+     - minor
+     - A select or sign changes only after its pair's gated p2 has opened and settles before p1 ends. A sign never changes while its set is selected.
+     - sequencer_cosim bench and its sign_rule row, both CANCEL levels and a mid-run reset. The logic bench waits for the model.
+   * - 12
+     - A static gain-variation line of −72 dBc kept the model from the −75 dBc stretch row.
+     - minor
+     - Gain-variation budget of −85 dBc.
+     - model_thd_5mhz stretch row, once the model exists.
+   * - 13
+     - Phase margin was checked in one unnamed clock state. In stage 1's hold phase the feedback factor rises above 0.9 and most of the 1.6 pF load disappears, so the unity-gain frequency rises over fourfold and a margin set in the transfer state can fall below 30°. Stage 2 behaves alike, and its output may carry 0 to 1 pF.
+     - serious
+     - ota_loop runs each stage in both static clock phases, and stage 2 with 0 and 1 pF on each output, and prints the lowest gain, differential margin and common-mode margin. The OTA carries 56 fF of cap_cmim on each output for the hold phase.
+     - ota_loop rows ota_gain, ota_pm and cmfb_pm at every corner.

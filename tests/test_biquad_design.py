@@ -1,0 +1,57 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from tools import biquad_design as design
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_input_sequence_has_no_third_harmonic():
+    spectrum = np.fft.rfft(design.input_units()) / design.STEPS
+    assert abs(2 * abs(spectrum[1]) - 23.266) < 0.01
+    assert abs(spectrum[3]) < 1e-9
+
+
+def test_one_set_alone_is_smaller_by_the_cancellation_gain():
+    alone = 2 * abs(np.fft.rfft(design.input_units(cancel=False))[1]) / design.STEPS
+    both = 2 * abs(np.fft.rfft(design.input_units())[1]) / design.STEPS
+    assert abs(both / alone - (1 + 2 * math.cos(math.radians(40)))) < 1e-9
+
+
+def test_netlist_ratios_meet_the_pole_targets():
+    caps = design.netlist_caps(ROOT / "spice/biquad.sp")
+    f_over_b, ac_over_db = design.targets()
+    assert abs(caps["F"] / caps["B"] / f_over_b - 1) < 0.002
+    assert abs(caps["A"] * caps["C"] / (caps["D"] * caps["B"]) / ac_over_db - 1) < 0.002
+
+
+def test_netlist_amplitude_and_swing():
+    caps = design.netlist_caps(ROOT / "spice/biquad.sp")
+    out, first = design.response(caps, vref=0.25)
+    assert abs(2 * design.amplitude(out) - 0.5) < 0.5 * 0.01
+    assert design.amplitude(first) / 2 <= 0.15
+
+
+def test_a_missing_capacitor_is_an_error(tmp_path):
+    text = (ROOT / "spice/biquad.sp").read_text()
+    broken = tmp_path / "biquad.sp"
+    broken.write_text(re.sub(r"^xd1p .*$", "", text, flags=re.MULTILINE))
+    try:
+        design.netlist_caps(broken)
+    except ValueError as error:
+        assert "xd1p" in str(error)
+    else:
+        raise AssertionError("a netlist without D was accepted")
+
+
+def test_weight_array_units_per_pair():
+    text = (ROOT / "spice/weight_array.sp").read_text()
+    for set_name in "cab":
+        for weight, units in design.WEIGHTS.items():
+            for side in "pn":
+                found = re.findall(rf"^xc_{set_name}{weight}{side}\d+ ", text, re.MULTILINE)
+                assert len(found) == units
+    assert len(re.findall(r"cap_cmim w=3u l=3u$", text, re.MULTILINE)) == 2 * 3 * 26

@@ -1,0 +1,118 @@
+# Analog core: bias, OTA and CMFB
+
+Each integrator uses one folded-cascode OTA with a PMOS input pair and a switched-capacitor common-mode feedback (CMFB). One bias cell serves both OTAs and also supplies the two common-mode levels of the switched-capacitor network. Both stages use the same OTA cell without parameters. All figures below come from the schematic, simulated with the kit's models at the locked corners.
+
+## Ports
+
+| Cell | Ports |
+|---|---|
+| bias | vbp vbpc vbnc vbn vcm vcmi vdd vss |
+| ota | inp inn outp outn cmc vbp vbpc vbnc vbn vdd vss |
+| cmfb | outp outn cmc vcm vbn p1 p1b p2 p2b vdd vss |
+
+| Line | Meaning | Used by | typ | slow | fast | hot_low |
+|---|---|---|---|---|---|---|
+| vbp | gate of every PMOS current source | ota | 0.779 V | 0.674 V | 0.898 V | 0.688 V |
+| vbpc | PMOS cascode gate | ota | 0.527 V | 0.482 V | 0.552 V | 0.424 V |
+| vbnc | folding-node reference for the boosters (I·R) | ota | 0.236 V | 0.192 V | 0.315 V | 0.276 V |
+| vbn | gate of the fixed folding sinks, CMFB reference | ota, cmfb | 0.310 V | 0.350 V | 0.270 V | 0.344 V |
+| vcm | VDD/2, output common mode | cmfb, switched-capacitor network | 0.600 V | 0.570 V | 0.630 V | 0.570 V |
+| vcmi | VDD/4, OTA input common mode | switched-capacitor network | 0.300 V | 0.285 V | 0.315 V | 0.285 V |
+
+The OTA's output rises differentially when v(inp) − v(inn) rises. Raising cmc pulls both outputs down.
+
+## Bias
+
+A constant-gm core sets about 9 µA a branch at typ (6.9 µA at slow, 13.6 µA at fast). Its NMOS pair is 6.4/1 and 25.6/1 µm (ratio 4) with an rppd resistor of 32 squares (about 8.4 kΩ at typ). The core's PMOS and NMOS diodes have the same current density and length as the OTA's PMOS sources and folding sinks, so vbp and vbn are taken straight from the core. A start-up branch pulls current through the PMOS diode until vbn rises. It consists of a weak always-on PMOS (0.3/16 µm), a sense NMOS on vbn (8/0.5 µm) that holds the start node near 3 mV in operation, and a kick NMOS on vbp.
+
+The two cascode lines come from I·R drops in rppd resistors fed from mirrors of the core. Because the core current is set by the same kind of resistor, I·R follows VDS,sat of the devices it protects, which grows at hot_low. vbnc is the voltage on a 92-square resistor (0.24 V at typ), and the OTA's boosters hold the folding nodes at vbnc. vbpc is the gate of a diode-connected PMOS replica (28/0.5 µm) sitting on an 80-square resistor from vdd, so that the OTA's PMOS sources see about 0.23 V at typ.
+
+VCM and VCMI come from one string of four equal rppd resistors (28 squares, about 7.4 kΩ each), so the ratios are exact at every corner. Their source impedances are 7.4 kΩ (VCM) and 5.5 kΩ (VCMI), each decoupled by 9.7 pF of cap_cmim (16 plates of 20 × 20 µm), which gives time constants of 71 and 53 ns. The string draws 41 µA at typ. The decoupling is sized for kicks of a few millivolts from the 8.4 pF a side that the network switches. The average charge taken from these nodes must stay small, because 7.4 kΩ against that switched capacitance at 10 MHz would otherwise shift VCM.
+
+| Supply current, typ | bias | OTA with CMFB |
+|---|---|---|
+| ota_loop, typ, schematic | 82.4 µA | 290.9 µA (each stage) |
+
+At the other corners the OTA draws 212 µA (slow), 435 µA (fast) and 379 µA (hot_low), and the bias 66, 108 and 95 µA. These spreads follow from the constant-gm bias.
+
+## OTA
+
+The tail and PMOS sources run at about 0.6 µA/µm with L = 0.5 µm, so their VDS,sat stays near 0.16 V at hot_low. The sg13_lv NMOS gives gm/gds of only 15 to 40 at the drain voltages available here, so a plain folded cascode reached only 44.6 dB. Each NMOS cascode is therefore regulated by a small booster. An NMOS common-source booster would hold the folding node at one VGS, over 0.3 V at ss and 0 °C, which leaves the NMOS cascode no room at the low end of the swing. The booster is instead a PMOS pair that compares the folding node with vbnc and drives the cascode gate through an NMOS mirror load. Its pair is narrow, with the well on vdd, so that its sources sit high enough for its output to reach the cascode gate near 0.6 V. The NMOS cascode is wide for a low VGS for the same reason.
+
+| Device | W/L (µm) | Current, typ | Reason |
+|---|---|---|---|
+| tail (vbp) | 288/0.5 | 165 µA | low density for headroom, gm of the pair sets settling |
+| input pair, wells on the tail | 128/0.3 each | 82 µA | gm/Id near 19 at VCMI = 0.3 V, wide for settling |
+| folding sinks on vbn | 24/1 each | 38 µA | same density as the core's NMOS diode |
+| folding sinks on cmc | 54/1 each | 96 µA | split so that cmc settles within 10 mV of vbn |
+| NMOS cascodes | 48/0.4 each | 52 µA | wide for low VGS |
+| booster tails (vbp) | 20/0.5 each | 11 µA | booster faster than the hold-phase loop |
+| booster PMOS pairs, wells on vdd | 1/0.5 | 5.5 µA | high VSG lifts the booster output range |
+| booster NMOS mirrors | 2/1 | 5.5 µA | long for booster gain |
+| PMOS cascodes (vbpc) | 144/0.5 each | 52 µA | low density for headroom at +0.15 V, hot_low |
+| PMOS sources (vbp) | 96/0.5 each | 52 µA | one third of the tail |
+| output capacitors, to vss | 4 units of cap_cmim (56 fF) each | | phase margin in the hold phase |
+
+The OTA was first sized for a 110 µA tail. The integrator_settle bench then gave 55.6 ns at slow for stage 1, so every main device was scaled by 1.5 and the input pair widened further, which brings the OTA to 290.9 µA at typ, inside the 300 µA budget of stage 1.
+
+## CMFB
+
+The CMFB has 6-unit sense capacitors from each output to cmc and 3-unit refresh capacitors. While p1 is high the refresh capacitors sit between vcm and vbn. While p2 is high they are placed across the sense capacitors. In steady state this holds v(cmc) − v(vbn) equal to the output common mode minus VCM. The sinks are split so that the OTA needs cmc within 3 to 9 mV of vbn at every corner, and that is the residual common-mode error at the outputs. The switches are tgate cells of 1 µm NMOS with 2 µm PMOS on the vcm/output side and 0.5 µm PMOS on the vbn/cmc side. They see at most 42 fF.
+
+In ota_loop the CMFB's p1 and p2 pins take the same phases as the integrator's switches. In stage 1 the refresh capacitors therefore join the outputs during the transfer phase (p2), and in stage 2 during the hold phase (p2). The biquad must wire the CMFB the same way, or the bench must follow it.
+
+## Loads in ota_loop
+
+The bench runs the OTA, the CMFB and the bias cell in the real feedback network with tgate switches held in their static states. The switches of A are 7.5/7.5 µm on the virtual-ground side (260 Ω at slow) and 100/100 µm on the output side (310 Ω at VDD/2, slow). Other switches on the 0.3 V side are 2.2/2.2 µm (970 Ω), those at mid-rail are 25/25 µm (1.2 kΩ at VDD/2) and the top-plate short is 20/40 µm (1.2 kΩ). Wiring is 50 fF on each virtual ground and 100 fF on each output. The unit is a 3 × 3 µm cap_cmim (13.98 fF).
+
+| Stage, phase | Virtual ground carries | Output carries |
+|---|---|---|
+| 1, transfer (p2) | D = 305 units, weights 78 units with tops shorted, A = 117 units to the stage 2 output (a source at VCM) | D, C = 27 units sampled to VCMI, CMFB |
+| 1, hold (p1) | D, off switches | D, CMFB, off switches |
+| 2, transfer (p1) | B = 83 units, C = 27 units (top at VCM), F = 6 units to the output | B, F, external 0 or 1 pF, CMFB, off switch of A |
+| 2, hold (p2) | B, off switches | B, A = 117 units to the stage 1 virtual ground (a source at VCMI), external 0 or 1 pF, CMFB |
+
+The loop gain is measured by double injection (a voltage run and a current run at the same break, T = (Tv·Ti − 1)/(Tv + Ti + 2), exact for one loop). The differential loop is broken at the input gates, the common-mode loop at the CMFB's control gate. The virtual grounds and the control node have no DC path in a static phase. The bench gives them 1 MΩ in the operating point and 1e15 Ω in the AC analysis, where their effect lies far below 1 Hz. Two servos set the operating point only: one holds the output common mode at VCM through the control node, and one places the differential output at the centre or at either end of the swing (±0.3 V for stage 1, ±0.25 V for stage 2). The bench prints the lowest gain and margins over the phases, the swing points and, for stage 2, both loads.
+
+## Results
+
+| Bench, corner (schematic) | Stage | gain_db | pm_deg | cm_pm_deg |
+|---|---|---|---|---|
+| ota_loop, typ | 1 | 67.02 | 66.12 | 94.26 |
+| ota_loop, typ | 2 | 67.20 | 78.75 | 96.33 |
+| ota_loop, slow | 1 | 68.03 | 65.96 | 93.86 |
+| ota_loop, slow | 2 | 68.19 | 82.89 | 95.91 |
+| ota_loop, fast | 1 | 63.96 | 66.22 | 95.32 |
+| ota_loop, fast | 2 | 64.65 | 76.92 | 97.32 |
+| ota_loop, hot_low | 1 | 62.88 | 66.28 | 95.22 |
+| ota_loop, hot_low | 2 | 63.68 | 81.61 | 97.14 |
+
+The design targets of 62 dB, 65° and 55° are met at every corner, and so are the specification's rows. The margin to the 65° target is small (0.96° at slow).
+
+The lowest gain is always at an end of the output swing, and the centre is 0.3 to 1.7 dB higher. The lowest differential margin of stage 1 is in its hold phase, where the crossover is 210 to 280 MHz against 45 to 65 MHz in transfer. In stage 2 the lowest margin is in the transfer phase with no external load (crossover 120 to 150 MHz), and the slowest loop is the hold phase with 1 pF and A (crossover 42 MHz at slow). The common-mode loops cross over between 14 and 59 MHz.
+
+| Bench, corner (schematic) | settle_us |
+|---|---|
+| startup, typ | 0.785 |
+| startup, slow | 0.815 |
+| startup, fast | 0.745 |
+| startup, hot_low | 0.810 |
+
+The startup bench ramps the supply from 0 to VDD in 10 µs and measures from the moment it reaches 90 percent until the core current (the voltage across the core resistor) stays within 1 percent of its final value. Both OTAs load the bias, with their control gates on vbn. The core starts early in the ramp at every corner and then follows the supply, so the figure is set by the ramp itself.
+
+| Bench, corner (schematic) | Stage | Settling to 0.05 percent |
+|---|---|---|
+| integrator_settle, typ | 1 | 26.7 ns |
+| integrator_settle, typ | 2 | 13.9 ns |
+| integrator_settle, slow | 1 | 38.9 ns |
+| integrator_settle, slow | 2 | 20.4 ns |
+| integrator_settle, fast | 1 | 20.1 ns |
+| integrator_settle, fast | 2 | 9.2 ns |
+| integrator_settle, hot_low | 1 | 30.7 ns |
+| integrator_settle, hot_low | 2 | 15.4 ns |
+
+integrator_settle holds each integrator in its transfer phase with the ota_loop loads (stage 2 with 1 pF) and steps the charge in through the switches with 200 ps edges. Stage 1 takes a step of vref/2 a side on the 78 weight units, and stage 2 a step of 0.15 V a side on C. It is a recorded run with no row. It contains no slewing from a larger step and no clock feedthrough. Stage 1 at slow meets the 40 ns target with only 1.1 ns to spare.
+
+## Not covered
+
+The bias, OTA and CMFB were not run with mismatch, and the common-mode error of 3 to 9 mV comes from the nominal mirror ratios only. The switch sizes in the benches stand in for the biquad's own switches and must be replaced by them when those are fixed. The CMFB was checked in static phases only. Its clocked behaviour, the charge injection of its switches and the VCM and VCMI disturbance from the full network are left to the biquad and generator benches.

@@ -1,0 +1,87 @@
+# Cobwave datasheet
+
+Cobwave makes a 0.5 Vpp differential sine at fclk/18 from a DC reference, for the built-in self-test of filters and ADCs. A fully differential switched-capacitor Fleischer-Laker low-pass biquad, tuned to fclk/18 with Q = 5, is driven by a programmable input branch instead of an input signal. At each of the 18 steps of a tone period the sequencer connects three identical sets of sine-weighted capacitors, one for the step q and one each for q+2 and q−2. The charge that enters the biquad is then 1+2cos40° = 2.532 times the step's sine, and the third harmonic of every weight error that the three sets share cancels. The biquad keeps the fundamental and attenuates what is left. Everything runs from one 1.2 V supply (1.14 to 1.26 V, 0 to 85 °C) on sg13_lv devices.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V, 1.14 to 1.26 V |
+| CLK | input | master clock, 10 MHz nominal, 5 to 20 MHz, 50 percent duty |
+| RST_N | input | low holds the sequencer at step 0 with nothing selected and resets both integrators |
+| CANCEL | input | high: three sets (cancellation); low: set C alone, output lower by 2.532 |
+| VREFP, VREFN | input | DC reference, common mode 0.6 V, 0.25 V apart for 0.5 Vpp |
+| OUTP, OUTN | output | differential tone, common mode VDD/2, valid during p2, up to 1 pF a side |
+
+The subcircuit is `cobwave vdd vss clk rst_n cancel vrefp vrefn outp outn` in spice/cobwave.sp.
+
+## Operation
+
+Two non-overlapping phases drive every switch. CLK high gives p1 and CLK low gives p2. p1d and p2d are copies that open about 0.7 ns later, so the switches on the virtual-ground side always open first and their charge injection does not depend on the signal.
+
+Each weight is a pair of equal capacitors, one on the P side and one on the N side. In p1 a selected pair's top plates sit at VREFP and VREFN and its bottom plates at VCMI. In p2 the two top plates are shorted together and the bottom plates go to the virtual grounds of integrator 1, straight for a positive step and crossed for a negative one. This moves C·(VREFP−VREFN)/2 into each side with opposite signs and no common-mode charge. An unselected pair holds its top plates at VCM in p1 and goes straight in p2, so it moves no signal charge. Every pair switches at every clock, so 78 units a side reach integrator 1 at every step and the OTA's offset gives a DC term instead of a second harmonic. In the netlist the reference side of each unit is the cap_cmim's MINUS plate, so the summing nodes carry the smaller plate parasitic.
+
+Step q plays sin(q·20°). Its magnitude picks the weight (20, 40, 60 and 80 degrees give w1 to w4 of 3, 6, 8 and 9 units, and 0 and 180 degrees give none) and its sign picks straight or crossed. The sequencer advances on the falling edge of p2. After RST_N rises, two synchronizer stages pass before the first step, and a CANCEL change takes effect on the third falling edge of p2. doc/blocks/sequencer.md lists the step table.
+
+While RST_N is low, reset switches tie both virtual grounds of each integrator to VCMI and short its outputs together. The integrators therefore start from rest, the operating point has a DC path at every input, and a reset in mid-tone clears the filter.
+
+## Biquad design equations
+
+Integrator 1 (feedback capacitor D) integrates in p2, integrator 2 (feedback B) in p1. The C branch samples V1 at the end of p2 and delivers it to integrator 2 in p1. The A branch connects the held output Vo to integrator 1's virtual ground in p2. The damping capacitor F sits across integrator 2 in p1 and is cleared in p2. With every capacitor in units and x[n] the signed units of the weights at step n,
+
+    p1:  B (Vo[n] − Vo[n−1]) = C V1[n−1] − F Vo[n]
+    p2:  D (V1[n] − V1[n−1]) = −A Vo[n] + x[n] Vref
+
+so that
+
+    Vo(z)/X(z) = Vref · C z⁻¹ / [D (B+F)(1 − r² z⁻¹)(1 − z⁻¹) + A C z⁻¹],   r² = B/(B+F)
+
+and the denominator is z² − (1 + r² − AC/(D(B+F))) z + r². The poles are matched to the s-plane pair of ω0 = 2π·fclk/18 and Q = 5:
+
+    r = exp(−ω0T/(2Q)) = 0.965696,   θ = ω0T·sqrt(1 − 1/(4Q²)) = 0.347316 rad
+    F/B = 1/r² − 1 = 0.07231,   AC/(DB) = (1 + r² − 2r cosθ)/r² = 0.12492
+
+The DC gain is x·Vref/A, and the peak gain near f0 is about Q times that, so A sets the amplitude against the weights. The cancelled input has a fundamental of 23.27 units, so A is near Q·23.3. C/B sets the swing of integrator 1, and D follows from the AC/(DB) target.
+
+| Capacitor | Units a side | Value | Role |
+|---|---|---|---|
+| weights w1 to w4 | 3, 6, 8, 9 a set, 78 in all | 1.09 pF | input charge |
+| A | 117 | 1.64 pF | output into integrator 1, sets the amplitude |
+| D | 305 | 4.26 pF | integrator 1 feedback, swing ±0.14 V a side |
+| C | 27 | 0.38 pF | integrator 1 into integrator 2 |
+| B | 83 | 1.16 pF | integrator 2 feedback |
+| F | 6 | 84 fF | damping, sets Q |
+
+The unit is a 3 × 3 µm cap_cmim, 13.98 fF. F/B = 0.07229 and AC/(DB) = 0.12479 against the targets above. The charge equations with these values give 0.5018 Vpp at Vref = 0.25 V and integrator 1 at 0.142 V a side (tools/biquad_design.py, model of the charge equations, ideal OTAs). Every weight and biquad capacitor is a whole number of units, so the ratios hold across the ±10 percent capacitor corners, where the 40 aF/µm edge term does not scale. The weight array gives every unit its own instance. The biquad's capacitors use m= on the kit's cap_cmim, which shares one mismatch draw among the units of one capacitor and so overstates their mismatch.
+
+The capacitance switched onto integrator 1 in p2 is 78 + 117 = 195 units a side, against D = 305. In p1 it sees only D, so its feedback factor rises from about 0.6 to near 1 and most of its load disappears. The ota_loop bench therefore checks each stage in both phases.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| clockgen | spice/clockgen.sp | NAND-loop non-overlap generator with delay chains, 104 MOSFETs |
+| tgate | spice/tgate.sp | transmission gate, fingers of at most 2 µm |
+| bias | spice/bias.sp | constant-gm reference with rppd resistor and start-up, cascode lines, VCM and VCMI |
+| ota | spice/ota.sp | folded-cascode fully differential OTA, PMOS input pair, boosted NMOS cascodes |
+| cmfb | spice/cmfb.sp | switched-capacitor common-mode feedback |
+| weight_array | spice/weight_array.sp | 156 unit capacitors and their 132 switches, written by tools/weight_array.py |
+| weight_driver | spice/weight_driver.sp | gating of the phases with one pair's select and sign |
+| resetbuf | spice/resetbuf.sp | drives the integrators' reset switches from RST_N |
+| biquad | spice/biquad.sp | two integrators in the Fleischer-Laker loop (parent) |
+| cobwave | spice/cobwave.sp | top level, with the sequencer in d_cosim behind bridges (parent) |
+| wires | spice/wires.sp | estimated wire loads of the weight array's nets, until it is drawn |
+
+doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/blocks/measure.md give the sizes and the block benches.
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Supply current
+
+generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The sequencer runs in d_cosim and draws none of it. Its share has not been estimated yet, because the logic has not been through the digital flow.
+
+## What is not built yet
+
+The weight array has no layout, so every generator figure comes from the schematic with estimated wire loads, and the rows that ask for the extracted array are held to the schematic. The real-number model, the logic bench, the digital flow and the planted faults do not exist yet. signoff/pending lists each of them with its reason.

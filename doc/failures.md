@@ -1,0 +1,57 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Generator
+
+**A 20-clock timing run took 13.3 minutes.** The first timing run at typ (reltol 1e-4, gear, 1 ns maximum step) accepted about 1,300 timepoints a clock at 6.9 ms an iteration, which put a 286-clock generator run near three hours. ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, and the bridges of the sequencer are such devices. Fix: `set xtrtol=7` before the transient restores the standard truncation factor, and the generator bench runs with trapezoidal integration at reltol 1e-3 and a maximum step of a tenth of a clock. A six-clock profile went from 216 s to 39 s.
+
+**The operating point of the whole generator failed at slow.** Gmin and source stepping and the transient operating point all failed. The CMFB control nodes, the virtual grounds and the weights' shorted top plates are joined to the rest only through capacitors in the starting phase, so they have no DC path. Fix: `rshunt=1e12` gives every node a leak of under 1 pA, and the preset lists start values for those nodes.
+
+**The first preset start lost its differential state in the first clock.** The CMFB control nodes started at 0.24 V, so both integrators' outputs rose to 0.85 V in common mode and dragged the virtual grounds to 0.5 V, which turned the PMOS input pairs off for several clocks. Fix: the CMFB control nodes start at 0.32 V, near vbn.
+
+## Analog core
+
+**Gain of 44.6 dB in the first folded cascode.** The sg13_lv NMOS gives gm/gds of only 15 to 40 at the drain voltages available. Fix: each NMOS cascode is regulated by a booster.
+
+**An NMOS common-source booster parked the folding node at one VGS,** 0.33 to 0.36 V at slow, which left the cascode no room at the low end of the swing. Fix: a PMOS-pair booster referenced to vbnc, an I·R voltage that tracks VDS,sat.
+
+**The PMOS booster pair went into triode,** because its output could not reach the cascode gate. Fix: a narrow pair with its well on vdd and a wider NMOS cascode with a lower VGS.
+
+**1e12 Ω DC paths in ota_loop let switch and gate leakage pull the virtual grounds to 0.6 V,** and the operating point failed. Fix: 1 MΩ in the operating point and 1e15 Ω in the AC analysis (ngspice `ac=` on the resistor).
+
+**An unbounded common-mode servo in ota_loop drove cmc to −57 V,** a solution held up by gate leakage. Fix: the servo is limited with tanh.
+
+**Mirror ratios left cmc 38 mV away from vbn,** which shows up as an output common-mode error. Fix: the vbn and cmc shares of the folding sinks were resized.
+
+**Stage 1 settled in 55.6 ns at slow with a 110 µA tail,** against the 40 ns target. Fix: the OTA was scaled by 1.5 and the input pair widened (38.9 ns, integrator_settle at slow).
+
+**The hold-phase margin was 62.6 to 64° at fast.** Fix: a faster booster and 56 fF of cap_cmim on each OTA output.
+
+**Gain at the ends of the swing was 59 to 60 dB at hot_low.** Fix: half the current density in the PMOS devices and a wider NMOS cascode.
+
+**The start-up node sat at 0.27 V at slow,** so the kick device leaked into the core and moved the reference by 0.8 percent. Fix: a stronger sense NMOS (8/0.5 µm) and a weaker pull-up (0.3/16 µm). The node now sits at 3 mV.
+
+## Switches and clocks
+
+**The first switch sizes were wrong.** They were scaled from 1 µm devices, but the kit's NMOS gets stronger per µm with wider fingers, and single fingers of 100 µm or more give wrong on-resistances (270 kΩ for a 158 µm PMOS that reads 170 Ω in 32 fingers). Fix: the tgate splits each device into fingers of at most 2 µm, and every size was checked on the tgate itself.
+
+**Weight-driver complement skew was 107 ps at slow,** from minimum-size inverters. Fix: inverters near unit fanout and NAND gates scaled to match (70 ps).
+
+**The first clock generator missed its timing,** with p1 to p1d at 1.05 to 1.2 ns and a gap of 1.08 ns at fast. Fix: delay inverters at L = 0.7 µm and gap inverters at L = 1.8 µm.
+
+## Logic
+
+**Icarus rejected `unique case`** with "sorry: qualities are ignored". Fix: plain `case`.
+
+## Benches
+
+**`let x = a > b` in an ngspice .control block** takes `>` as output redirection. Fix: `gt` and `lt`.
+
+**ngspice's `vector(n)` holds 0 to n−1, not zeros,** which gave 28 false logic errors in the weight_driver bench. Fix: `0*vector(n)`.
+
+**`meas` prints `name = value` lines,** which signoff would judge as figures. Fix: `meas` output is redirected to a file, or the values are found with vector operations.
+
+**`meas` after `linearize` read the 1 ns grid,** so the sequencer's clock-to-output read as zero. Fix: measure before `linearize`.
+
+**A reltol of 1e-7 in the tgate_ron DC sweep** made the operating point fail at slow. Fix: the default tolerance was kept.

@@ -53,7 +53,7 @@ build/records/biquad_offset.sp: spice/biquad.sp
 	mkdir -p $(@D)
 	sed 's/^xota1 vgp vgn /voffset vgp_offset vgp 10m\nxota1 vgp_offset vgn /' $< > $@
 
-build/records/offset10mv.sp: benches/records/start230.sp build/records/biquad_offset.sp
+build/records/offset10mv.sp: benches/generator.sp build/records/biquad_offset.sp
 	mkdir -p $(@D)
 	sed 's#^.include $$ROOT/spice/biquad.sp#.include $$ROOT/build/records/biquad_offset.sp#' $< > $@
 

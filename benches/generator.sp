@@ -13,8 +13,9 @@ Cobwave generator: tone, THD and supply current
 * benches/records/start230.sp is the same circuit from reset with 230 clocks.
 
 * clock c has p1 while CLK is high and p2 while it is low; CLK rises at (c + 1/2) T.
-* The sequencer in Icarus sees no reset level at time zero, only an edge, so RST_N
-* pulses low for 0.4 ns at the start. The sequencer then idles for two clocks and
+* RST_N is low in the operating point, which gives the integrators a DC path, and
+* rises at once. The sequencer in Icarus sees no reset level at time zero, only an
+* edge, so a second low pulse of 0.4 ns follows. It then idles for two clocks and
 * plays step 1 in clock 2.
 .param nrun=100 nsample=36
 .param fclock={fclk}
@@ -32,6 +33,11 @@ Cobwave generator: tone, THD and supply current
 * The CMFB control nodes and the weights' top plates have no DC path in the
 * operating point, so they start near their steady state (vbn and VCM).
 .ic v(xdut.xfilter.cmc1)=0.32 v(xdut.xfilter.cmc2)=0.32
+
+* bias lines near their value at every corner, without which the operating point
+* with the preset failed at slow
+.nodeset v(xdut.vbp)={vdd - 0.43} v(xdut.vbpc)={vdd - 0.68} v(xdut.vbn)=0.31 v(xdut.vbnc)=0.24
+.nodeset v(xdut.vcm)={vdd/2} v(xdut.vcmi)={vdd/4}
 .ic v(xdut.xarray.tp_c1)={vdd/2} v(xdut.xarray.tn_c1)={vdd/2} v(xdut.xarray.tp_c2)={vdd/2} v(xdut.xarray.tn_c2)={vdd/2}
 .ic v(xdut.xarray.tp_c3)={vdd/2} v(xdut.xarray.tn_c3)={vdd/2} v(xdut.xarray.tp_c4)={vdd/2} v(xdut.xarray.tn_c4)={vdd/2}
 .ic v(xdut.xarray.tp_a1)={vdd/2} v(xdut.xarray.tn_a1)={vdd/2} v(xdut.xarray.tp_a2)={vdd/2} v(xdut.xarray.tn_a2)={vdd/2}
@@ -49,7 +55,7 @@ rrefn refn vrefn 100
 * clock and controls with real edges
 vclk clks 0 pulse(0 {vdd} {1/(2*fclock)} 200p 200p {1/(2*fclock) - 200p} {1/fclock})
 rclk clks clk 50
-vrst rsts 0 pwl(0 {vdd} 200p {vdd} 400p 0 600p 0 800p {vdd})
+vrst rsts 0 pwl(0 0 200p {vdd} 400p {vdd} 600p 0 800p 0 1n {vdd})
 rrst rsts rst_n 50
 vcancel cancels 0 {vdd}
 rcancel cancels cancel 50

@@ -16,17 +16,17 @@ The plan was reviewed before design by reviewers who had only the specification,
      - Integrator 1's inputs had no DC path, so the operating point left each OTA near a rail, and a mid-tone reset needed 230 clocks to ring down.
      - serious
      - While RST_N is low, reset switches tie the virtual grounds to VCMI and short the outputs of both integrators. The bench holds RST_N low for 20 clocks.
-     - generator bench, every corner and mismatch sample, starts from reset. The recorded run with RST_N asserted in mid-tone (reset_midtone) is not run yet.
+     - reset_midtone, recorded at typ: 227 mV before the reset, 0.07 mV two clocks after. The generator bench starts from a preset state, and benches/records/start230.sp starts from reset.
    * - 2
      - The start transient leaks 23 to 24 dB below its amplitude into bins 2 to 8, which the THD budget left out.
      - serious
      - The window starts 230 clocks after reset release and holds 36 samples.
-     - generator bench. The recorded run with the window at 300 clocks is not run yet.
+     - start230 at typ, 230 clocks from reset, agrees with the preset generator bench within 0.13 dB. The recorded run with the window at 300 clocks (window300) is not run yet.
    * - 3
      - An OTA offset of 5 to 10 mV times the number of units switched per step gives a second harmonic of −70 to −64 dBc.
      - serious
      - Every pair switches at every clock. An unselected pair holds its top plates at VCM and goes straight, so 78 units a side reach integrator 1 at every step.
-     - weight_array and weight_driver netlists; thd_mismatch row (5 seeds). The recorded run with a 10 mV offset at OTA1's input is not run yet.
+     - weight_array and weight_driver netlists; thd_mismatch row (5 seeds); offset10mv, recorded at typ: h2 −80.4 dBc with 10 mV at OTA1's input.
    * - 4
      - With a constant-gm bias, VDS,sat at 85 C, low resistors and 1.14 V is 1.43 times typical, so the cascodes leave saturation.
      - serious
@@ -40,7 +40,7 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 6
      - The CPU time of a generator run was estimated from too few timepoints a clock.
      - serious
-     - A 20-clock timing run was made first and sets the bench's minutes.
+     - A 20-clock timing run was made first (798 s). The generator bench now presets the integrators and starts its window 100 clocks after the first step, shown within 0.5 dB of the 230-clock start.
      - the timing run recorded in benches/generator.sp; CI wall time in the README.
    * - 7
      - The biquad capacitors were missing from the OTA load and settling budgets.

@@ -57,13 +57,13 @@ The OTA was first sized for a 110 µA tail. The integrator_settle bench then gav
 
 ## CMFB
 
-The CMFB has 6-unit sense capacitors from each output to cmc and 3-unit refresh capacitors. While p1 is high the refresh capacitors sit between vcm and vbn. While p2 is high they are placed across the sense capacitors. In steady state this holds v(cmc) − v(vbn) equal to the output common mode minus VCM. The sinks are split so that the OTA needs cmc within 3 to 9 mV of vbn at every corner, and that is the residual common-mode error at the outputs. The switches are tgate cells of 1 µm NMOS with 2 µm PMOS on the vcm/output side and 0.5 µm PMOS on the vbn/cmc side. They see at most 42 fF.
+The CMFB has 6-unit sense capacitors from each output to cmc and 3-unit refresh capacitors. While p1 is high the refresh capacitors sit between vcm and vbn. While p2 is high they are placed across the sense capacitors. In steady state this holds v(cmc) − v(vbn) equal to the output common mode minus VCM. The sinks are split so that the OTA needs cmc within 3 to 9 mV of vbn at every corner, and that is the residual common-mode error at the outputs. The switches are tgate cells of 1.8/2.6 µm on the vcm and output side and 0.5/0.3 µm on the vbn and cmc side. They see at most 42 fF.
 
 In ota_loop the CMFB's p1 and p2 pins take the same phases as the integrator's switches. In stage 1 the refresh capacitors therefore join the outputs during the transfer phase (p2), and in stage 2 during the hold phase (p2). The biquad must wire the CMFB the same way, or the bench must follow it.
 
 ## Loads in ota_loop
 
-The bench runs the OTA, the CMFB and the bias cell in the real feedback network with tgate switches held in their static states. The switches of A are 7.5/7.5 µm on the virtual-ground side (260 Ω at slow) and 100/100 µm on the output side (310 Ω at VDD/2, slow). Other switches on the 0.3 V side are 2.2/2.2 µm (970 Ω), those at mid-rail are 25/25 µm (1.2 kΩ at VDD/2) and the top-plate short is 20/40 µm (1.2 kΩ). Wiring is 50 fF on each virtual ground and 100 fF on each output. The unit is a 3 × 3 µm cap_cmim (13.98 fF).
+The bench runs the OTA, the CMFB and the bias cell in the real feedback network with tgate switches held in their static states, sized as in the biquad and the weight array (doc/blocks/switches.md). The switches of A are 9.6/0.3 µm on the virtual-ground side and 110/138 µm on the output side, C's are 2.4/0.3 and 24/34 µm, and F's are 0.6/0.3 and 5/8 µm. The weight array is lumped into one capacitor of 78 units a side, and each of its switches stands for the twelve pairs' switches in parallel (9.6/3.6 µm on the bottom plates, 6/108 µm for the top-plate short, 96/144 µm to VCM). Wiring is 50 fF on each virtual ground and 100 fF on each output. The unit is a 3 × 3 µm cap_cmim (13.98 fF).
 
 | Stage, phase | Virtual ground carries | Output carries |
 |---|---|---|
@@ -78,16 +78,16 @@ The loop gain is measured by double injection (a voltage run and a current run a
 
 | Bench, corner (schematic) | Stage | gain_db | pm_deg | cm_pm_deg |
 |---|---|---|---|---|
-| ota_loop, typ | 1 | 67.02 | 66.12 | 94.26 |
-| ota_loop, typ | 2 | 67.20 | 78.75 | 96.33 |
-| ota_loop, slow | 1 | 68.03 | 65.96 | 93.86 |
-| ota_loop, slow | 2 | 68.19 | 82.89 | 95.91 |
-| ota_loop, fast | 1 | 63.96 | 66.22 | 95.32 |
-| ota_loop, fast | 2 | 64.65 | 76.92 | 97.32 |
-| ota_loop, hot_low | 1 | 62.88 | 66.28 | 95.22 |
-| ota_loop, hot_low | 2 | 63.68 | 81.61 | 97.14 |
+| ota_loop, typ | 1 | 67.02 | 66.21 | 93.82 |
+| ota_loop, typ | 2 | 67.20 | 77.95 | 96.13 |
+| ota_loop, slow | 1 | 68.03 | 66.06 | 93.68 |
+| ota_loop, slow | 2 | 68.18 | 82.12 | 95.72 |
+| ota_loop, fast | 1 | 63.95 | 66.30 | 94.88 |
+| ota_loop, fast | 2 | 64.62 | 76.22 | 97.13 |
+| ota_loop, hot_low | 1 | 62.88 | 66.37 | 94.61 |
+| ota_loop, hot_low | 2 | 63.67 | 80.79 | 96.86 |
 
-The design targets of 62 dB, 65° and 55° are met at every corner, and so are the specification's rows. The margin to the 65° target is small (0.96° at slow).
+The design targets of 62 dB, 65° and 55° are met at every corner, and so are the specification's rows. The margin to the 65° target is small (1.06° at slow).
 
 The lowest gain is always at an end of the output swing, and the centre is 0.3 to 1.7 dB higher. The lowest differential margin of stage 1 is in its hold phase, where the crossover is 210 to 280 MHz against 45 to 65 MHz in transfer. In stage 2 the lowest margin is in the transfer phase with no external load (crossover 120 to 150 MHz), and the slowest loop is the hold phase with 1 pF and A (crossover 42 MHz at slow). The common-mode loops cross over between 14 and 59 MHz.
 
@@ -111,8 +111,8 @@ The startup bench ramps the supply from 0 to VDD in 10 µs and measures from the
 | integrator_settle, hot_low | 1 | 30.7 ns |
 | integrator_settle, hot_low | 2 | 15.4 ns |
 
-integrator_settle holds each integrator in its transfer phase with the ota_loop loads (stage 2 with 1 pF) and steps the charge in through the switches with 200 ps edges. Stage 1 takes a step of vref/2 a side on the 78 weight units, and stage 2 a step of 0.15 V a side on C. It is a recorded run with no row. It contains no slewing from a larger step and no clock feedthrough. Stage 1 at slow meets the 40 ns target with only 1.1 ns to spare.
+integrator_settle holds each integrator in its transfer phase with the ota_loop loads (stage 2 with 1 pF) and steps the charge in through the switches with 200 ps edges. Stage 1 takes a step of vref/2 a side on the 78 weight units, and stage 2 a step of 0.15 V a side on C. It is a recorded run with no row. Its switches are still the earlier estimates (7.5 µm for A's virtual-ground side, 25 µm at mid-rail, 2.2 µm on the 0.3 V side), not the final sizes of the biquad, and it has not been rerun with them. It contains no slewing from a larger step and no clock feedthrough. Stage 1 at slow meets the 40 ns target with only 1.1 ns to spare.
 
 ## Not covered
 
-The bias, OTA and CMFB were not run with mismatch, and the common-mode error of 3 to 9 mV comes from the nominal mirror ratios only. The switch sizes in the benches stand in for the biquad's own switches and must be replaced by them when those are fixed. The CMFB was checked in static phases only. Its clocked behaviour, the charge injection of its switches and the VCM and VCMI disturbance from the full network are left to the biquad and generator benches.
+The bias, OTA and CMFB were not run with mismatch, and the common-mode error of 3 to 9 mV comes from the nominal mirror ratios only. The CMFB was checked in static phases only. Its clocked behaviour, the charge injection of its switches and the VCM and VCMI disturbance from the full network are left to the biquad and generator benches.

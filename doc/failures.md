@@ -10,6 +10,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The first preset start lost its differential state in the first clock.** The CMFB control nodes started at 0.24 V, so both integrators' outputs rose to 0.85 V in common mode and dragged the virtual grounds to 0.5 V, which turned the PMOS input pairs off for several clocks. Fix: the CMFB control nodes start at 0.32 V, near vbn.
 
+**Trapezoidal integration stopped the mismatch samples.** All five mismatch samples at typ stopped with a time step too small near 15 µs, and the nominal start from reset at typ ran past the bench's 30 minutes. Fix: the generator bench uses gear integration at reltol 1e-3, and a start from reset takes 286 clocks, so the bench presets both integrators to the ideal steady state and starts its window 100 clocks after the first step (within 0.13 dB of the start from reset at typ).
+
+**The preset start left the sequencer unknown.** With RST_N low only in the operating point, Icarus saw no reset edge, so every sign stayed unknown and the weights moved no charge (the output only rang down). Fix: RST_N pulses low again for 0.4 ns after time zero, which the sequencer sees as an edge, and the integrators lose no measurable state in that time.
+
+**The preset operating point failed at slow,** with RST_N low or high in the operating point. Fix: `.nodeset` on the bias lines near their value at every corner.
+
 ## Analog core
 
 **Gain of 44.6 dB in the first folded cascode.** The sg13_lv NMOS gives gm/gds of only 15 to 40 at the drain voltages available. Fix: each NMOS cascode is regulated by a booster.

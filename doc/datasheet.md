@@ -1,6 +1,6 @@
 # Cobwave datasheet
 
-Cobwave makes a 0.5 Vpp differential sine at fclk/18 from a DC reference, for the built-in self-test of filters and ADCs. A fully differential switched-capacitor Fleischer-Laker low-pass biquad, tuned to fclk/18 with Q = 5, is driven by a programmable input branch instead of an input signal. At each of the 18 steps of a tone period the sequencer connects three identical sets of sine-weighted capacitors, one for the step q and one each for q+2 and q−2. The charge that enters the biquad is then 1+2cos40° = 2.532 times the step's sine, and the third harmonic of every weight error that the three sets share cancels. The biquad keeps the fundamental and attenuates what is left. Everything runs from one 1.2 V supply (1.14 to 1.26 V, 0 to 85 °C) on sg13_lv devices.
+Cobwave makes a 0.5 Vpp differential sine at fclk/18 from a DC reference, for the built-in self-test of filters and ADCs. A fully differential switched-capacitor Fleischer-Laker low-pass biquad, tuned to fclk/18 with Q = 5, is driven by a programmable input branch instead of an input signal. At each of the 18 steps of a tone period the sequencer connects three identical sets of sine-weighted capacitors, one for the step q and one each for q+2 and q−2. The charge that enters the biquad is then 1+2cos40° = 2.532 times the step's sine, and the third harmonic of every weight error that the three sets share cancels. The biquad keeps the fundamental and attenuates what is left. Everything runs from one 1.2 V supply (1.14 to 1.26 V, 0 to 85 °C) on sg13_lv devices. The cancellation of harmonics by shifted, sine-weighted input sets follows Barragan, Leger, Vazquez and Rueda, "On-Chip Sinusoidal Signal Generation with Harmonic Cancellation for Analog and Mixed-Signal BIST Applications".
 
 ## Ports
 

@@ -18,19 +18,21 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-All figures come from the schematic (no layout yet), simulated in ngspice 45 with the kit's models through `signoff sim` on the benches named. The generator figures are from the generator bench (preset start, window 100 clocks after the first step). The CI run of `signoff run` repeats every row at every corner and adds five mismatch samples at typ and the 20 MHz point at slow. Its report is build/signoff/cobwave/report.json.
+All figures come from the schematic (the weight array has no layout yet), simulated in ngspice 45 with the kit's models. They are the figures of one run of .ci/run (`signoff run signoff/cobwave.toml`) on a clean clone. The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step (doc/datasheet.md gives the reason and the comparison with a start from reset).
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
-| THD, generator.thd_dbc | ≤ −60 dBc | −77.8 | in CI | −84.3 | −73.7 |
-| Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.4989 | in CI | 0.4983 | 0.4971 |
-| Supply current, generator.idd_ma (typ row) | ≤ 1.7 mA | 0.754 | | 1.091 | 0.934 |
+| THD, generator.thd_dbc | ≤ −60 dBc | −77.9 | −67.9 | −83.7 | −73.3 |
+| Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.4989 | 0.4987 | 0.4983 | 0.4971 |
+| THD with mismatch, 5 fixed seeds, worst | ≤ −60 dBc | −75.6 | | | |
+| Supply current, generator.idd_ma | ≤ 1.7 mA at typ | 0.754 | 0.571 | 1.091 | 0.934 |
 | OTA DC gain, stage 1 / 2, ota_loop | ≥ 55 dB | 67.0 / 67.2 | 68.0 / 68.2 | 63.9 / 64.6 | 62.9 / 63.7 |
 | Phase margin, stage 1 / 2, ota_loop | ≥ 60° | 66.2 / 77.9 | 66.1 / 82.1 | 66.3 / 76.2 | 66.4 / 80.8 |
 | CMFB phase margin, stage 1 / 2, ota_loop | ≥ 45° | 93.8 / 96.1 | 93.7 / 95.7 | 94.9 / 97.1 | 94.6 / 96.9 |
 | Bias start-up, startup.settle_us | ≤ 10 µs | 0.785 | 0.815 | 0.745 | 0.810 |
+| THD at 20 MHz (stretch), generator.thd_dbc | ≤ −60 dBc | | −60.6 | | |
 
-The slow-corner generator run did not finish before this table was written (its operating point needed the bias start values now in the bench), so its figures come from CI only. The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and are listed in signoff/pending, together with the layout of the weight array and the planted faults.
+The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and stand in signoff/pending, together with the layout of the weight array and the planted faults, so the run ends in SIGNOFF OPEN.
 
 ## Using it
 
@@ -45,7 +47,7 @@ Both commands install the Python packages they use (numpy, pytest, matplotlib) w
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took CI_MINUTES minutes on this machine (8 cores), most of it in the ten generator runs.
+CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took 51 minutes on this machine (8 cores), most of it in the ten generator runs.
 
 ## Layout of the repository
 

@@ -78,13 +78,16 @@ doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/bl
 
 | Figure | Run (schematic) | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
-| THD (dBc) | generator, preset start | −77.8 | in CI | −84.3 | −73.7 |
-| fundamental (Vpp) | generator, preset start | 0.4989 | in CI | 0.4983 | 0.4971 |
-| supply current (mA) | generator, preset start | 0.754 | in CI | 1.091 | 0.934 |
+| THD (dBc) | generator, preset start, CI | −77.9 | −67.9 | −83.7 | −73.3 |
+| third harmonic (dBc) | generator, preset start, CI | −80.0 | −68.4 | −89.1 | −73.7 |
+| fundamental (Vpp) | generator, preset start, CI | 0.4989 | 0.4987 | 0.4983 | 0.4971 |
+| supply current (mA) | generator, preset start, CI | 0.754 | 0.571 | 1.091 | 0.934 |
+| THD (dBc), worst of 5 mismatch seeds | generator, preset start, CI | −75.6 | | | |
+| THD (dBc), 20 MHz | generator, preset start, CI | | −60.6 | | |
 | THD (dBc) | start230, 230 clocks from reset | −77.9 (gear) | not run | −77.9 (trap) | −85.8 (trap) |
 | fundamental (Vpp) | start230, 230 clocks from reset | 0.4988 (gear) | not run | 0.4981 (trap) | 0.4971 (trap) |
 
-The generator bench presets both integrators to the ideal steady state (tools/biquad_design.py) and starts its window 100 clocks after the first step, because a start from reset took 51 minutes at typ with eight other runs on the machine. At typ the preset start agrees with the start from reset within 0.13 dB in THD and 0.02 percent in amplitude, both with gear integration at reltol 1e-3. The start230 runs at fast and hot_low used trapezoidal integration, which failed with a too-small time step on the mismatch samples, and they differ from the preset runs by 6 and 12 dB in THD. Every one of these figures is at least 13 dB inside the limit, and the third and fifth harmonics dominate (h3 −80 dBc and h5 −82 dBc at typ).
+The generator bench presets both integrators to the ideal steady state (tools/biquad_design.py) and starts its window 100 clocks after the first step, because a start from reset took 51 minutes at typ with eight other runs on the machine. At typ the preset start agrees with the start from reset within 0.13 dB in THD and 0.02 percent in amplitude, both with gear integration at reltol 1e-3. The start230 runs at fast and hot_low used trapezoidal integration, which failed with a too-small time step on the mismatch samples, and they differ from the preset runs by 6 and 12 dB in THD. The third harmonic dominates at every corner. At slow it reaches −68.4 dBc, above the −71.8 dBc that the plan's budget allows for the third harmonic, which points at settling or switch resistance at slow and has not been traced yet. The 20 MHz point at slow meets its stretch row by 0.6 dB.
 
 | Recorded run (schematic, typ) | Result |
 |---|---|

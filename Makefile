@@ -36,7 +36,7 @@ signoff: all
 test: deps all pytest signoff
 
 run: deps all
-	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ --samples 0
 	PYTHONPATH=. $(PYTHON) tools/plot_tone.py $(TYP_RUN)/samples.txt doc/tone_typ.png
 
 clean:

@@ -7,8 +7,8 @@ Cobwave generator: tone, THD and supply current
 .option num_threads=1 method=gear reltol=1e-3 rshunt=1e12
 
 * Timing run, typ, 20 clocks from reset with gear and reltol 1e-4: 798 s, 1,300
-* timepoints a clock. With xtrtol 7, trap and reltol 1e-3 a 286-clock start from
-* reset still takes about 30 minutes, so this bench presets both integrators to the
+* timepoints a clock. With xtrtol 7, gear and reltol 1e-3 a 286-clock start from
+* reset still took 51 minutes at typ, so this bench presets both integrators to the
 * ideal steady state and starts its window 100 clocks after the first step.
 * benches/records/start230.sp is the same circuit from reset with 230 clocks.
 

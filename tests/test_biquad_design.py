@@ -55,3 +55,14 @@ def test_weight_array_units_per_pair():
                 found = re.findall(rf"^xc_{set_name}{weight}{side}\d+ ", text, re.MULTILINE)
                 assert len(found) == units
     assert len(re.findall(r"cap_cmim w=3u l=3u$", text, re.MULTILINE)) == 2 * 3 * 26
+
+
+def test_generator_preset_matches_the_charge_equations():
+    # The netlist's V1 has the opposite sign of the equations' V1, Vo the same.
+    v1, vo = design.preset(design.netlist_caps(ROOT / "spice/biquad.sp"))
+    deck = (ROOT / "benches/generator.sp").read_text()
+    first = re.search(r"v\(xdut\.xfilter\.v1p\)=\{vdd/2 \+ ([0-9.]+)\*vref\}", deck)
+    output = re.search(r"v\(outp\)=\{vdd/2 - ([0-9.]+)\*vref\}", deck)
+    assert first and output
+    assert abs(float(first.group(1)) - (-v1 / 2)) < 1e-4
+    assert abs(float(output.group(1)) - (-vo / 2)) < 1e-4

@@ -46,22 +46,43 @@ def targets():
     return f_over_b, ac_over_db
 
 
-def response(caps, vref=0.25, clocks=STEPS * 60, cancel=True):
-    """Integrator outputs from the charge equations, last two tone periods.
+def clock(caps, v1, vo, charge):
+    """One clock of the charge equations; charge is the weights' units times Vref.
 
     p1: B (Vo[n] - Vo[n-1]) = C V1[n-1] - F Vo[n]
     p2: D (V1[n] - V1[n-1]) = -A Vo[n] + x[n] Vref
     """
-    a, b, c, d, f = (caps[key] for key in "ABCDF")
+    vo = (caps["B"] * vo + caps["C"] * v1) / (caps["B"] + caps["F"])
+    v1 = v1 + (-caps["A"] * vo + charge) / caps["D"]
+    return v1, vo
+
+
+def response(caps, vref=0.25, clocks=STEPS * 60, cancel=True):
+    """Integrator outputs from the charge equations, last two tone periods."""
     x = input_units(cancel)
     v1 = vo = 0.0
     out, first = [], []
     for n in range(clocks):
-        vo = (b * vo + c * v1) / (b + f)
-        v1 = v1 + (-a * vo + x[n % STEPS] * vref) / d
+        v1, vo = clock(caps, v1, vo, x[n % STEPS] * vref)
         out.append(vo)
         first.append(v1)
     return np.array(out[-2 * STEPS:]), np.array(first[-2 * STEPS:])
+
+
+def preset(caps, idle_clocks=2, vref=1.0):
+    """Integrator states (V1, Vo) for a start that is already in steady state.
+
+    The sequencer plays nothing for idle_clocks clocks after reset and then
+    starts at step 1. The state returned, run freely through the idle clocks,
+    lands on the periodic steady state just ahead of step 1.
+    """
+    x = input_units()
+    v1 = vo = 0.0
+    for n in range(STEPS * 200):
+        v1, vo = clock(caps, v1, vo, x[(n + 1) % STEPS] * vref)
+    # free response over the idle clocks, inverted
+    free = np.column_stack([clock(caps, *np.eye(2)[k], 0.0) for k in range(2)])
+    return np.linalg.solve(np.linalg.matrix_power(free, idle_clocks), np.array([v1, vo]))
 
 
 def amplitude(samples):
@@ -97,27 +118,3 @@ def main(path="spice/biquad.sp"):
 if __name__ == "__main__":
     main(*sys.argv[1:])
 
-
-def preset(caps, idle_clocks=2, vref=1.0):
-    """Integrator states (V1, Vo) for a start that is already in steady state.
-
-    The sequencer plays nothing for idle_clocks clocks after reset and then
-    starts at step 1. The state returned, run freely through the idle clocks,
-    lands on the periodic steady state just ahead of step 1.
-    """
-    a, b, c, d, f = (caps[key] for key in "ABCDF")
-    x = input_units()
-
-    def clock(state, units):
-        v1, vo = state
-        vo = (b * vo + c * v1) / (b + f)
-        v1 = v1 + (-a * vo + units * vref) / d
-        return np.array([v1, vo])
-
-    # steady state just before step 1
-    state = np.zeros(2)
-    for n in range(STEPS * 200):
-        state = clock(state, x[(n + 1) % STEPS])
-    # free response over the idle clocks, inverted
-    free = np.column_stack([clock(np.eye(2)[k], 0.0) for k in range(2)])
-    return np.linalg.solve(np.linalg.matrix_power(free, idle_clocks), state)

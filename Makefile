@@ -3,9 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ
+TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ_fclk_10000000.0
 
-.PHONY: all deps rtl netlists test pytest signoff run records clean
+.PHONY: all deps rtl netlists test pytest signoff run records record-decks clean
 
 all: rtl netlists
 
@@ -35,8 +35,10 @@ signoff: all
 
 test: deps all pytest signoff
 
+# The 20 MHz row would add a second generator run, so the clock is pinned to 10 MHz.
 run: deps all
-	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ --samples 0
+	@echo "make run: one generator run at typ, 10 MHz, schematic; about 20 minutes on one core"
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ --samples 0 --at fclk=10e6
 	PYTHONPATH=. $(PYTHON) tools/plot_tone.py $(TYP_RUN)/samples.txt doc/tone_typ.png
 
 clean:
@@ -44,10 +46,23 @@ clean:
 
 # Recorded runs of the design review (slow, not in CI)
 RECORDS := benches/records/records.toml
+RECORD_DECKS := build/records/window300.sp build/records/offset10mv.sp \
+  build/records/tight.sp build/records/start230_tight.sp
 
 build/records/window300.sp: benches/records/start230.sp
 	mkdir -p $(@D)
 	sed 's/nrun=230/nrun=300/' $< > $@
+
+# reference runs: the CI setting with reltol ten times tighter
+build/records/tight.sp: benches/generator.sp
+	mkdir -p $(@D)
+	sed 's/reltol=1e-3/reltol=1e-4/' $< > $@
+	grep -q 'reltol=1e-4' $@
+
+build/records/start230_tight.sp: benches/records/start230.sp
+	mkdir -p $(@D)
+	sed 's/reltol=1e-3/reltol=1e-4/' $< > $@
+	grep -q 'reltol=1e-4' $@
 
 build/records/biquad_offset.sp: spice/biquad.sp
 	mkdir -p $(@D)
@@ -57,10 +72,20 @@ build/records/offset10mv.sp: benches/generator.sp build/records/biquad_offset.sp
 	mkdir -p $(@D)
 	sed 's#^.include $$ROOT/spice/biquad.sp#.include $$ROOT/build/records/biquad_offset.sp#' $< > $@
 
-records: all build/records/window300.sp build/records/offset10mv.sp
-	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ
-	$(SIGNOFF) sim $(RECORDS) start230 --corner typ
-	$(SIGNOFF) sim $(RECORDS) window300 --corner typ
-	$(SIGNOFF) sim $(RECORDS) offset10mv --corner typ
-	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1
-	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=2
+record-decks: $(RECORD_DECKS)
+
+# Each line is one folder under build/records/, so the runs can go side by side.
+records: all record-decks
+	$(SIGNOFF) sim $(RECORDS) tight --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --out build/records/tight
+	$(SIGNOFF) sim $(RECORDS) tight --corner typ --samples 5 --at fclk=10e6 --out build/records/tight_mismatch
+	$(SIGNOFF) sim $(RECORDS) tight --corner slow --samples 0 --at fclk=20e6 --out build/records/tight_20mhz
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ --samples 5 --at fclk=10e6 --out build/records/generator_mismatch
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --out build/records/generator
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow --samples 0 --at fclk=20e6 --out build/records/generator_20mhz
+	$(SIGNOFF) sim $(RECORDS) start230 --corner typ,slow,fast,hot_low --out build/records/start230
+	$(SIGNOFF) sim $(RECORDS) window300 --corner typ --out build/records/window300
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow,fast --samples 0 --at fclk=5e6 --out build/records/clock5mhz
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow,fast --samples 0 --at vref=0.125 --at fclk=10e6 --out build/records/vref125
+	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ --out build/records/reset_midtone
+	$(SIGNOFF) sim $(RECORDS) offset10mv --corner typ --out build/records/offset10mv
+	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1,2 --out build/records/integrator_settle

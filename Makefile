@@ -5,9 +5,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ
 
-.PHONY: all deps rtl netlists test pytest signoff run records clean
+.PHONY: all deps rtl netlists layout test pytest signoff run records clean
 
-all: rtl netlists
+all: rtl netlists build/layout/weight_array.gds
 
 deps:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -23,6 +23,21 @@ netlists:
 	mkdir -p build/netlists
 	$(PYTHON) tools/weight_array.py build/netlists/weight_array.sp
 	cmp build/netlists/weight_array.sp spice/weight_array.sp
+
+# weight array layout from the kit's generators
+KIT_MAGIC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
+
+layout: build/layout/weight_array.gds doc/weight_array_layout.png
+
+build/layout/weight_array.gds: layout/weight_array.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/weight_array.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { cat $(@D)/magic.log; echo "no GDS written"; exit 1; }
+
+doc/weight_array_layout.png: build/layout/weight_array.gds tools/layout_png.py
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ -rd width=1600
 
 pytest:
 	$(PYTHON) -m pytest -q tests

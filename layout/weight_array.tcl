@@ -1,0 +1,332 @@
+# Magic script: the weight array of spice/weight_array.sp, drawn from the kit's generators
+# Run from the output folder: magic -dnull -noconsole -rcfile <kit magicrc> weight_array.tcl
+
+drc off
+units microns
+cellname create weight_array
+load weight_array
+
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc tag {name layer x0 y0 x1 y1 {port 0}} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    if {$port} {
+        select area label
+        port make
+        select clear
+    }
+}
+
+# Place a generated cell with its origin at x y.
+proc place {cell x y} {
+    global origin
+    lassign $origin($cell) dx dy
+    set x0 [expr {$x + $dx}]
+    set y0 [expr {$y + $dy}]
+    box values ${x0}um ${y0}um ${x0}um ${y0}um
+    getcell $cell
+    load weight_array
+}
+
+proc generate {device args} {
+    global origin
+    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
+    load $cell
+    select top cell
+    lassign [box values] x0 y0
+    set origin($cell) [list $x0 $y0]
+    load weight_array
+    return $cell
+}
+
+set pitch 4.8
+set unit [generate cap_cmim w 3 l 3 doports 0]
+array set finger {}
+proc finger {type w} {
+    global finger
+    if {![info exists finger($type,$w)]} {
+        set finger($type,$w) [generate sg13_lv_$type w $w l 0.13 nf 1 topc 1 botc 0 \
+                                  viagate 0 doports 0 guard 0]
+    }
+    return $finger($type,$w)
+}
+
+# Floorplan
+# Columns 0 and 91 and rows 0 and 4 are the dummy ring. Columns 1-18 and 73-90 are spare
+# dummies for a second cancellation pair. Columns 19-72 hold the weights, three units a
+# column, with each pair's P and N columns mirrored about the centre.
+set columns 92
+set rows 5
+set first 19
+set mirror [expr {$first + 72}]
+set top [expr {($rows - 1) * $pitch}]
+set right [expr {($columns - 1) * $pitch}]
+set pairs {}
+foreach set_name {c a b} {
+    foreach weight {1 2 3 4} { lappend pairs $set_name$weight }
+}
+
+set items {{1 0} {2 0} {3 0} {4 0} {2 1} {3 1} {4 1} {3 2} {4 2}}
+set order {c a b}
+array set column {}
+for {set k 0} {$k < 9} {incr k} {
+    lassign [lindex $items $k] weight j
+    set units [expr {($weight == 3 && $j == 2) ? 2 : 3}]
+    for {set i 0} {$i < 3} {incr i} {
+        set set_name [lindex $order [expr {($i + $k) % 3}]]
+        set left [expr {$first + 3 * $k + $i}]
+        set near [expr {$j % 2 ? "n" : "p"}]
+        set far [expr {$j % 2 ? "p" : "n"}]
+        set column($left) [list $set_name$weight $near $units]
+        set column([expr {$mirror - $left}]) [list $set_name$weight $far $units]
+    }
+}
+
+# Units
+for {set c 0} {$c < $columns} {incr c} {
+    for {set r 0} {$r < $rows} {incr r} {
+        place $unit [expr {$c * $pitch}] [expr {$r * $pitch}]
+    }
+}
+
+# Dummy ring and spare columns: plates joined, both on vss
+rect m5 -2.1 -2.1 [expr {$right + 2.1}] 2.1
+rect m5 -2.1 [expr {$top - 2.1}] [expr {$right + 2.1}] [expr {$top + 2.1}]
+rect m6 -1.3 -1.3 [expr {$right + 1.3}] 1.3
+rect m6 -1.3 [expr {$top - 1.3}] [expr {$right + 1.3}] [expr {$top + 1.3}]
+for {set c 0} {$c < $columns} {incr c} {
+    if {[info exists column($c)]} continue
+    set x [expr {$c * $pitch}]
+    rect m5 [expr {$x - 2.1}] -2.1 [expr {$x + 2.1}] [expr {$top + 2.1}]
+    rect m6 [expr {$x - 1.3}] -1.3 [expr {$x + 1.3}] [expr {$top + 1.3}]
+}
+
+# Weights: bottom plates (m5) leave south on metal4, top plates (TopMetal1) north on TopMetal2
+set south_stub 3.05
+set stack [expr {$top + 4.2}]
+foreach c [array names column] {
+    lassign $column($c) pair side units
+    set x [expr {$c * $pitch}]
+    set upper [expr {$units * $pitch}]
+    rect m5 [expr {$x - 2.1}] [expr {$pitch - 2.1}] [expr {$x + 2.1}] [expr {$upper + 2.1}]
+    rect m6 [expr {$x - 1.3}] [expr {$pitch - 1.3}] [expr {$x + 1.3}] [expr {$upper + 1.3}]
+    if {$units < 3} {
+        # missing unit of the 8-unit weight: a dummy joined to the ring
+        rect m5 [expr {$x - 2.1}] [expr {$top - $pitch - 2.1}] [expr {$x + 2.1}] $top
+        rect m6 [expr {$x - 1.3}] [expr {$top - $pitch - 1.3}] [expr {$x + 1.3}] $top
+    }
+    rect via4 [expr {$x - 0.5}] 2.75 [expr {$x + 0.5}] $south_stub
+    rect via6 [expr {$x - 0.95}] [expr {$upper - 0.95}] [expr {$x + 0.95}] [expr {$upper + 0.95}]
+    rect m7 [expr {$x - 1.0}] [expr {$upper - 1.0}] [expr {$x + 1.0}] [expr {$stack + 1.0}]
+    rect via6 [expr {$x - 0.95}] [expr {$stack - 0.95}] [expr {$x + 0.95}] [expr {$stack + 0.95}]
+    rect m6 [expr {$x - 1.0}] [expr {$stack - 1.0}] [expr {$x + 1.0}] [expr {$stack + 1.0}]
+    rect via5 [expr {$x - 0.6}] [expr {$stack - 0.6}] [expr {$x + 0.6}] [expr {$stack + 0.6}]
+    rect m5 [expr {$x - 1.0}] [expr {$stack - 1.0}] [expr {$x + 1.0}] [expr {$stack + 1.0}]
+    rect via4 [expr {$x - 0.3}] [expr {$stack - 0.3}] [expr {$x + 0.3}] [expr {$stack + 0.3}]
+}
+
+# Buses on fixed metal3 tracks, one net a track
+# The P nets of every pair sit together, apart from the N nets, and vcmi parts vgp from vgn, so
+# that few neighbouring tracks are on opposite virtual grounds in p2.
+set track_pitch 1.2
+set south_bus -4.0
+set north_bus [expr {$top + 6.8}]
+array set track {}
+set t 0
+foreach net [concat [lmap p $pairs {string cat tp_ $p}] [lmap p $pairs {string cat tn_ $p}] {vcm vrefp vrefn}] {
+    set track($net) [expr {$south_bus - $t * $track_pitch}]
+    incr t
+}
+set t 0
+foreach net [concat [lmap p $pairs {string cat bp_ $p}] [lmap p $pairs {string cat bn_ $p}] {vgp vcmi vgn}] {
+    set track($net) [expr {$north_bus + $t * $track_pitch}]
+    incr t
+}
+set south_edge [expr {$south_bus - ($t - 1) * $track_pitch - 0.2}]
+set north_edge [expr {$north_bus + ($t - 1) * $track_pitch + 0.2}]
+
+# A track runs from its westmost to its eastmost tap.
+proc tap {net x0 x1} {
+    global span
+    if {[info exists span($net)]} {
+        lassign $span($net) lo hi
+        set x0 [expr {min($x0, $lo)}]
+        set x1 [expr {max($x1, $hi)}]
+    }
+    set span($net) [list $x0 $x1]
+}
+
+# Array stubs down to their tracks
+foreach c [array names column] {
+    lassign $column($c) pair side units
+    set x [expr {$c * $pitch}]
+    set y $track(t${side}_$pair)
+    rect m4 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] $south_stub
+    rect via3 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+    tap t${side}_$pair [expr {$x - 0.5}] [expr {$x + 0.5}]
+    set y $track(b${side}_$pair)
+    rect m4 [expr {$x - 0.5}] [expr {$stack - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+    tap b${side}_$pair [expr {$x - 0.5}] [expr {$x + 0.5}]
+}
+
+# Switch rows
+# A slice is one transmission gate: metal2 risers for a and b at its ends, single-finger
+# devices between them on a 1.1 um pitch, drains and sources gathered on metal3 lines below
+# the fingers, gates on a metal1 line above them that the slice shares with its twin.
+set finger_pitch 1.1
+
+proc device_row {type x_a x_b sizes gate line_a line_b} {
+    global finger_pitch
+    lassign $sizes w count
+    set cell [finger $type $w]
+    set base [expr {$gate - $w / 2.0 - 0.125}]
+        for {set f 0} {$f < $count} {incr f} {
+        set x [expr {$x_a + 0.8 + $f * $finger_pitch}]
+        place $cell $x $base
+        set xs [expr {$x - 0.255}]
+        set xd [expr {$x + 0.255}]
+        if {$w < 0.5} {
+            # the generator's contact pads on a narrow finger are under the metal1 minimum area
+            rect m1 [expr {$xs - 0.15}] [expr {$base - 0.35}] [expr {$xs + 0.15}] $base
+            rect m1 [expr {$xd - 0.15}] [expr {$base - 0.35}] [expr {$xd + 0.15}] $base
+        }
+        rect m2 [expr {$xs - 0.1}] [expr {$line_a - 0.2}] [expr {$xs + 0.1}] [expr {$base}]
+        rect via2 [expr {$xs - 0.1}] [expr {$line_a - 0.1}] [expr {$xs + 0.1}] [expr {$line_a + 0.1}]
+        rect m2 [expr {$xd - 0.1}] [expr {$line_b - 0.2}] [expr {$xd + 0.1}] [expr {$base}]
+        rect via2 [expr {$xd - 0.1}] [expr {$line_b - 0.1}] [expr {$xd + 0.1}] [expr {$line_b + 0.1}]
+    }
+    set last [expr {$x_a + 0.8 + ($count - 1) * $finger_pitch}]
+    rect m3 [expr {$x_a - 0.15}] [expr {$line_a - 0.2}] [expr {$last - 0.155}] [expr {$line_a + 0.2}]
+    rect m3 [expr {$x_a + 0.445}] [expr {$line_b - 0.2}] [expr {$x_b + 0.15}] [expr {$line_b + 0.2}]
+    rect via2 [expr {$x_a - 0.15}] [expr {$line_a - 0.2}] [expr {$x_a + 0.15}] [expr {$line_a + 0.2}]
+    rect via2 [expr {$x_b - 0.15}] [expr {$line_b - 0.2}] [expr {$x_b + 0.15}] [expr {$line_b + 0.2}]
+}
+
+# rows: name -> gate and line heights of nmos and pmos, riser ends, rails
+# heights below the south buses and above the north ones
+set row(south) [lmap v {-6.2 -9.1 -9.9  -1.7 -4.6 -5.4  -10.15  {-11.1 -10.3} {-1.2 -0.4} {-4.4 0.1}} {
+    lmap y $v {expr {$south_edge + $y}}
+}]
+set row(north) [lmap v {5.0 3.0 2.2  8.3 7.0 6.2  7.25  {0.6 1.4} {9.0 9.8} {5.5 10.3}} {
+    lmap y $v {expr {$north_edge + $y}}
+}]
+
+set slices(south) {
+    ref {{p vrefp tp {0.3 1} {1.8 2}} {n vrefn tn {1.5 2} {0.3 1}}}
+    cm {{p vcm tp {2.0 4} {2.0 6}} {n vcm tn {2.0 4} {2.0 6}}}
+    sht {{p tp tn {0.5 1} {1.8 5}}}
+}
+set slices(north) {
+    bot {{p vcmi bp {0.8 1} {0.3 1}} {n vcmi bn {0.8 1} {0.3 1}}}
+    str {{p bp vgp {0.8 1} {0.3 1}} {n bn vgn {0.8 1} {0.3 1}}}
+    crs {{p bp vgn {0.8 1} {0.3 1}} {n bn vgp {0.8 1} {0.3 1}}}
+}
+
+proc net_of {name pair} {
+    if {[string match {v*} $name]} { return $name }
+    return ${name}_$pair
+}
+
+# Each switch row is centred under the weights.
+proc row_width {side} {
+    global slices finger_pitch
+    set width 0.0
+    foreach {signal group} $slices($side) {
+        foreach slice $group {
+            lassign $slice half a b nsize psize
+            set count [expr {max([lindex $nsize 1], [lindex $psize 1])}]
+            set width [expr {$width + 2.3 + ($count - 1) * $finger_pitch}]
+        }
+    }
+    return [expr {12 * ($width + 0.7) - 1.4}]
+}
+
+foreach side {south north} {
+    lassign $row($side) gate_n line_an line_bn gate_p line_ap line_bp riser_end rail_ss rail_dd well
+    set x [expr {round((($first + $mirror) * $pitch - [row_width $side]) / 2.0 / 0.05) * 0.05}]
+    set x_start $x
+    foreach weight {1 2 3 4} {
+        foreach set_name {c a b} {
+            set pair $set_name$weight
+            foreach {signal group} $slices($side) {
+                set x_first $x
+                foreach slice $group {
+                    lassign $slice half a b nsize psize
+                    set count [expr {max([lindex $nsize 1], [lindex $psize 1])}]
+                    set x_a $x
+                    set x_b [expr {$x + 1.6 + ($count - 1) * $finger_pitch}]
+                    device_row nmos $x_a $x_b $nsize $gate_n $line_an $line_bn
+                    device_row pmos $x_a $x_b $psize $gate_p $line_ap $line_bp
+                    foreach {riser net} [list $x_a [net_of $a $pair] $x_b [net_of $b $pair]] {
+                        set y $track($net)
+                        if {$side eq "south"} {
+                            rect m2 [expr {$riser - 0.15}] $riser_end [expr {$riser + 0.15}] [expr {$y + 0.2}]
+                        } else {
+                            rect m2 [expr {$riser - 0.15}] [expr {$y - 0.2}] [expr {$riser + 0.15}] $riser_end
+                        }
+                        rect via2 [expr {$riser - 0.15}] [expr {$y - 0.2}] [expr {$riser + 0.15}] [expr {$y + 0.2}]
+                        tap $net [expr {$riser - 0.15}] [expr {$riser + 0.15}]
+                    }
+                    set x_last [expr {$x_b - 0.8}]
+                    set x [expr {$x_b + 0.7}]
+                }
+                # shared gate lines, labelled as the subcircuit's control ports
+                foreach {gate name} [list $gate_n ${signal}_$pair $gate_p ${signal}b_$pair] {
+                    set x0 [expr {$x_first + 0.37}]
+                    set x1 [expr {$x_last + 0.43}]
+                    rect m1 $x0 [expr {$gate - 0.08}] $x1 [expr {$gate + 0.12}]
+                    tag $name m1 $x0 [expr {$gate - 0.08}] [expr {$x0 + 0.2}] [expr {$gate + 0.12}] 1
+                }
+            }
+            set x [expr {$x + 0.7}]
+        }
+    }
+    set x_end $x
+
+    # wells and taps
+    lassign $well y0 y1
+    rect nwell [expr {$x_start - 5.0}] $y0 [expr {$x_end + 5.0}] $y1
+    lassign $rail_dd y0 y1
+    rect m1 -9.5 $y0 [expr {$x_end + 4.5}] $y1
+    rect nsc [expr {$x_start - 4.0}] $y0 [expr {$x_end + 4.0}] $y1
+    lassign $rail_ss y0 y1
+    rect m1 -12.5 $y0 [expr {$x_end + 4.5}] $y1
+    rect psc [expr {$x_start - 4.0}] $y0 [expr {$x_end + 4.0}] $y1
+}
+
+foreach net [array names track] {
+    set y $track($net)
+    lassign $span($net) x0 x1
+    rect m3 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    set port [string match {v*} $net]
+    tag $net m3 $x0 [expr {$y - 0.2}] [expr {$x0 + 0.3}] [expr {$y + 0.2}] $port
+}
+
+# Supplies: both rows joined west of the array, ring tied to vss
+lassign $row(south) - - - - - - - rail_ss_s rail_dd_s
+lassign $row(north) - - - - - - - rail_ss_n rail_dd_n
+rect m2 -9.0 [lindex $rail_dd_s 0] -7.0 [lindex $rail_dd_n 1]
+rect via1 -9.0 [lindex $rail_dd_s 0] -7.0 [lindex $rail_dd_s 1]
+rect via1 -9.0 [lindex $rail_dd_n 0] -7.0 [lindex $rail_dd_n 1]
+rect m2 -12.0 [lindex $rail_ss_s 0] -10.0 [lindex $rail_ss_n 1]
+rect via1 -12.0 [lindex $rail_ss_s 0] -10.0 [lindex $rail_ss_s 1]
+rect via1 -12.0 [lindex $rail_ss_n 0] -10.0 [lindex $rail_ss_n 1]
+rect via4 -2.05 6.0 -1.75 8.0
+rect m4 -12.0 6.0 -1.75 8.0
+rect via3 -11.9 6.2 -10.1 6.9
+rect m3 -12.0 6.1 -10.0 7.9
+rect via2 -11.9 7.1 -10.1 7.8
+rect m5 -2.1 $top 2.1 [expr {$top + 4.4}]
+rect m6 -1.3 $top 1.3 [expr {$top + 4.4}]
+rect via5 -0.6 [expr {$top + 3.1}] 0.6 [expr {$top + 4.3}]
+tag vdd m1 -6.0 [lindex $rail_dd_s 0] -5.0 [lindex $rail_dd_s 1] 1
+tag vss m1 -6.0 [lindex $rail_ss_s 0] -5.0 [lindex $rail_ss_s 1] 1
+
+save weight_array
+gds write weight_array.gds
+quit -noprompt

@@ -56,13 +56,14 @@ proc finger {type w} {
 }
 
 # Floorplan
-# Columns 0 and 91 and rows 0 and 4 are the dummy ring. Columns 1-18 and 73-90 are spare
-# dummies for a second cancellation pair. Columns 19-72 hold the weights, three units a
-# column, with each pair's P and N columns mirrored about the centre.
-set columns 92
+# Columns 0 and 130 and rows 0 and 4 are the dummy ring. Columns 1-26 and 104-129 are spare
+# dummies for a second cancellation pair. Columns 27-103 hold the weights, three units a
+# column, as one block for each pair and side. Each pair's P and N blocks are mirrored about
+# column 65. A dummy column separates every block from the next, so that every block of a
+# weight sees the same neighbours whatever set it belongs to.
+set columns 131
 set rows 5
-set first 19
-set mirror [expr {$first + 72}]
+set centre 65
 set top [expr {($rows - 1) * $pitch}]
 set right [expr {($columns - 1) * $pitch}]
 set pairs {}
@@ -70,20 +71,25 @@ foreach set_name {c a b} {
     foreach weight {1 2 3 4} { lappend pairs $set_name$weight }
 }
 
-set items {{1 0} {2 0} {3 0} {4 0} {2 1} {3 1} {4 1} {3 2} {4 2}}
-set order {c a b}
+# blocks from the centre outwards: weight, set, side on the west half
+set blocks {
+    {4 c p} {4 a n} {4 b p} {3 b n} {3 c p} {3 a n}
+    {2 a p} {2 b n} {2 c p} {1 c n} {1 a p} {1 b n}
+}
+array set width {1 1 2 2 3 3 4 3}
 array set column {}
-for {set k 0} {$k < 9} {incr k} {
-    lassign [lindex $items $k] weight j
-    set units [expr {($weight == 3 && $j == 2) ? 2 : 3}]
-    for {set i 0} {$i < 3} {incr i} {
-        set set_name [lindex $order [expr {($i + $k) % 3}]]
-        set left [expr {$first + 3 * $k + $i}]
-        set near [expr {$j % 2 ? "n" : "p"}]
-        set far [expr {$j % 2 ? "p" : "n"}]
-        set column($left) [list $set_name$weight $near $units]
-        set column([expr {$mirror - $left}]) [list $set_name$weight $far $units]
+set west [expr {$centre - 1}]
+foreach block $blocks {
+    lassign $block weight set_name side
+    set other [expr {$side eq "p" ? "n" : "p"}]
+    for {set j 0} {$j < $width($weight)} {incr j} {
+        # the 8-unit weight is 3 + 3 + 2, the short column outermost
+        set units [expr {($weight == 3 && $j == 2) ? 2 : 3}]
+        set c [expr {$west - $j}]
+        set column($c) [list $set_name$weight $side $units]
+        set column([expr {2 * $centre - $c}]) [list $set_name$weight $other $units]
     }
+    set west [expr {$west - $width($weight) - 1}]
 }
 
 # Units
@@ -248,7 +254,7 @@ proc row_width {side} {
 
 foreach side {south north} {
     lassign $row($side) gate_n line_an line_bn gate_p line_ap line_bp riser_end rail_ss rail_dd well
-    set x [expr {round((($first + $mirror) * $pitch - [row_width $side]) / 2.0 / 0.05) * 0.05}]
+    set x [expr {round((2 * $centre * $pitch - [row_width $side]) / 2.0 / 0.05) * 0.05}]
     set x_start $x
     foreach weight {1 2 3 4} {
         foreach set_name {c a b} {

@@ -26,3 +26,24 @@ write("tone_h3.txt", "0.5 Vpp tone, third harmonic at -52 dBc", lines)
 write("short.txt", "the tone less its last sample", lines[:-1])
 write("garbled.txt", "the tone with one line cut short", lines[:20] + ["1.2e-"] + lines[21:])
 write("no_samples.txt", "comments alone", [])
+
+# weight_ratio pair files: 14 fF units, a reference coupling of 0.3 fF into each virtual
+# ground that the run with no pair selected shows, and set A's w4 on the P side 0.5 percent high
+UNIT_FF = 14.0
+BASE_FF = 0.3
+UNITS = {1: 3, 2: 6, 3: 8, 4: 9}
+pairs = [f"none {BASE_FF:.6f} {-BASE_FF:.6f}"]
+for set_name in "cab":
+    for weight, units in UNITS.items():
+        scale = 1.005 if (set_name, weight) == ("a", 4) else 1.0
+        pairs.append(f"{set_name}{weight} {units * UNIT_FF * scale + BASE_FF:.6f} "
+                     f"{units * UNIT_FF - BASE_FF:.6f}")
+
+
+def write_pairs(name, body):
+    (FOLDER / name).write_text("pair cp_ff cn_ff\n" + "".join(line + "\n" for line in body))
+
+
+write_pairs("pairs_a4_high.txt", pairs)
+write_pairs("pairs_short.txt", pairs[:-1])
+write_pairs("pairs_garbled.txt", pairs[:5] + ["c4 126.3"] + pairs[6:])

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ
 
-.PHONY: all deps rtl netlists layout test pytest signoff run records clean
+.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run records clean
 
 all: rtl netlists build/layout/weight_array.gds
 
@@ -38,6 +38,12 @@ build/layout/weight_array.gds: layout/weight_array.tcl
 
 doc/weight_array_layout.png: build/layout/weight_array.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ -rd width=1600
+
+# weight ratios over 30 fixed mismatch seeds at typ (not in CI, about 2 minutes)
+ratio-spread: build/layout/weight_array.gds
+	$(SIGNOFF) sim signoff/weight_array.toml weight_ratio --corner typ --samples 30 -j 2 \
+	  --out build/signoff/ratio-spread
+	$(PYTHON) tools/ratio_spread.py build/signoff/ratio-spread/spec/weight_ratio
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -25,6 +25,7 @@ netlists:
 	cmp build/netlists/weight_array.sp spice/weight_array.sp
 
 # weight array layout from the kit's generators
+PDK_ROOT ?= /opt/pdk
 KIT_MAGIC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 
 layout: build/layout/weight_array.gds doc/weight_array_layout.png
@@ -39,7 +40,7 @@ build/layout/weight_array.gds: layout/weight_array.tcl
 doc/weight_array_layout.png: build/layout/weight_array.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ -rd width=1600
 
-# weight ratios over 30 fixed mismatch seeds at typ (not in CI, about 2 minutes)
+# weight ratios over 30 fixed mismatch seeds at typ (not in CI)
 ratio-spread: build/layout/weight_array.gds
 	$(SIGNOFF) sim signoff/weight_array.toml weight_ratio --corner typ --samples 30 -j 2 \
 	  --out build/signoff/ratio-spread

@@ -18,7 +18,7 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-All figures come from the schematic (the weight array has no layout yet), simulated in ngspice 45 with the kit's models. They are the figures of one run of .ci/run (`signoff run signoff/cobwave.toml`) on a clean clone. The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step (doc/datasheet.md gives the reason and the comparison with a start from reset).
+All figures come from the schematic, simulated in ngspice 45 with the kit's models. The weight array is drawn and extracted, and its own configuration checks it (doc/blocks/weight_array.md), but the generator still simulates the array's schematic. They are the figures of one run of .ci/run (`signoff run signoff/cobwave.toml`) on a clean clone. The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step (doc/datasheet.md gives the reason and the comparison with a start from reset).
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
@@ -42,8 +42,10 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 |---|---|
 | `make run` | builds the sequencer, runs the generator at the typical corner, prints THD and amplitude and writes doc/tone_typ.png |
 | `make test` | what CI runs: builds everything from source, runs the unit tests and `signoff run` whole on each configuration in signoff/ |
+| `make layout` | draws the weight array with Magic (build/layout/weight_array.gds) and renders doc/weight_array_layout.png with KLayout |
+| `make ratio-spread` | runs the weight array's ratio bench on the extracted layout for 30 mismatch seeds at typ and prints the spread (2 to 5 minutes) |
 
-Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`.
+Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog, Magic, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `make layout` also needs KLayout for the picture.
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
@@ -54,10 +56,11 @@ CI runs .ci/run, which installs what it uses and calls `make test`. A whole run 
 | Folder | Contents |
 |---|---|
 | spice/ | block netlists; weight_array.sp is written by tools/weight_array.py |
+| layout/ | Magic script that draws the weight array from the kit's generators |
 | rtl/ | the step sequencer |
 | benches/ | ngspice decks, one a bench |
-| measure/ | THD measurement used by the generator bench |
-| signoff/ | configuration, the copied limits and the pending list |
-| tests/ | unit tests of the measurement and of the capacitor table, and their inputs in tests/cases/ |
-| tools/ | netlist generator, capacitor design equations, tone plot |
+| measure/ | THD measurement of the generator bench, ratio measurement of the weight array |
+| signoff/ | configurations (cobwave.toml for the generator, weight_array.toml for the drawn array), the copied limits and the pending list |
+| tests/ | unit tests of the measurements and of the capacitor table, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tools/ | netlist generator, capacitor design equations, tone plot, layout picture, weight limits and their spread |
 | doc/ | datasheet, block notes, design review table, design failures |

@@ -65,14 +65,14 @@ The capacitance switched onto integrator 1 in p2 is 78 + 117 = 195 units a side,
 | bias | spice/bias.sp | constant-gm reference with rppd resistor and start-up, cascode lines, VCM and VCMI |
 | ota | spice/ota.sp | folded-cascode fully differential OTA, PMOS input pair, boosted NMOS cascodes |
 | cmfb | spice/cmfb.sp | switched-capacitor common-mode feedback |
-| weight_array | spice/weight_array.sp | 156 unit capacitors and their 132 switches, written by tools/weight_array.py |
+| weight_array | spice/weight_array.sp | 156 unit capacitors and their 132 switches, written by tools/weight_array.py, drawn by layout/weight_array.tcl |
 | weight_driver | spice/weight_driver.sp | gating of the phases with one pair's select and sign |
 | resetbuf | spice/resetbuf.sp | drives the integrators' reset switches from RST_N |
 | biquad | spice/biquad.sp | two integrators in the Fleischer-Laker loop (parent) |
 | cobwave | spice/cobwave.sp | top level, with the sequencer in d_cosim behind bridges (parent) |
 | wires | spice/wires.sp | estimated wire loads of the weight array's nets, until it is drawn |
 
-doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/blocks/measure.md give the sizes and the block benches.
+doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/blocks/measure.md give the sizes and the block benches, and doc/blocks/weight_array.md the layout of the weight array, its extraction and its ratios.
 
 ## Performance
 
@@ -102,4 +102,4 @@ generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The se
 
 ## What is not built yet
 
-The weight array has no layout, so every generator figure comes from the schematic with estimated wire loads, and the rows that ask for the extracted array are held to the schematic. The real-number model, the logic bench, the digital flow and the planted faults do not exist yet. signoff/pending lists each of them with its reason.
+The weight array is drawn, passes DRC and LVS and is extracted in its own configuration, but the generator still simulates its schematic with estimated wire loads, so the rows that ask for the extracted array are held to the schematic. The real-number model, the logic bench, the digital flow and the planted faults in the circuits and the logic do not exist yet. signoff/pending lists each of them with its reason.

@@ -238,7 +238,9 @@ proc net_of {name pair} {
     return ${name}_$pair
 }
 
-# Each switch row is centred under the weights.
+# Each switch row is centred under the weights. The pairs whose blocks lie nearest the centre
+# have their switches in the middle of the row, so that no track runs beyond its blocks.
+set row_order {b1 c1 b2 a3 b3 a4 c4 b4 c3 a2 c2 a1}
 proc row_width {side} {
     global slices finger_pitch
     set width 0.0
@@ -256,41 +258,38 @@ foreach side {south north} {
     lassign $row($side) gate_n line_an line_bn gate_p line_ap line_bp riser_end rail_ss rail_dd well
     set x [expr {round((2 * $centre * $pitch - [row_width $side]) / 2.0 / 0.05) * 0.05}]
     set x_start $x
-    foreach weight {1 2 3 4} {
-        foreach set_name {c a b} {
-            set pair $set_name$weight
-            foreach {signal group} $slices($side) {
-                set x_first $x
-                foreach slice $group {
-                    lassign $slice half a b nsize psize
-                    set count [expr {max([lindex $nsize 1], [lindex $psize 1])}]
-                    set x_a $x
-                    set x_b [expr {$x + 1.6 + ($count - 1) * $finger_pitch}]
-                    device_row nmos $x_a $x_b $nsize $gate_n $line_an $line_bn
-                    device_row pmos $x_a $x_b $psize $gate_p $line_ap $line_bp
-                    foreach {riser net} [list $x_a [net_of $a $pair] $x_b [net_of $b $pair]] {
-                        set y $track($net)
-                        if {$side eq "south"} {
-                            rect m2 [expr {$riser - 0.15}] $riser_end [expr {$riser + 0.15}] [expr {$y + 0.2}]
-                        } else {
-                            rect m2 [expr {$riser - 0.15}] [expr {$y - 0.2}] [expr {$riser + 0.15}] $riser_end
-                        }
-                        rect via2 [expr {$riser - 0.15}] [expr {$y - 0.2}] [expr {$riser + 0.15}] [expr {$y + 0.2}]
-                        tap $net [expr {$riser - 0.15}] [expr {$riser + 0.15}]
+    foreach pair $row_order {
+        foreach {signal group} $slices($side) {
+            set x_first $x
+            foreach slice $group {
+                lassign $slice half a b nsize psize
+                set count [expr {max([lindex $nsize 1], [lindex $psize 1])}]
+                set x_a $x
+                set x_b [expr {$x + 1.6 + ($count - 1) * $finger_pitch}]
+                device_row nmos $x_a $x_b $nsize $gate_n $line_an $line_bn
+                device_row pmos $x_a $x_b $psize $gate_p $line_ap $line_bp
+                foreach {riser net} [list $x_a [net_of $a $pair] $x_b [net_of $b $pair]] {
+                    set y $track($net)
+                    if {$side eq "south"} {
+                        rect m2 [expr {$riser - 0.15}] $riser_end [expr {$riser + 0.15}] [expr {$y + 0.2}]
+                    } else {
+                        rect m2 [expr {$riser - 0.15}] [expr {$y - 0.2}] [expr {$riser + 0.15}] $riser_end
                     }
-                    set x_last [expr {$x_b - 0.8}]
-                    set x [expr {$x_b + 0.7}]
+                    rect via2 [expr {$riser - 0.15}] [expr {$y - 0.2}] [expr {$riser + 0.15}] [expr {$y + 0.2}]
+                    tap $net [expr {$riser - 0.15}] [expr {$riser + 0.15}]
                 }
-                # shared gate lines, labelled as the subcircuit's control ports
-                foreach {gate name} [list $gate_n ${signal}_$pair $gate_p ${signal}b_$pair] {
-                    set x0 [expr {$x_first + 0.37}]
-                    set x1 [expr {$x_last + 0.43}]
-                    rect m1 $x0 [expr {$gate - 0.08}] $x1 [expr {$gate + 0.12}]
-                    tag $name m1 $x0 [expr {$gate - 0.08}] [expr {$x0 + 0.2}] [expr {$gate + 0.12}] 1
-                }
+                set x_last [expr {$x_b - 0.8}]
+                set x [expr {$x_b + 0.7}]
             }
-            set x [expr {$x + 0.7}]
+            # shared gate lines, labelled as the subcircuit's control ports
+            foreach {gate name} [list $gate_n ${signal}_$pair $gate_p ${signal}b_$pair] {
+                set x0 [expr {$x_first + 0.37}]
+                set x1 [expr {$x_last + 0.43}]
+                rect m1 $x0 [expr {$gate - 0.08}] $x1 [expr {$gate + 0.12}]
+                tag $name m1 $x0 [expr {$gate - 0.08}] [expr {$x0 + 0.2}] [expr {$gate + 0.12}] 1
+            }
         }
+        set x [expr {$x + 0.7}]
     }
     set x_end $x
 

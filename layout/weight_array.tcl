@@ -191,7 +191,7 @@ proc device_row {type x_a x_b sizes gate line_a line_b} {
     lassign $sizes w count
     set cell [finger $type $w]
     set base [expr {$gate - $w / 2.0 - 0.125}]
-        for {set f 0} {$f < $count} {incr f} {
+    for {set f 0} {$f < $count} {incr f} {
         set x [expr {$x_a + 0.8 + $f * $finger_pitch}]
         place $cell $x $base
         set xs [expr {$x - 0.255}]
@@ -213,8 +213,8 @@ proc device_row {type x_a x_b sizes gate line_a line_b} {
     rect via2 [expr {$x_b - 0.15}] [expr {$line_b - 0.2}] [expr {$x_b + 0.15}] [expr {$line_b + 0.2}]
 }
 
-# rows: name -> gate and line heights of nmos and pmos, riser ends, rails
-# heights below the south buses and above the north ones
+# Row heights below the south buses and above the north ones: nmos gate and a, b lines,
+# pmos gate and a, b lines, riser end, vss rail, vdd rail, n-well
 set row(south) [lmap v {-6.2 -9.1 -9.9  -1.7 -4.6 -5.4  -10.15  {-11.1 -10.3} {-1.2 -0.4} {-4.4 0.1}} {
     lmap y $v {expr {$south_edge + $y}}
 }]
@@ -304,6 +304,7 @@ foreach side {south north} {
     rect psc [expr {$x_start - 4.0}] $y0 [expr {$x_end + 4.0}] $y1
 }
 
+# tracks, labelled at their west ends
 foreach net [array names track] {
     set y $track($net)
     lassign $span($net) x0 x1
@@ -321,6 +322,8 @@ rect via1 -9.0 [lindex $rail_dd_n 0] -7.0 [lindex $rail_dd_n 1]
 rect m2 -12.0 [lindex $rail_ss_s 0] -10.0 [lindex $rail_ss_n 1]
 rect via1 -12.0 [lindex $rail_ss_s 0] -10.0 [lindex $rail_ss_s 1]
 rect via1 -12.0 [lindex $rail_ss_n 0] -10.0 [lindex $rail_ss_n 1]
+
+# ring tie: bottom plates through metal4 to the vss riser, top plates through TopVia1 at the corner
 rect via4 -2.05 6.0 -1.75 8.0
 rect m4 -12.0 6.0 -1.75 8.0
 rect via3 -11.9 6.2 -10.1 6.9

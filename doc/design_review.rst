@@ -77,3 +77,8 @@ The plan was reviewed before design by reviewers who had only the specification,
      - serious
      - ota_loop runs each stage in both static clock phases, and stage 2 with 0 and 1 pF on each output, and prints the lowest gain, differential margin and common-mode margin. The OTA carries 56 fF of cap_cmim on each output for the hold phase.
      - ota_loop rows ota_gain, ota_pm and cmfb_pm at every corner.
+   * - 14
+     - A ratio limit on the drawn weight array derived from THD alone (about 1.2 percent on w4) passes an array whose set A carries 0.5 percent more w4. THD hardly moves, but the improvement of the third harmonic falls to 19.7 dB, under the h3_cancel row.
+     - serious
+     - The weight array's own configuration holds the difference of each weight between the sets (0.15 percent, from h3_cancel) as well as its ratio (0.5 percent), both extracted at every corner, and the spread of the w4 difference over 30 fixed-seed mismatch samples.
+     - weight_array rows set_difference, ratio, set_mismatch_a and set_mismatch_b; make ratio-spread (doc/blocks/weight_array.md).

@@ -82,7 +82,7 @@ xdut vrefp vrefn vcm vcmi vgp vgn
 + vdd vss weight_array
 
 .control
-save vvgp#branch vvgn#branch vsup#branch
+save vvgp#branch vvgn#branch
 * The references' own wiring also couples into the virtual grounds, so the run with no
 * pair selected is taken off every pair's figure.
 echo "pair cp_ff cn_ff" > pairs.txt

@@ -109,7 +109,7 @@ Extracted wiring capacitance (capacitance only, typ, to every other net) of the 
 | vcm | 441 fF | 80 fF |
 | vcmi | 76.3 fF | 80 fF |
 
-In p2 every pair's bottom plates join a virtual ground, so the virtual ground also carries the bottom-plate wiring of the twelve pairs on its side. With every pair straight that is 364 fF on vgp and 316 fF on vgn, not counting the coupling from each pair's own top plate, which is part of its weight. The two differ because the P tracks lie nearer the grid than the N tracks, so the N stubs are longer. The switch junctions come on top of this in the device models, as in the schematic. vcm carries the 24 largest switches and their risers.
+In p2 every pair's bottom plates join a virtual ground, so the virtual ground also carries the bottom-plate wiring of the twelve pairs on its side. With every pair straight that is 364 fF on vgp and 316 fF on vgn, not counting the coupling from each pair's own top plate, which is part of its weight. The P side carries 48 fF more, mostly to vss and vcmi. Moving half the P tracks beyond the N tracks, so that both sides lie at the same mean distance from the grid, did not change it, and its cause has not been traced. The switch junctions come on top of this in the device models, as in the schematic. vcm carries the 24 largest switches and their risers.
 
 ## Planted fault
 

@@ -238,9 +238,10 @@ proc net_of {name pair} {
     return ${name}_$pair
 }
 
-# Each switch row is centred under the weights. The pairs whose blocks lie nearest the centre
-# have their switches in the middle of the row, so that no track runs beyond its blocks.
-set row_order {b1 c1 b2 a3 b3 a4 c4 b4 c3 a2 c2 a1}
+# Each switch row is centred under the weights. A pair's tracks run from its two blocks to its
+# switches, so their sum is fixed. The order of the pairs gives the P and the N tracks the same
+# length in all, counted from block centres to the centres of the switch groups.
+set row_order {c3 b1 c1 b4 b3 a4 c4 a2 a1 c2 a3 b2}
 proc row_width {side} {
     global slices finger_pitch
     set width 0.0

@@ -68,10 +68,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Full-width buses loaded every weight net with about 50 fF to its neighbour.** The first layout ran all 54 Metal3 tracks the whole width of the block at 0.8 µm pitch, so each bottom-plate track coupled about 50 fF into the next one, and a P track beside an N track put that between the two virtual grounds. Fix: each track runs only between its own taps, the pitch is 1.2 µm, the P tracks are grouped apart from the N tracks, and vcmi separates vgp from vgn.
 
-**Neighbouring columns made the sets differ by 0.31 percent.** With the weights interleaved column by column, a column's top plate coupled about 0.1 fF into the bottom plates of the column beside it, and the neighbours of each set's columns were different. The extracted w4 read 129.50, 129.30 and 129.10 fF for sets C, A and B. Fix: each weight side is one block of whole columns, with a dummy column between blocks, so every block of a weight has the same surroundings. The worst difference between sets fell to 0.014 percent.
+**Neighbouring columns made the sets differ by 0.31 percent.** With the weights interleaved column by column, a column's top plate coupled about 0.1 fF into the bottom plates of the column beside it, and the neighbours of each set's columns were different. The extracted w4 read 129.50, 129.30 and 129.10 fF for sets C, A and B. Fix: each weight side is one block of whole columns, with a dummy column between blocks, so every block of a weight has the same surroundings. The worst difference between sets fell to 0.012 percent.
 
 **The first ratio bench took 5.8 minutes a run.** It stepped each pair through two clocks in a transient with a 0.1 ns print step, which also capped the time step. Fix: the bench holds the transfer path of each pair closed and reads its charge per volt from a 100 kHz small-signal analysis, 13 s a run, so 30 mismatch samples fit in CI.
 
 **The references coupled into the virtual grounds on their own.** Driving VREFP and VREFN in the small-signal run moved 0.27 fF into each virtual ground with no pair selected, and the P and N figures of every pair differed by about 0.6 fF. Fix: the bench takes a run with no pair selected and subtracts it.
 
 **Dropping the TopMetal1 strips between units made the sets differ more.** Taking each unit's top plate straight to the TopMetal2 strip, without the TopMetal1 strip across the gaps, lowered the unit by only 0.4 percent but let the TopMetal2 strips couple 16.5 aF into the plates of the block beyond each separator, and the sets then differed by 0.069 percent in w1. Fix: the TopMetal1 strips stay, and the TopMetal2 strip starts at the top unit.
+
+**Every long bottom-plate track was on the P side.** The first order of the switch rows put each pair's switches on the side of its N block, so the P tracks came to 1,796 µm in all against 752 µm for N (from block centres to the centres of the switch groups), and the P virtual ground carried 48 fF more wiring in p2. Fix: the pairs are ordered so that both sides have 1,274 µm of track, counted the same way. 34 fF of imbalance is left, 13 fF of it from the riser order in the bot switches.

@@ -32,7 +32,7 @@ The east half mirrors the west half with the sides swapped (c4 N in columns 66 t
 
 The kit's cap_cmim has PLUS on the top plate (TopMetal1, through Vmim) and MINUS on Metal5, and Magic extracts the top plate first. The schematic lists the bottom-plate (virtual-ground) node first, so the top plate faces the virtual grounds and the summing nodes carry the smaller plate parasitic. The layout follows it and LVS matches, so tools/weight_array.py and spice/weight_array.sp are unchanged. In each column the Metal5 plates of the units are joined into one strip that leaves south on Metal4 under the ring, and the TopMetal1 plates are joined into a strip that leaves north on TopMetal2 over the ring and drops to Metal4 through a via stack beyond it. Keeping the reference side south and the virtual-ground side north means that no top-plate wire runs beside another pair's bottom-plate wire outside the grid.
 
-Each net has its own Metal3 track, 0.4 µm wide on a 1.2 µm pitch, from its westmost to its eastmost tap. The P tracks of all pairs sit together, then the N tracks, and vcmi lies between vgp and vgn, so few neighbouring tracks end up on opposite virtual grounds in p2. The switches stand in two rows centred under the weights, with the pairs whose blocks lie nearest the centre in the middle of the rows: the five top-plate switches of each pair (ref, cm and sht) south, the six bottom-plate switches (bot, str and crs) north. A switch is a slice with Metal2 risers for its two terminals at its ends and single-finger devices between them on a 1.1 µm pitch, with the fingers of tgate.sp (at most 2 µm, ng = ceil(w/2 µm)). The two switches of a pair that share a control also share its gate lines. Each row has its own n-well with an ntap rail to vdd and a ptap rail to vss.
+Each net has its own Metal3 track, 0.4 µm wide on a 1.2 µm pitch, from its westmost to its eastmost tap. The P tracks of all pairs sit together, then the N tracks, and vcmi lies between vgp and vgn, so few neighbouring tracks end up on opposite virtual grounds in p2. The switches stand in two rows centred under the weights. A pair's two bottom-plate tracks run from its P and N blocks to its switches, so their sum is fixed, and the order of the pairs in the rows gives the P and N tracks the same total length: the five top-plate switches of each pair (ref, cm and sht) south, the six bottom-plate switches (bot, str and crs) north. A switch is a slice with Metal2 risers for its two terminals at its ends and single-finger devices between them on a 1.1 µm pitch, with the fingers of tgate.sp (at most 2 µm, ng = ceil(w/2 µm)). The two switches of a pair that share a control also share its gate lines. Each row has its own n-well with an ntap rail to vdd and a ptap rail to vss.
 
 ## Checks
 
@@ -45,11 +45,11 @@ benches/weight_ratio.sp drives the extracted array from ideal bench sources. Bot
 | Figure, extracted layout, no mismatch | typ | slow | fast | hot_low |
 |---|---|---|---|---|
 | unit, fF (cap_cmim and wiring) | 14.351 | 15.699 | 13.003 | 15.704 |
-| ratio error w1 P / N, % | −0.18 / −0.30 | −0.17 / −0.28 | −0.20 / −0.34 | −0.16 / −0.29 |
-| ratio error w2 P / N, % | −0.008 / −0.018 | −0.007 / −0.017 | −0.009 / −0.020 | −0.007 / −0.017 |
-| ratio error w3 P / N, % | 0.011 / 0.030 | 0.009 / 0.028 | 0.012 / 0.034 | 0.008 / 0.029 |
-| ratio error w4 P / N, % | 0.057 / 0.086 | 0.052 / 0.079 | 0.063 / 0.096 | 0.050 / 0.081 |
-| difference between sets, worst weight and side, % | 0.0128 | 0.0119 | 0.0139 | 0.0117 |
+| ratio error w1 P / N, % | −0.18 / −0.30 | −0.16 / −0.28 | −0.20 / −0.34 | −0.15 / −0.29 |
+| ratio error w2 P / N, % | −0.009 / −0.017 | −0.008 / −0.016 | −0.010 / −0.019 | −0.008 / −0.017 |
+| ratio error w3 P / N, % | 0.012 / 0.030 | 0.011 / 0.028 | 0.013 / 0.033 | 0.009 / 0.029 |
+| ratio error w4 P / N, % | 0.057 / 0.086 | 0.052 / 0.080 | 0.063 / 0.096 | 0.049 / 0.082 |
+| difference between sets, worst weight and side, % | 0.0112 | 0.0102 | 0.0122 | 0.0101 |
 
 The extracted unit is 2.6 percent above the 13.98 fF of the kit's model at typ. Magic adds about 0.34 fF a unit between each unit's TopMetal1 contact and its own Metal5 plate, on top of the model's 40 aF/µm edge term. It scales with the units, so the ratios hold, but the weights grow against the biquad's capacitors, which are still simulated from the schematic. The ratio errors are the same in every set. w1 reads low because a fixed part of each pair's charge does not scale with its units: the switches give the P side about 0.09 fF more than the N side (the schematic shows the same 0.09 fF), and a block's own columns couple to each other, which adds to w2, w3 and w4 but not to the single column of w1.
 
@@ -77,7 +77,7 @@ We allow a systematic difference between sets to cost at most about 3 dB of the 
 | Row | Figure | Limit | Worst, extracted |
 |---|---|---|---|
 | ratio | weight_ratio.ratio_max_pct, every weight, set and side, every corner | ≤ 0.5 % | 0.338 % (fast) |
-| set_difference | weight_ratio.set_diff_max_pct, every weight and side, every corner | ≤ 0.15 % | 0.0139 % (fast) |
+| set_difference | weight_ratio.set_diff_max_pct, every weight and side, every corner | ≤ 0.15 % | 0.0122 % (fast) |
 | set_mismatch_a | weight_ratio.delta_a_w4_p_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.154 % |
 | set_mismatch_b | weight_ratio.delta_b_w4_n_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.151 % |
 
@@ -87,12 +87,12 @@ We allow a systematic difference between sets to cost at most about 3 dB of the 
 
 | Figure (extracted layout, typ, 30 samples) | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| ratio_max_pct | 0.481 | 0.096 | 0.280 | 0.654 |
-| set_diff_max_pct | 0.415 | 0.088 | 0.275 | 0.607 |
-| set_diff_w4_p_pct | 0.195 | 0.093 | 0.034 | 0.397 |
-| set_diff_w4_n_pct | 0.172 | 0.087 | 0.028 | 0.363 |
+| ratio_max_pct | 0.482 | 0.097 | 0.280 | 0.658 |
+| set_diff_max_pct | 0.415 | 0.087 | 0.273 | 0.604 |
+| set_diff_w4_p_pct | 0.195 | 0.093 | 0.034 | 0.398 |
+| set_diff_w4_n_pct | 0.172 | 0.087 | 0.029 | 0.363 |
 | delta_a_w4_p_pct | −0.011 | 0.154 | −0.263 | 0.294 |
-| delta_b_w4_n_pct | −0.026 | 0.151 | −0.362 | 0.256 |
+| delta_b_w4_n_pct | −0.025 | 0.151 | −0.361 | 0.257 |
 
 The improvement of the third harmonic with these weights has a median of 30.3 dB and a least value of 25.6 dB over the 30 samples, against a median of 30.0 dB for mismatch alone in the 2,001 draws above.
 
@@ -102,14 +102,14 @@ Extracted wiring capacitance (capacitance only, typ, to every other net) of the 
 
 | Net | Extracted | Estimate in wires.sp |
 |---|---|---|
-| vgp | 79.9 fF | 40 fF |
+| vgp | 81.1 fF | 40 fF |
 | vgn | 76.1 fF | 40 fF |
 | vrefp | 91.4 fF | 60 fF |
 | vrefn | 89.6 fF | 60 fF |
-| vcm | 441 fF | 80 fF |
+| vcm | 443 fF | 80 fF |
 | vcmi | 76.3 fF | 80 fF |
 
-In p2 every pair's bottom plates join a virtual ground, so the virtual ground also carries the bottom-plate wiring of the twelve pairs on its side. With every pair straight that is 364 fF on vgp and 316 fF on vgn, not counting the coupling from each pair's own top plate, which is part of its weight. The P side carries 48 fF more, mostly to vss and vcmi. Moving half the P tracks beyond the N tracks, so that both sides lie at the same mean distance from the grid, did not change it, and its cause has not been traced. The switch junctions come on top of this in the device models, as in the schematic. vcm carries the 24 largest switches and their risers.
+In p2 every pair's bottom plates join a virtual ground, so the virtual ground also carries the bottom-plate wiring of the twelve pairs on its side. With every pair straight that is 363 fF on vgp and 329 fF on vgn, not counting the coupling from each pair's own top plate, which is part of its weight. The P side carries 34 fF more. About 13 fF of it comes from the switch row, where the bottom-plate riser of each P-side bot switch stands beside the vcmi riser of its N twin, and the rest has not been traced. The switch junctions come on top of this in the device models, as in the schematic. vcm carries the 24 largest switches and their risers.
 
 ## Planted fault
 

@@ -13,7 +13,7 @@ The block is 639 × 114 µm. The capacitor grid runs across the middle, the top-
 | vrefp, vrefn, vcm | reference side: top plates in p1, on Metal3 tracks south of the grid |
 | vcmi, vgp, vgn | virtual-ground side: bottom plates, on Metal3 tracks north of the grid |
 | bot_XX ... crsb_XX | the twelve switch controls of pair XX (c1 to b4), on the Metal1 gate lines of the switch rows |
-| vdd, vss | Metal1 rails of both switch rows, joined west of the grid; vss also ties every dummy unit |
+| vdd, vss | Metal1 rails of both switch rows, joined west of the grid, and vss also ties every dummy unit |
 
 The internal nets tp_XX, tn_XX (top plates) and bp_XX, bn_XX (bottom plates) of every pair are labelled on their tracks, so the extracted netlist keeps the schematic's names.
 
@@ -32,7 +32,7 @@ The east half mirrors the west half with the sides swapped (c4 N in columns 66 t
 
 The kit's cap_cmim has PLUS on the top plate (TopMetal1, through Vmim) and MINUS on Metal5, and Magic extracts the top plate first. The schematic lists the bottom-plate (virtual-ground) node first, so the top plate faces the virtual grounds and the summing nodes carry the smaller plate parasitic. The layout follows it and LVS matches, so tools/weight_array.py and spice/weight_array.sp are unchanged. In each column the Metal5 plates of the units are joined into one strip that leaves south on Metal4 under the ring, and the TopMetal1 plates are joined into a strip that leaves north on TopMetal2 over the ring and drops to Metal4 through a via stack beyond it. Keeping the reference side south and the virtual-ground side north means that no top-plate wire runs beside another pair's bottom-plate wire outside the grid.
 
-Each net has its own Metal3 track, 0.4 µm wide on a 1.2 µm pitch, from its westmost to its eastmost tap. The P tracks of all pairs sit together, then the N tracks, and vcmi lies between vgp and vgn, so few neighbouring tracks end up on opposite virtual grounds in p2. The switches stand in two rows centred under the weights. A pair's two bottom-plate tracks run from its P and N blocks to its switches, so their sum is fixed, and the order of the pairs in the rows gives the P and N tracks the same total length: the five top-plate switches of each pair (ref, cm and sht) south, the six bottom-plate switches (bot, str and crs) north. A switch is a slice with Metal2 risers for its two terminals at its ends and single-finger devices between them on a 1.1 µm pitch, with the fingers of tgate.sp (at most 2 µm, ng = ceil(w/2 µm)). The two switches of a pair that share a control also share its gate lines. Each row has its own n-well with an ntap rail to vdd and a ptap rail to vss.
+Each net has its own Metal3 track, 0.4 µm wide on a 1.2 µm pitch, from its westmost to its eastmost tap. The P tracks of all pairs sit together, then the N tracks, and vcmi lies between vgp and vgn, so few neighbouring tracks end up on opposite virtual grounds in p2. The switches stand in two rows centred under the weights: the five top-plate switches of each pair (ref, cm and sht) south, the six bottom-plate switches (bot, str and crs) north. A pair's two bottom-plate tracks run from its P and N blocks to its switches, so their sum is fixed, and the order of the pairs in the rows gives the P and N tracks the same total length. A switch is a slice with Metal2 risers for its two terminals at its ends and single-finger devices between them on a 1.1 µm pitch, with the fingers of tgate.sp (at most 2 µm, ng = ceil(w/2 µm)). The two switches of a pair that share a control also share its gate lines. Each row has its own n-well with an ntap rail to vdd and a ptap rail to vss.
 
 ## Checks
 
@@ -51,7 +51,7 @@ benches/weight_ratio.sp drives the extracted array from ideal bench sources. Bot
 | ratio error w4 P / N, % | 0.057 / 0.086 | 0.052 / 0.080 | 0.063 / 0.096 | 0.049 / 0.082 |
 | difference between sets, worst weight and side, % | 0.0112 | 0.0102 | 0.0122 | 0.0101 |
 
-The extracted unit is 2.6 percent above the 13.98 fF of the kit's model at typ. Magic adds about 0.34 fF a unit between each unit's TopMetal1 contact and its own Metal5 plate, on top of the model's 40 aF/µm edge term. It scales with the units, so the ratios hold, but the weights grow against the biquad's capacitors, which are still simulated from the schematic. The ratio errors are the same in every set. w1 reads low because a fixed part of each pair's charge does not scale with its units: the switches give the P side about 0.09 fF more than the N side (the schematic shows the same 0.09 fF), and a block's own columns couple to each other, which adds to w2, w3 and w4 but not to the single column of w1.
+The extracted unit is 2.6 percent above the 13.98 fF of the kit's model at typ. Magic adds about 0.34 fF a unit of wiring between each unit's own top-plate metal (the TopMetal1 contact and strip, and the TopMetal2 strip) and its Metal5 plate, on top of the model's 40 aF/µm edge term. It scales with the units, so the ratios hold, but the weights grow against the biquad's capacitors, which are still simulated from the schematic. The ratio errors are the same in every set. w1 reads low because the columns of a block couple to each other, which adds to w2, w3 and w4 but not to the single column of w1. The N side reads lower than the P side because the switches give every P side about 0.09 fF more than its N side (the schematic shows the same 0.09 fF), which weighs most on w1.
 
 ## Limits
 

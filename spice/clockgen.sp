@@ -66,8 +66,16 @@ xf1a_n f1a p1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the outp
 xf1a_p f1a p1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
 xf1b_n f1b f1a vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
 xf1b_p f1b f1a vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
-xf1_n f1 f1b vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
-xf1_p f1 f1b vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
+xf1c_n f1c f1b vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
+xf1c_p f1c f1b vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
+
+* Two plain inverters restore the edge before the NAND. Driven straight from the long
+* inverter, f1 rose over 2 ns, sank to -0.2 V from the NAND's Miller charge, and ngspice
+* stopped on that edge with a too-small time step on two of five mismatch samples.
+xf1d_n f1d f1c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the slow node
+xf1d_p f1d f1c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
+xf1_n f1 f1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one NAND input, about 8 fF
+xf1_p f1 f1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
 
 * phase 2 gate, low while p2 is active
 xg2_na g2 ckb g2s vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, pulls down as fast as one PMOS pulls up
@@ -126,7 +134,15 @@ xf2a_n f2a p2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the outp
 xf2a_p f2a p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
 xf2b_n f2b f2a vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
 xf2b_p f2b f2a vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
-xf2_n f2 f2b vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
-xf2_p f2 f2b vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
+xf2c_n f2c f2b vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
+xf2c_p f2c f2b vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
+
+* Two plain inverters restore the edge before the NAND. Driven straight from the long
+* inverter, f2 rose over 2 ns, sank to -0.2 V from the NAND's Miller charge, and ngspice
+* stopped on that edge with a too-small time step on two of five mismatch samples.
+xf2d_n f2d f2c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the slow node
+xf2d_p f2d f2c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
+xf2_n f2 f2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one NAND input, about 8 fF
+xf2_p f2 f2d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
 
 .ends clockgen

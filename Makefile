@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ
 
-.PHONY: all deps rtl netlists test pytest signoff run records clean
+.PHONY: all deps rtl netlists test pytest signoff run records crossings ota-spread clean
 
 all: rtl netlists
 
@@ -64,3 +64,15 @@ records: all build/records/window300.sp build/records/offset10mv.sp
 	$(SIGNOFF) sim $(RECORDS) offset10mv --corner typ
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=2
+
+# Short block benches at the crossing corners and at slow, the slow and cold crossing (not in CI)
+SHORT_BENCHES := ota_loop startup clockgen tgate_ron weight_driver
+
+crossings:
+	$(SIGNOFF) run signoff/crossings.toml -j 2 --out build/signoff/crossings
+	$(SIGNOFF) sim signoff/cobwave.toml $(SHORT_BENCHES) --corner slow -j 2 --out build/signoff/crossings-slow
+	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1,2 -j 2 --out build/signoff/crossings-slow-settle
+
+# OTA gain and offset over 30 fixed mismatch seeds at typ (not in CI)
+ota-spread:
+	$(SIGNOFF) sim benches/records/spread.toml ota_loop --corner typ --samples 30 -j 2 --out build/signoff/ota-spread

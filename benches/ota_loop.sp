@@ -177,6 +177,8 @@ let vod_value = 0
 let ocm_err = 0
 let m = 0
 let target_value = 0
+let vid_value = 0
+let offset = 0
 
 * differential output swing, 0.15 V a side in stage 1 and 0.125 V in stage 2
 if stage_number = 1
@@ -220,6 +222,7 @@ while k < ncase
     let iota = -i(vddo)
     let ibias = -i(vddb)
     let vod_value = v(outp) - v(outn)
+    let vid_value = v(vgp) - v(vgn)
     let ocm_err = 0.5*(v(outp)+v(outn)) - v(vcm)
     print v(vgp) v(vgn) v(outp) v(outn) v(cmcf) v(vcmi) v(vbn) v(vbnc) v(xota.foldp) v(xota.gatep) >> ota_loop_op.txt
 
@@ -246,6 +249,14 @@ while k < ncase
     let t_dm_db = db(t_dm)
     let t_dm_ph = 180/pi*cph(t_dm)
     let gain_db = db({$plot_v}.a_dm[0])
+
+    * Input-referred offset, from the transfer phase at the centre of the swing, where the
+    * servo holds the output near zero through the virtual grounds
+    if k = 0
+      if m = 0
+        let offset = vod_value/abs({$plot_v}.a_dm[0]) - vid_value
+      end
+    end
     let fc_dm = -1
     let pm_dm = 1e9
     let lf = log10(real(frequency))
@@ -311,7 +322,7 @@ while k < ncase
     alter iinjc acmag = 0
     destroy all
 
-    echo "case $&k transfer $&transfer vod $&vod_value ocm_err $&ocm_err iota $&iota ibias $&ibias gain $&gain_db fc_dm $&fc_dm pm_dm $&pm_dm fc_cm $&fc_cm pm_cm $&pm_cm" >> ota_loop_cases.txt
+    echo "case $&k transfer $&transfer vod $&vod_value ocm_err $&ocm_err iota $&iota ibias $&ibias gain $&gain_db fc_dm $&fc_dm pm_dm $&pm_dm fc_cm $&fc_cm pm_cm $&pm_cm vid $&vid_value" >> ota_loop_cases.txt
     if gain_db < gain_min
       let gain_min = gain_db
     end
@@ -333,5 +344,7 @@ end
 echo "gain_db = $&gain_min"
 echo "pm_deg = $&pm_min"
 echo "cm_pm_deg = $&cm_pm_min"
+let offset_mv = offset*1000
+echo "offset_mv = $&offset_mv"
 .endc
 .end

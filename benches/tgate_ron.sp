@@ -49,6 +49,10 @@ v14 a b14 1m
 xrst_out a b15 vdd 0 vdd vss tgate wn=4.2u wp=6.6u
 v15 a b15 1m
 
+* one unit capacitor, read in a short AC run at the corner's capacitance
+vunit unit 0 dc 0 ac 1
+xunit unit 0 cap_cmim w=3u l=3u
+
 .control
 dc vx 0 1 0.0025
 let vnode = v(a)
@@ -96,5 +100,14 @@ let ron_unit_peak_kohm = vecmax(ron_tg) / 1000
 let rc_over_limit_max = vecmax(rc)
 print ron_unit_peak_kohm
 print rc_over_limit_max
+
+* The families above use the nominal unit. The capacitor corners move it by about
+* 10 percent, so the same worst case is also given with the corner's own unit.
+set rc_nominal = $&rc_over_limit_max
+ac lin 1 1e6 1e6
+let unit_cap_ff = abs(imag(i(vunit))) / (2 * pi * 1e6) * 1e15
+let rc_corner_over_limit_max = $rc_nominal * unit_cap_ff / 13.98
+print unit_cap_ff
+print rc_corner_over_limit_max
 .endc
 .end

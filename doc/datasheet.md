@@ -102,4 +102,4 @@ generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The se
 
 ## What is not built yet
 
-The weight array has no layout, so every generator figure comes from the schematic with estimated wire loads, and the rows that ask for the extracted array are held to the schematic. The real-number model, the logic bench, the digital flow and the planted faults do not exist yet. signoff/pending lists each of them with its reason.
+The weight array has no layout, so every generator figure comes from the schematic with estimated wire loads, and the rows that ask for the extracted array are held to the schematic. The real-number model, the logic bench and the digital flow do not exist yet, and of the four planted faults only the circuit fault of the crossings configuration does. signoff/pending lists each of them with its reason.

@@ -46,6 +46,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The first clock generator missed its timing,** with p1 to p1d at 1.05 to 1.2 ns and a gap of 1.08 ns at fast. Fix: delay inverters at L = 0.7 µm and gap inverters at L = 1.8 µm.
 
+## Crossings
+
+**Switch Ron·C at slow was read with the nominal unit capacitor.** The tgate_ron bench multiplies each family's on-resistance by 13.98 fF at every corner, but cap wcs makes the unit 15.33 fF (slow, hot_low and fast_passives_slow) and cap bcs makes it 12.63 fF. With the corner's own unit the worst family at slow reaches 1.063 of its limit (reset short of OUTP to OUTN), and three more exceed theirs: the weight bottom plate to VCMI (1.043), the reset of the virtual grounds (1.022) and the output side of the F branch (1.015). At the three crossings every family stays within its limit (at most 0.875, at slow_passives_fast). Fix so far: the bench also prints rc_corner_over_limit_max with the corner's unit, held to 1 by the switch_rc_corner row of the crossings configuration. The four families still have to be resized in the weight array's generator and in the biquad, so the miss at slow stands.
+
+**The stage 1 OTA has 60.8 dB of gain at fast_low,** below the 62 dB design target, though 5.8 dB above the 55 dB row. Hot with low resistors, the constant-gm bias lifts vbnc to 0.30 V, while VCM falls with the supply to 0.57 V. At the low end of the swing (0.42 V) the folding node sits at 0.28 V, so the NMOS cascode keeps only about 0.14 V. Not changed, because the row holds and a new OTA would move every generator figure.
+
 ## Logic
 
 **Icarus rejected `unique case`** with "sorry: qualities are ignored". Fix: plain `case`.

@@ -111,8 +111,22 @@ The startup bench ramps the supply from 0 to VDD in 10 µs and measures from the
 | integrator_settle, hot_low | 1 | 30.7 ns |
 | integrator_settle, hot_low | 2 | 15.4 ns |
 
-integrator_settle holds each integrator in its transfer phase with the ota_loop loads (stage 2 with 1 pF) and steps the charge in through the switches with 200 ps edges. Stage 1 takes a step of vref/2 a side on the 78 weight units, and stage 2 a step of 0.15 V a side on C. It is a recorded run with no row. Its switches are still the earlier estimates (7.5 µm for A's virtual-ground side, 25 µm at mid-rail, 2.2 µm on the 0.3 V side), not the final sizes of the biquad, and it has not been rerun with them. It contains no slewing from a larger step and no clock feedthrough. Stage 1 at slow meets the 40 ns target with only 1.1 ns to spare.
+integrator_settle holds each integrator in its transfer phase with the ota_loop loads (stage 2 with 1 pF) and steps the charge in through the switches with 200 ps edges. Stage 1 takes a step of vref/2 a side on the 78 weight units, and stage 2 a step of 0.15 V a side on C. The figures above were made again on the current netlists with `signoff sim benches/records/records.toml integrator_settle --corner typ,slow,fast,hot_low --at stage=1,2` and agree within 0.1 ns. Because every main corner meets the 40 ns target, the crossings configuration holds the bench to 40 ns as a row of its own (the datasheet's Crossings section), while the main configuration has no row on it. Its switches are still the earlier estimates (7.5 µm for A's virtual-ground side, 25 µm at mid-rail, 2.2 µm on the 0.3 V side), not the final sizes of the biquad, and it has not been rerun with them. It contains no slewing from a larger step and no clock feedthrough. Stage 1 at slow meets the 40 ns target with only 1.1 ns to spare.
+
+## Mismatch spread
+
+`make ota-spread` runs ota_loop at typ for both stages with 30 fixed mismatch seeds (`signoff sim benches/records/spread.toml ota_loop --corner typ --samples 30`, about 23 minutes on two cores). It is not part of CI. The figures come from the schematic.
+
+| Figure, typ, 30 seeds (schematic) | Stage | Mean | Sigma | Worst |
+|---|---|---|---|---|
+| gain_db | 1 | 67.02 dB | 0.18 dB | 66.37 dB |
+| gain_db | 2 | 67.21 dB | 0.16 dB | 66.65 dB |
+| offset_mv | 1 and 2 | 0.007 mV | 1.18 mV | 2.45 mV |
+
+offset_mv is the input-referred offset. The bench reads it in the operating point of the transfer phase at the centre of the swing, where the servo holds the output near zero through the virtual grounds, as the output over the gain less the differential input. Without mismatch it is below 1 nV. Both stages run the same OTA and bias cells, so a seed draws the same devices for both and their offsets agree within 1 µV. The offsets are therefore one set of 30 draws. Sigma is the sample standard deviation, and the worst gain is the lowest over the phases and the swing, as in the main rows.
+
+The records configuration holds every sample to the 55 dB of ota_gain, and the offset to 10 mV at three sigma about the mean. The offset reached −3.53 to +3.54 mV at three sigma. The 10 mV bound comes from the offset10mv record, where 10 mV at OTA1's input gave a second harmonic of −80.4 dBc.
 
 ## Not covered
 
-The bias, OTA and CMFB were not run with mismatch, and the common-mode error of 3 to 9 mV comes from the nominal mirror ratios only. The CMFB was checked in static phases only. Its clocked behaviour, the charge injection of its switches and the VCM and VCMI disturbance from the full network are left to the biquad and generator benches.
+Only the OTA's gain and offset were run with mismatch. The common-mode error of 3 to 9 mV comes from the nominal mirror ratios only. The CMFB was checked in static phases only. Its clocked behaviour, the charge injection of its switches and the VCM and VCMI disturbance from the full network are left to the biquad and generator benches.

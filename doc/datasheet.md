@@ -96,6 +96,45 @@ The generator bench presets both integrators to the ideal steady state (tools/bi
 | offset10mv: 10 mV at OTA1's input | h2 −80.4 dBc (−107 dBc without it), THD −75.5 dBc |
 | window300: window at 300 clocks | not run yet |
 
+## Crossings
+
+The four main corners move process, supply, temperature and passives together. The specification's ranges also allow crossings of them, and the short block benches were run once at three more corners and at slow, which is itself the slow and cold crossing. The generator was not run at the crossings.
+
+| Corner | MOSFETs | VDD | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| fast_low | ff | 1.14 V | 85 °C | bcs | bcs |
+| slow_passives_fast | ss | 1.14 V | 0 °C | bcs | bcs |
+| fast_passives_slow | ff | 1.26 V | 85 °C | wcs | wcs |
+| slow | ss | 1.14 V | 0 °C | wcs | wcs |
+
+The figures below come from one run of `make crossings`, on the schematic with the kit's models. It ran `signoff run signoff/crossings.toml`, which ended in SIGNOFF PASS with every row met and the planted fault caught (the OTA's NMOS cascodes wired to vbpc, which brings the gain down to 43.6 to 47.6 dB), and then the same benches at slow on the main configuration (integrator_settle from the records configuration).
+
+| Figure (bench) | Row | fast_low | slow_passives_fast | fast_passives_slow | slow |
+|---|---|---|---|---|---|
+| OTA DC gain, stage 1 / 2 (ota_loop) | ≥ 55 dB | 60.80 / 62.56 | 67.02 / 67.20 | 65.22 / 65.67 | 68.03 / 68.18 |
+| phase margin, stage 1 / 2 (ota_loop) | ≥ 60° | 66.66 / 77.06 | 65.41 / 80.24 | 66.81 / 77.35 | 66.06 / 82.12 |
+| CMFB phase margin, stage 1 / 2 (ota_loop) | ≥ 45° | 95.28 / 97.56 | 94.60 / 97.13 | 93.57 / 95.61 | 93.68 / 95.72 |
+| settling to 0.05 percent, stage 1 / 2 (integrator_settle) | ≤ 40 ns | 21.59 / 9.83 | 28.64 / 14.68 | 28.39 / 14.99 | 38.87 / 20.38 |
+| bias start-up (startup) | ≤ 10 µs | 0.76 | 0.83 | 0.73 | 0.815 |
+| clear gap between phase families (clockgen) | ≥ 1.5 ns | 2.372 | 2.345 | 2.115 | 2.345 |
+| gap between phases (clockgen) | | 2.505 ns | 2.515 ns | 2.240 ns | 2.530 ns |
+| p1d after p1 (clockgen) | | 0.693 to 0.759 ns | 0.696 to 0.794 ns | 0.619 to 0.670 ns | 0.696 to 0.794 ns |
+| complement skew (clockgen) | | 49.9 ps | 39.8 ps | 45.8 ps | 39.4 ps |
+| edges, 10 to 90 percent into 2 pF (clockgen) | | 132 to 149 ps | 167 to 198 ps | 124 to 145 ps | 182 to 215 ps |
+| clock generator current (clockgen) | | 200 µA | 185 µA | 240 µA | 199 µA |
+| worst Ron·C over its limit, nominal unit (tgate_ron) | ≤ 1 | 0.561 | 0.969 | 0.410 | 0.969 |
+| worst Ron·C over its limit, corner's unit (tgate_ron) | ≤ 1 (crossings only) | 0.507 | 0.875 | 0.450 | **1.063** |
+| unit capacitor (tgate_ron) | | 12.63 fF | 12.63 fF | 15.33 fF | 15.33 fF |
+| 1/1 µm gate, peak on-resistance (tgate_ron) | | 4.52 kΩ | 41.3 kΩ | 3.31 kΩ | 41.3 kΩ |
+| logic errors (weight_driver) | 0 | 0 | 0 | 0 | 0 |
+| delay spread of the six paths (weight_driver) | ≤ 100 ps | 10.4 ps | 15.5 ps | 12.5 ps | 22.0 ps |
+| path delays (weight_driver) | | 71 to 124 ps | 94 to 179 ps | 63 to 115 ps | 96 to 189 ps |
+| complement skew (weight_driver) | | 40.3 ps | 63.8 ps | 37.2 ps | 69.6 ps |
+
+Every block works at every crossing and meets every row that the main corners hold it to. The lowest margins are the stage 1 gain at fast_low, 1.2 dB under the 62 dB design target of the OTA, and Ron·C at slow_passives_fast. slow_passives_fast has the MOSFETs of slow, so its switches have the same on-resistance, with capacitors 18 percent smaller than at slow, and fast_passives_slow is the slowest of the fast corners in settling because its resistors set less bias current.
+
+One miss comes from the slow corner itself. The switch_rc row of the main configuration reads Ron·C with the nominal 13.98 fF unit, while the slow corner's capacitors are 15.33 fF. With the corner's unit, four switch families exceed their limit at slow, the worst by 6.3 percent (the reset short of OUTP to OUTN). The crossings configuration holds the corrected figure at its own three corners. At slow it stays a listed miss until the switches of the biquad and the weight array are resized.
+
 ## Supply current
 
 generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The sequencer runs in d_cosim and draws none of it. Its share has not been estimated yet, because the logic has not been through the digital flow.

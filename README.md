@@ -49,7 +49,7 @@ Both commands install the Python packages they use (numpy, pytest, matplotlib) w
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took 51 minutes on this machine (8 cores), most of it in the ten generator runs.
+CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took 51 minutes on this machine (8 cores), most of it in the ten generator runs. That run came before signoff/crossings.toml, which took 13 minutes on two cores in `make crossings` (its rows and its planted fault) and was not timed inside .ci/run.
 
 ## Layout of the repository
 

@@ -90,6 +90,8 @@ Each family is sized for Ron·C of at most 0.5 ns, a tenth of the OTA's settling
 
 The reset switches are sized for Ron·C of 30 ns against all 300 units, so the integrators clear to 0.1 % within 2 clocks at 10 MHz. The 0.3 µm device in the mainly NMOS and mainly PMOS gates adds almost nothing at slow and is kept only so that every switch is a full transmission gate. The weight sizes are for the 9-unit weight and serve every weight. Since every pair switches at every clock, equal switches inject the same charge at every step.
 
+The sizes above were checked with the nominal unit. The capacitor corner cap wcs makes the unit 15.33 fF, so at slow the same switches give Ron·C up to 1.063 times the limit (the reset short of OUTP to OUTN), and the weight bottom plate to VCMI, the reset of the virtual grounds and the output side of F also exceed it (1.043, 1.022 and 1.015). The tgate_ron bench prints this as rc_corner_over_limit_max beside rc_over_limit_max. These four families have not been resized yet.
+
 The A branch output switch is the only large one (248 µm of gate a switch). Its size follows from mid-rail operation at slow, where a 1/1 µm gate is near 40 kΩ. With about 1.1 fF per µm of gate, the switches above and the twelve weight drivers put about 0.5 pF on p1d and on p1db and about 0.1 pF on p1 and p1b, and the same on the p2 lines. The assumed 2 pF a pin therefore leaves room for wiring, and the output stages can shrink once the wiring is known.
 
 ## Weight driver

@@ -38,8 +38,7 @@ xwgn vgn 0 cap_cmim w=5.7u l=5.7u
 xwop outp 0 cap_cmim w=8.1u l=8.1u
 xwon outn 0 cap_cmim w=8.1u l=8.1u
 
-* Switch sizes give about 1 kohm (300 ohm on A) at slow at each node's own voltage:
-* 2.2u at the 0.3 V side, 25u at mid-rail (100u on A), mainly PMOS for the top-plate short.
+* switches as sized in the biquad and, lumped for the twelve pairs, in the weight array
 .if (stage == 1)
 
 * stage 1: integrates in p2, holds in p1
@@ -47,44 +46,45 @@ xdp outp vgn cap_cmim w=3u l=3u m=305
 xdn outn vgp cap_cmim w=3u l=3u m=305
 
 * weight bottom plates, 78 units a side, tops shorted in p2
-xswbp vgp wbp p2 p2b vddo 0 tgate wn=2.2u wp=2.2u
-xswbn vgn wbn p2 p2b vddo 0 tgate wn=2.2u wp=2.2u
-xsrbp wbp vcmi p1 p1b vddo 0 tgate wn=2.2u wp=2.2u
-xsrbn wbn vcmi p1 p1b vddo 0 tgate wn=2.2u wp=2.2u
+xswbp vgp wbp p2 p2b vddo 0 tgate wn=9.6u wp=3.6u
+xswbn vgn wbn p2 p2b vddo 0 tgate wn=9.6u wp=3.6u
+xsrbp wbp vcmi p1 p1b vddo 0 tgate wn=9.6u wp=3.6u
+xsrbn wbn vcmi p1 p1b vddo 0 tgate wn=9.6u wp=3.6u
 xwtp wtp wbp cap_cmim w=3u l=3u m=78
 xwtn wtn wbn cap_cmim w=3u l=3u m=78
 * The top-plate short is split into two halves that meet at a stepped source, so that the
 * top plates fall from the reference levels to their shorted level through the switch.
-xshortp wtp stepn p2 p2b vddo 0 tgate wn=40u wp=80u
-xshortn wtn stepp p2 p2b vddo 0 tgate wn=40u wp=80u
-xsrtp wtp vcm p1 p1b vddo 0 tgate wn=25u wp=25u
-xsrtn wtn vcm p1 p1b vddo 0 tgate wn=25u wp=25u
+* Each half is twice the lumped short (6u and 108u), so the pair has its resistance.
+xshortp wtp stepn p2 p2b vddo 0 tgate wn=12u wp=216u
+xshortn wtn stepp p2 p2b vddo 0 tgate wn=12u wp=216u
+xsrtp wtp vcm p1 p1b vddo 0 tgate wn=96u wp=144u
+xsrtn wtn vcm p1 p1b vddo 0 tgate wn=96u wp=144u
 
 * A, 117 units, its far plate on the stage 2 output in p2 (shown as a source at VCM)
 * and on VCM in p1
 eout2 out2 0 vcm 0 1
-xsap vgp abp p2 p2b vddo 0 tgate wn=7.5u wp=7.5u
-xsan vgn abn p2 p2b vddo 0 tgate wn=7.5u wp=7.5u
-xsrap abp vcmi p1 p1b vddo 0 tgate wn=7.5u wp=7.5u
-xsran abn vcmi p1 p1b vddo 0 tgate wn=7.5u wp=7.5u
+xsap vgp abp p2 p2b vddo 0 tgate wn=9.6u wp=0.3u
+xsan vgn abn p2 p2b vddo 0 tgate wn=9.6u wp=0.3u
+xsrap abp vcmi p1 p1b vddo 0 tgate wn=9.6u wp=0.3u
+xsran abn vcmi p1 p1b vddo 0 tgate wn=9.6u wp=0.3u
 xap abp aip cap_cmim w=3u l=3u m=117
 xan abn ain cap_cmim w=3u l=3u m=117
-xsaop aip out2 p2 p2b vddo 0 tgate wn=100u wp=100u
-xsaon ain out2 p2 p2b vddo 0 tgate wn=100u wp=100u
-xsraop aip vcm p1 p1b vddo 0 tgate wn=100u wp=100u
-xsraon ain vcm p1 p1b vddo 0 tgate wn=100u wp=100u
+xsaop aip out2 p2 p2b vddo 0 tgate wn=110u wp=138u
+xsaon ain out2 p2 p2b vddo 0 tgate wn=110u wp=138u
+xsraop aip vcm p1 p1b vddo 0 tgate wn=110u wp=138u
+xsraon ain vcm p1 p1b vddo 0 tgate wn=110u wp=138u
 
 * C, 27 units sampled from the output, bottom plate to the stage 2 virtual ground in p1
-xsctp outp ctp p2 p2b vddo 0 tgate wn=25u wp=25u
-xsctn outn ctn p2 p2b vddo 0 tgate wn=25u wp=25u
-xsrctp ctp vcm p1 p1b vddo 0 tgate wn=25u wp=25u
-xsrctn ctn vcm p1 p1b vddo 0 tgate wn=25u wp=25u
+xsctp outp ctp p2 p2b vddo 0 tgate wn=24u wp=34u
+xsctn outn ctn p2 p2b vddo 0 tgate wn=24u wp=34u
+xsrctp ctp vcm p1 p1b vddo 0 tgate wn=24u wp=34u
+xsrctn ctn vcm p1 p1b vddo 0 tgate wn=24u wp=34u
 xcp ctp cbp cap_cmim w=3u l=3u m=27
 xcn ctn cbn cap_cmim w=3u l=3u m=27
-xscbp cbp vcmi p2 p2b vddo 0 tgate wn=2.2u wp=2.2u
-xscbn cbn vcmi p2 p2b vddo 0 tgate wn=2.2u wp=2.2u
-xsvbp cbp vcmi p1 p1b vddo 0 tgate wn=2.2u wp=2.2u
-xsvbn cbn vcmi p1 p1b vddo 0 tgate wn=2.2u wp=2.2u
+xscbp cbp vcmi p2 p2b vddo 0 tgate wn=2.4u wp=0.3u
+xscbn cbn vcmi p2 p2b vddo 0 tgate wn=2.4u wp=0.3u
+xsvbp cbp vcmi p1 p1b vddo 0 tgate wn=2.4u wp=0.3u
+xsvbn cbn vcmi p1 p1b vddo 0 tgate wn=2.4u wp=0.3u
 
 .else
 
@@ -93,43 +93,43 @@ xbp outp vgn cap_cmim w=3u l=3u m=83
 xbn outn vgp cap_cmim w=3u l=3u m=83
 
 * C, 27 units, top plate on the stage 1 output in p2 (shown at VCM) and on VCM in p1
-xscbp vgp cbp p1 p1b vddo 0 tgate wn=2.2u wp=2.2u
-xscbn vgn cbn p1 p1b vddo 0 tgate wn=2.2u wp=2.2u
-xsrbp cbp vcmi p2 p2b vddo 0 tgate wn=2.2u wp=2.2u
-xsrbn cbn vcmi p2 p2b vddo 0 tgate wn=2.2u wp=2.2u
+xscbp vgp cbp p1 p1b vddo 0 tgate wn=2.4u wp=0.3u
+xscbn vgn cbn p1 p1b vddo 0 tgate wn=2.4u wp=0.3u
+xsrbp cbp vcmi p2 p2b vddo 0 tgate wn=2.4u wp=0.3u
+xsrbn cbn vcmi p2 p2b vddo 0 tgate wn=2.4u wp=0.3u
 xcp ctp cbp cap_cmim w=3u l=3u m=27
 xcn ctn cbn cap_cmim w=3u l=3u m=27
-xsctp ctp stepn p1 p1b vddo 0 tgate wn=25u wp=25u
-xsctn ctn stepp p1 p1b vddo 0 tgate wn=25u wp=25u
+xsctp ctp stepn p1 p1b vddo 0 tgate wn=24u wp=34u
+xsctn ctn stepp p1 p1b vddo 0 tgate wn=24u wp=34u
 eout1 out1 0 vcm 0 1
-xsstp ctp out1 p2 p2b vddo 0 tgate wn=25u wp=25u
-xsstn ctn out1 p2 p2b vddo 0 tgate wn=25u wp=25u
+xsstp ctp out1 p2 p2b vddo 0 tgate wn=24u wp=34u
+xsstn ctn out1 p2 p2b vddo 0 tgate wn=24u wp=34u
 
 * F, 6 units of damping, across the integrator in p1
-xsftp outp ftp p1 p1b vddo 0 tgate wn=25u wp=25u
-xsftn outn ftn p1 p1b vddo 0 tgate wn=25u wp=25u
-xsrftp ftp vcm p2 p2b vddo 0 tgate wn=25u wp=25u
-xsrftn ftn vcm p2 p2b vddo 0 tgate wn=25u wp=25u
+xsftp outp ftp p1 p1b vddo 0 tgate wn=5u wp=8u
+xsftn outn ftn p1 p1b vddo 0 tgate wn=5u wp=8u
+xsrftp ftp vcm p2 p2b vddo 0 tgate wn=5u wp=8u
+xsrftn ftn vcm p2 p2b vddo 0 tgate wn=5u wp=8u
 xfp ftp fbp cap_cmim w=3u l=3u m=6
 xfn ftn fbn cap_cmim w=3u l=3u m=6
-xsfbp fbp vgn p1 p1b vddo 0 tgate wn=2.2u wp=2.2u
-xsfbn fbn vgp p1 p1b vddo 0 tgate wn=2.2u wp=2.2u
-xsrfbp fbp vcmi p2 p2b vddo 0 tgate wn=2.2u wp=2.2u
-xsrfbn fbn vcmi p2 p2b vddo 0 tgate wn=2.2u wp=2.2u
+xsfbp fbp vgn p1 p1b vddo 0 tgate wn=0.6u wp=0.3u
+xsfbn fbn vgp p1 p1b vddo 0 tgate wn=0.6u wp=0.3u
+xsrfbp fbp vcmi p2 p2b vddo 0 tgate wn=0.6u wp=0.3u
+xsrfbn fbn vcmi p2 p2b vddo 0 tgate wn=0.6u wp=0.3u
 
 * A, 117 units, from the output to the stage 1 virtual ground in p2 (shown at VCMI),
 * both plates on the common-mode levels in p1
 evg1 vg1 0 vcmi 0 1
-xsaop outp aip p2 p2b vddo 0 tgate wn=100u wp=100u
-xsaon outn ain p2 p2b vddo 0 tgate wn=100u wp=100u
-xsraop aip vcm p1 p1b vddo 0 tgate wn=100u wp=100u
-xsraon ain vcm p1 p1b vddo 0 tgate wn=100u wp=100u
+xsaop outp aip p2 p2b vddo 0 tgate wn=110u wp=138u
+xsaon outn ain p2 p2b vddo 0 tgate wn=110u wp=138u
+xsraop aip vcm p1 p1b vddo 0 tgate wn=110u wp=138u
+xsraon ain vcm p1 p1b vddo 0 tgate wn=110u wp=138u
 xap aip abp cap_cmim w=3u l=3u m=117
 xan ain abn cap_cmim w=3u l=3u m=117
-xsap abp vg1 p2 p2b vddo 0 tgate wn=7.5u wp=7.5u
-xsan abn vg1 p2 p2b vddo 0 tgate wn=7.5u wp=7.5u
-xsrap abp vcmi p1 p1b vddo 0 tgate wn=7.5u wp=7.5u
-xsran abn vcmi p1 p1b vddo 0 tgate wn=7.5u wp=7.5u
+xsap abp vg1 p2 p2b vddo 0 tgate wn=9.6u wp=0.3u
+xsan abn vg1 p2 p2b vddo 0 tgate wn=9.6u wp=0.3u
+xsrap abp vcmi p1 p1b vddo 0 tgate wn=9.6u wp=0.3u
+xsran abn vcmi p1 p1b vddo 0 tgate wn=9.6u wp=0.3u
 
 * external load, 1 pF a side
 xlp outp 0 cap_cmim w=25.8u l=25.8u

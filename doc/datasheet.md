@@ -92,7 +92,7 @@ The generator bench presets both integrators to the ideal steady state (tools/bi
 | Recorded run (schematic, typ) | Result |
 |---|---|
 | reset_midtone: RST_N asserted at a tone peak | output 227 mV before, 0.07 mV two clocks after |
-| integrator_settle at slow, stage 1 / 2 (earlier switch sizes) | 38.9 / 20.4 ns to 0.05 percent |
+| integrator_settle at slow, stage 1 / 2 | 34.6 / 19.2 ns to 0.05 percent (38.9 / 20.4 ns with the earlier switch estimates) |
 | offset10mv: 10 mV at OTA1's input | h2 −80.4 dBc (−107 dBc without it), THD −75.5 dBc |
 | window300: window at 300 clocks | not run yet |
 

@@ -66,4 +66,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **`meas` after `linearize` read the 1 ns grid,** so the sequencer's clock-to-output read as zero. Fix: measure before `linearize`.
 
+**integrator_settle still carried the early switch estimates,** not the sizes of the biquad and the weight array, once it became a row of the crossings. Fix: the bench takes the final sizes, lumped for the weight pairs as in ota_loop (stage 1 at slow went from 38.9 to 34.6 ns).
+
 **A reltol of 1e-7 in the tgate_ron DC sweep** made the operating point fail at slow. Fix: the default tolerance was kept.

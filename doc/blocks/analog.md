@@ -102,16 +102,16 @@ The startup bench ramps the supply from 0 to VDD in 10 µs and measures from the
 
 | Bench, corner (schematic) | Stage | Settling to 0.05 percent |
 |---|---|---|
-| integrator_settle, typ | 1 | 26.7 ns |
-| integrator_settle, typ | 2 | 13.9 ns |
-| integrator_settle, slow | 1 | 38.9 ns |
-| integrator_settle, slow | 2 | 20.4 ns |
-| integrator_settle, fast | 1 | 20.1 ns |
-| integrator_settle, fast | 2 | 9.2 ns |
-| integrator_settle, hot_low | 1 | 30.7 ns |
-| integrator_settle, hot_low | 2 | 15.4 ns |
+| integrator_settle, typ | 1 | 24.6 ns |
+| integrator_settle, typ | 2 | 12.9 ns |
+| integrator_settle, slow | 1 | 34.6 ns |
+| integrator_settle, slow | 2 | 19.2 ns |
+| integrator_settle, fast | 1 | 18.5 ns |
+| integrator_settle, fast | 2 | 8.3 ns |
+| integrator_settle, hot_low | 1 | 26.8 ns |
+| integrator_settle, hot_low | 2 | 14.4 ns |
 
-integrator_settle holds each integrator in its transfer phase with the ota_loop loads (stage 2 with 1 pF) and steps the charge in through the switches with 200 ps edges. Stage 1 takes a step of vref/2 a side on the 78 weight units, and stage 2 a step of 0.15 V a side on C. The figures above were made again on the current netlists with `signoff sim benches/records/records.toml integrator_settle --corner typ,slow,fast,hot_low --at stage=1,2` and agree within 0.1 ns. Because every main corner meets the 40 ns target, the crossings configuration holds the bench to 40 ns as a row of its own (the datasheet's Crossings section), while the main configuration has no row on it. Its switches are still the earlier estimates (7.5 µm for A's virtual-ground side, 25 µm at mid-rail, 2.2 µm on the 0.3 V side), not the final sizes of the biquad, and it has not been rerun with them. It contains no slewing from a larger step and no clock feedthrough. Stage 1 at slow meets the 40 ns target with only 1.1 ns to spare.
+integrator_settle holds each integrator in its transfer phase with the ota_loop loads (stage 2 with 1 pF) and steps the charge in through the switches with 200 ps edges. Stage 1 takes a step of vref/2 a side on the 78 weight units, and stage 2 a step of 0.15 V a side on C. Its switches are those of the biquad, and those of the weight array lumped for the twelve pairs as in ota_loop. The top-plate short is split into two halves of twice the lumped width that meet at the stepped source. The figures come from `signoff sim benches/records/records.toml integrator_settle --corner typ,slow,fast,hot_low --at stage=1,2`. With the earlier switch estimates (2.2 µm on the 0.3 V side, 7.5 µm for A's virtual-ground side, 25 µm at mid-rail) stage 1 took 38.9 ns at slow, only 1.1 ns inside the 40 ns target. The bench contains no slewing from a larger step and no clock feedthrough. Because every main corner meets the 40 ns target, the crossings configuration holds the bench to 40 ns as a row of its own (the datasheet's Crossings section), while the main configuration has no row on it.
 
 ## Mismatch spread
 

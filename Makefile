@@ -65,7 +65,7 @@ records: all build/records/window300.sp build/records/offset10mv.sp
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=2
 
-# Short block benches at the crossing corners and at slow, the slow and cold crossing (not in CI)
+# Short block benches at the crossing corners, and again at slow, the slow and cold crossing
 SHORT_BENCHES := ota_loop startup clockgen tgate_ron weight_driver
 
 crossings:

@@ -42,14 +42,14 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 |---|---|
 | `make run` | builds the sequencer, runs the generator at the typical corner, prints THD and amplitude and writes doc/tone_typ.png |
 | `make test` | what CI runs: builds everything from source, runs the unit tests and `signoff run` whole on each configuration in signoff/ |
-| `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, which `make test` also runs) and again at slow, about 20 minutes |
+| `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, which `make test` also runs) and again at slow, 16 minutes on two cores |
 | `make ota-spread` | OTA gain and offset over 30 fixed mismatch seeds at typ, about 23 minutes, not in CI |
 
 Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`.
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took 51 minutes on this machine (8 cores), most of it in the ten generator runs. That run came before signoff/crossings.toml, which took 13 minutes on two cores in `make crossings` (its rows and its planted fault) and was not timed inside .ci/run.
+CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took 51 minutes on this machine (8 cores), most of it in the ten generator runs. That run came before signoff/crossings.toml, which took 12 minutes on two cores in `make crossings` (its rows and its planted fault) and was not timed inside .ci/run.
 
 ## Layout of the repository
 

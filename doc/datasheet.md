@@ -114,7 +114,7 @@ The figures below come from one run of `make crossings`, on the schematic with t
 | OTA DC gain, stage 1 / 2 (ota_loop) | ≥ 55 dB | 60.80 / 62.56 | 67.02 / 67.20 | 65.22 / 65.67 | 68.03 / 68.18 |
 | phase margin, stage 1 / 2 (ota_loop) | ≥ 60° | 66.66 / 77.06 | 65.41 / 80.24 | 66.81 / 77.35 | 66.06 / 82.12 |
 | CMFB phase margin, stage 1 / 2 (ota_loop) | ≥ 45° | 95.28 / 97.56 | 94.60 / 97.13 | 93.57 / 95.61 | 93.68 / 95.72 |
-| settling to 0.05 percent, stage 1 / 2 (integrator_settle) | ≤ 40 ns | 21.59 / 9.83 | 28.64 / 14.68 | 28.39 / 14.99 | 38.87 / 20.38 |
+| settling to 0.05 percent, stage 1 / 2 (integrator_settle) | ≤ 40 ns | 19.58 / 8.84 | 25.03 / 13.57 | 26.58 / 14.05 | 34.62 / 19.23 |
 | bias start-up (startup) | ≤ 10 µs | 0.76 | 0.83 | 0.73 | 0.815 |
 | clear gap between phase families (clockgen) | ≥ 1.5 ns | 2.372 | 2.345 | 2.115 | 2.345 |
 | gap between phases (clockgen) | | 2.505 ns | 2.515 ns | 2.240 ns | 2.530 ns |
@@ -131,7 +131,7 @@ The figures below come from one run of `make crossings`, on the schematic with t
 | path delays (weight_driver) | | 71 to 124 ps | 94 to 179 ps | 63 to 115 ps | 96 to 189 ps |
 | complement skew (weight_driver) | | 40.3 ps | 63.8 ps | 37.2 ps | 69.6 ps |
 
-Every block works at every crossing and meets every row that the main corners hold it to. The lowest margins are the stage 1 gain at fast_low, 1.2 dB under the 62 dB design target of the OTA, and Ron·C at slow_passives_fast. slow_passives_fast has the MOSFETs of slow, so its switches have the same on-resistance, with capacitors 18 percent smaller than at slow, and fast_passives_slow is the slowest of the fast corners in settling because its resistors set less bias current.
+Every block works at every crossing and meets every row that the main corners hold it to. The stage 1 gain at fast_low (60.8 dB) is 1.2 dB under the OTA's 62 dB design target, and the list of design failures gives the cause. slow_passives_fast has the MOSFETs of slow, so its switches have the same on-resistance as at slow, while its capacitors are 18 percent smaller. fast_passives_slow settles slowest of the three crossings, because its resistors set less bias current and its capacitors are larger.
 
 One miss comes from the slow corner itself. The switch_rc row of the main configuration reads Ron·C with the nominal 13.98 fF unit, while the slow corner's capacitors are 15.33 fF. With the corner's unit, four switch families exceed their limit at slow, the worst by 6.3 percent (the reset short of OUTP to OUTN). The crossings configuration holds the corrected figure at its own three corners. At slow it stays a listed miss until the switches of the biquad and the weight array are resized.
 

@@ -57,9 +57,9 @@ CI runs .ci/run, which installs what it uses and calls `make test`. A whole run 
 |---|---|
 | spice/ | block netlists; weight_array.sp is written by tools/weight_array.py |
 | rtl/ | the step sequencer |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, and in benches/records/ the configurations of the recorded runs and the mismatch spread |
 | measure/ | THD measurement used by the generator bench |
-| signoff/ | configuration, the copied limits and the pending list |
-| tests/ | unit tests of the measurement and of the capacitor table, and their inputs in tests/cases/ |
+| signoff/ | the main and the crossings configurations, the copied limits and the pending list |
+| tests/ | unit tests of the measurement and of the capacitor table, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | netlist generator, capacitor design equations, tone plot |
 | doc/ | datasheet, block notes, design review table, design failures |

@@ -114,6 +114,7 @@ The figures below come from one run of `make crossings`, on the schematic with t
 | OTA DC gain, stage 1 / 2 (ota_loop) | ≥ 55 dB | 60.80 / 62.56 | 67.02 / 67.20 | 65.22 / 65.67 | 68.03 / 68.18 |
 | phase margin, stage 1 / 2 (ota_loop) | ≥ 60° | 66.66 / 77.06 | 65.41 / 80.24 | 66.81 / 77.35 | 66.06 / 82.12 |
 | CMFB phase margin, stage 1 / 2 (ota_loop) | ≥ 45° | 95.28 / 97.56 | 94.60 / 97.13 | 93.57 / 95.61 | 93.68 / 95.72 |
+| input-referred offset without mismatch (ota_loop) | | below 1 nV | below 1 nV | below 1 nV | below 1 nV |
 | settling to 0.05 percent, stage 1 / 2 (integrator_settle) | ≤ 40 ns | 19.58 / 8.84 | 25.03 / 13.57 | 26.58 / 14.05 | 34.62 / 19.23 |
 | bias start-up (startup) | ≤ 10 µs | 0.76 | 0.83 | 0.73 | 0.815 |
 | clear gap between phase families (clockgen) | ≥ 1.5 ns | 2.372 | 2.345 | 2.115 | 2.345 |
@@ -122,6 +123,7 @@ The figures below come from one run of `make crossings`, on the schematic with t
 | complement skew (clockgen) | | 49.9 ps | 39.8 ps | 45.8 ps | 39.4 ps |
 | edges, 10 to 90 percent into 2 pF (clockgen) | | 132 to 149 ps | 167 to 198 ps | 124 to 145 ps | 182 to 215 ps |
 | clock generator current (clockgen) | | 200 µA | 185 µA | 240 µA | 199 µA |
+| clk pin capacitance (clockgen) | | 6.95 fF | 6.47 fF | 7.00 fF | 6.47 fF |
 | worst Ron·C over its limit, nominal unit (tgate_ron) | ≤ 1 | 0.561 | 0.969 | 0.410 | 0.969 |
 | worst Ron·C over its limit, corner's unit (tgate_ron) | ≤ 1 (crossings only) | 0.507 | 0.875 | 0.450 | **1.063** |
 | unit capacitor (tgate_ron) | | 12.63 fF | 12.63 fF | 15.33 fF | 15.33 fF |
@@ -130,6 +132,7 @@ The figures below come from one run of `make crossings`, on the schematic with t
 | delay spread of the six paths (weight_driver) | ≤ 100 ps | 10.4 ps | 15.5 ps | 12.5 ps | 22.0 ps |
 | path delays (weight_driver) | | 71 to 124 ps | 94 to 179 ps | 63 to 115 ps | 96 to 189 ps |
 | complement skew (weight_driver) | | 40.3 ps | 63.8 ps | 37.2 ps | 69.6 ps |
+| sel and sign pin capacitance (weight_driver) | | 3.85 fF | 3.61 fF | 3.88 fF | 3.61 fF |
 
 Every block works at every crossing and meets every row that the main corners hold it to. The stage 1 gain at fast_low (60.8 dB) is 1.2 dB under the OTA's 62 dB design target, and the list of design failures gives the cause. slow_passives_fast has the MOSFETs of slow, so its switches have the same on-resistance as at slow, while its capacitors are 18 percent smaller. fast_passives_slow settles slowest of the three crossings, because its resistors set less bias current and its capacitors are larger.
 

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ_fclk_10000000.0
 
-.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run records record-decks clean
+.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run records record-decks crossings ota-spread clean
 
 all: rtl netlists build/layout/weight_array.gds
 
@@ -111,3 +111,15 @@ records: all record-decks
 	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ --out build/records/reset_midtone
 	$(SIGNOFF) sim $(RECORDS) offset10mv --corner typ --out build/records/offset10mv
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1,2 --out build/records/integrator_settle
+
+# Short block benches at the crossing corners, and again at slow, the slow and cold crossing
+SHORT_BENCHES := ota_loop startup clockgen tgate_ron weight_driver
+
+crossings:
+	$(SIGNOFF) run signoff/crossings.toml -j 2 --out build/signoff/crossings
+	$(SIGNOFF) sim signoff/cobwave.toml $(SHORT_BENCHES) --corner slow -j 2 --out build/signoff/crossings-slow
+	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1,2 -j 2 --out build/signoff/crossings-slow-settle
+
+# OTA gain and offset over 30 fixed mismatch seeds at typ (not in CI)
+ota-spread:
+	$(SIGNOFF) sim benches/records/spread.toml ota_loop --corner typ --samples 30 -j 2 --out build/signoff/ota-spread

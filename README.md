@@ -44,12 +44,14 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 | `make test` | what CI runs: builds everything from source, runs the unit tests and `signoff run` whole on each configuration in signoff/ |
 | `make layout` | draws the weight array with Magic (build/layout/weight_array.gds) and renders doc/weight_array_layout.png with KLayout |
 | `make ratio-spread` | runs the weight array's ratio bench on the extracted layout for 30 mismatch seeds at typ and prints the spread (2 to 5 minutes) |
+| `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, which `make test` also runs) and again at slow, 16 minutes on two cores |
+| `make ota-spread` | OTA gain and offset over 30 fixed mismatch seeds at typ, about 23 minutes, not in CI |
 
 Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog, Magic, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `make layout` also needs KLayout for the picture.
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took 51 minutes on this machine (8 cores), most of it in the ten generator runs.
+CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took 51 minutes on this machine (8 cores), most of it in the ten generator runs. That run came before signoff/crossings.toml, which took 12 minutes on two cores in `make crossings` (its rows and its planted fault) and was not timed inside .ci/run.
 
 ## Layout of the repository
 
@@ -58,9 +60,9 @@ CI runs .ci/run, which installs what it uses and calls `make test`. A whole run 
 | spice/ | block netlists; weight_array.sp is written by tools/weight_array.py |
 | layout/ | Magic script that draws the weight array from the kit's generators |
 | rtl/ | the step sequencer |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, and in benches/records/ the configurations of the recorded runs and the mismatch spread |
 | measure/ | THD measurement of the generator bench, ratio measurement of the weight array |
-| signoff/ | configurations (cobwave.toml for the generator, weight_array.toml for the drawn array), the copied limits and the pending list |
+| signoff/ | configurations (cobwave.toml for the generator, weight_array.toml for the drawn array, crossings.toml for the short benches at the crossing corners), the copied limits and the pending list |
 | tests/ | unit tests of the measurements and of the capacitor table, their inputs in tests/cases/, planted faults in tests/faults/ |
 | tools/ | netlist generator, capacitor design equations, tone plot, layout picture, weight limits and their spread |
 | doc/ | datasheet, block notes, design review table, design failures |

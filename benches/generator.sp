@@ -33,10 +33,6 @@ Cobwave generator: tone, THD and supply current
 * operating point, so they start near their steady state (vbn and VCM).
 .ic v(xdut.xfilter.cmc1)=0.32 v(xdut.xfilter.cmc2)=0.32
 
-* bias lines near their value at every corner, without which the operating point
-* with the preset failed at slow
-.nodeset v(xdut.vbp)={vdd - 0.43} v(xdut.vbpc)={vdd - 0.68} v(xdut.vbn)=0.31 v(xdut.vbnc)=0.24
-.nodeset v(xdut.vcm)={vdd/2} v(xdut.vcmi)={vdd/4}
 .ic v(xdut.xarray.tp_c1)={vdd/2} v(xdut.xarray.tn_c1)={vdd/2} v(xdut.xarray.tp_c2)={vdd/2} v(xdut.xarray.tn_c2)={vdd/2}
 .ic v(xdut.xarray.tp_c3)={vdd/2} v(xdut.xarray.tn_c3)={vdd/2} v(xdut.xarray.tp_c4)={vdd/2} v(xdut.xarray.tn_c4)={vdd/2}
 .ic v(xdut.xarray.tp_a1)={vdd/2} v(xdut.xarray.tn_a1)={vdd/2} v(xdut.xarray.tp_a2)={vdd/2} v(xdut.xarray.tn_a2)={vdd/2}
@@ -69,6 +65,10 @@ cloadn outn 0 1p
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the
 * timepoints in the timing run; 7 is the standard value.
 set xtrtol=7
+* The operating point is taken from a transient of 1 us from rest at the starting
+* inputs, with the preset nodes held. Newton, gmin and source stepping all failed at
+* slow once the drawn array stood in, and the bias then starts as it does on power-up.
+optran 0 0 0 2n 1u 0
 save v(outp) v(outn) i(vdd)
 let tmax = tclk/10
 tran $&tclk $&tlast $&tfirst $&tmax

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. A second reading of the plan later added the case at the end of the table. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
+The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,38 @@ The plan was reviewed before design by reviewers who had only the specification,
      - serious
      - The weight array's own configuration holds the difference of each weight between the sets (0.15 percent, from h3_cancel) as well as its ratio (0.5 percent), both extracted at every corner, and the spread of the w4 difference over 30 fixed-seed mismatch samples.
      - weight_array rows set_difference, ratio, set_mismatch_a and set_mismatch_b; make ratio-spread (doc/blocks/weight_array.md).
+   * - 15
+     - The generator's THD was the simulator's, not the circuit's. At reltol 1e-3 gear integration put a third harmonic of −68 dBc into the preset bench at slow, and plain trapezoidal integration put a floor near −62 dBc into every harmonic at fast, while the ideal charge equations of the integer weights and biquad give −86.1 dBc.
+     - serious
+     - Trapezoidal steps damped with xmu = 0.4 at reltol 1e-3. A figure counts only where a run at reltol 1e-4 moves THD, and every harmonic within 10 dB of the largest, by less than 1 dB, and every other harmonic stays at least 10 dB below the THD in both runs.
+     - records tight (reltol 1e-4) at every corner and at 20 MHz, against the CI bench; table in the datasheet, Convergence. The reference runs of the mismatch samples are listed in signoff/pending where they have not been run.
+   * - 16
+     - The generator converged only where it had been tuned. At slow the operating point failed with vref = 0.125 V, a run at 5 MHz stopped at 5.5 µs, and with the drawn array in place every operating-point method failed at slow.
+     - serious
+     - The operating point comes from a 1 µs transient from rest at the starting inputs (ngspice optran, no Newton, gmin or source stepping), with only the integrators' state preset. The per-corner node sets are gone. The gap chains of the clock generator got restoring inverters, whose slow edge had stopped two mismatch samples.
+     - records clock5mhz and vref125 at slow and fast; the CI bench at every corner and sample.
+   * - 17
+     - A whole CI run took 47 to 51 minutes and about 200 CPU-minutes on 8 cores, so a 2-core machine would pass CI's 120 minutes.
+     - serious
+     - The 12-clock profile shows that every rejected step is a truncation-error rejection at the clock edges (a Newton limit of 40 iterations changed no count) and that the sequencer's events add no iterations. Damped trapezoidal steps take half the timepoints of gear and 36 percent fewer Newton iterations. No row, corner or sample was dropped.
+     - CI wall time and CPU-minutes in the README.
+   * - 18
+     - The datasheet compared a start from reset with trapezoidal integration against the CI bench with gear, and read the difference of 6 to 12 dB as a start effect.
+     - minor
+     - Starts are compared with one integration setting.
+     - records start230 against the CI bench, both damped trapezoidal at reltol 1e-3; table in the datasheet.
+   * - 19
+     - A convergence test that asks every harmonic to hold within 1 dB can never pass, because the ideal even harmonics and H3 are zero and their printed values are the simulator's error.
+     - serious
+     - 1 dB on THD and on every harmonic within 10 dB of the largest, and every other harmonic at least 10 dB below the THD in both runs.
+     - the Convergence table of the datasheet.
+   * - 20
+     - Passives against transistors cannot be an `at` of a locked corner, and a new corner in the main configuration would rerun the generator.
+     - minor
+     - A configuration of its own, signoff/crossings.toml, on the three locked crossing corners with the short block benches only.
+     - signoff run signoff/crossings.toml in CI; `make crossings`; table in the datasheet.
+   * - 21
+     - `make run` also ran the 20 MHz point, because a simulation of the bench runs every `at` of its rows, and printed nothing for 34 minutes.
+     - minor
+     - `make run` pins the clock to 10 MHz and says what it runs and about how long before it starts.
+     - `make run`.

@@ -30,6 +30,10 @@ cloadn outn 0 1p
 
 .control
 set xtrtol=7
+* The operating point is taken from a transient of 1 us from rest at the starting
+* inputs, with the preset nodes held. Newton, gmin and source stepping all failed at
+* slow once the drawn array stood in, and the bias then starts as it does on power-up.
+optran 0 0 0 2n 1u 0
 save v(outp) v(outn)
 let tmax = tclk/10
 let tstart = tassert - 2*tclk

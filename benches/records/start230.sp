@@ -37,6 +37,10 @@ cloadn outn 0 1p
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the
 * timepoints in the timing run; 7 is the standard value.
 set xtrtol=7
+* The operating point is taken from a transient of 1 us from rest at the starting
+* inputs, with the preset nodes held. Newton, gmin and source stepping all failed at
+* slow once the drawn array stood in, and the bias then starts as it does on power-up.
+optran 0 0 0 2n 1u 0
 save v(outp) v(outn) i(vdd)
 let tmax = tclk/10
 tran $&tclk $&tlast $&tfirst $&tmax

@@ -96,6 +96,12 @@ The generator bench presets both integrators to the ideal steady state (tools/bi
 | offset10mv: 10 mV at OTA1's input | h2 −80.4 dBc (−107 dBc without it), THD −75.5 dBc |
 | window300: window at 300 clocks | not run yet |
 
+## Simulation settings
+
+Every generator figure comes from ngspice 45 with trapezoidal steps damped by `xmu=0.4`, reltol 1e-3 and the standard truncation factor (`xtrtol=7`, which ngspice would otherwise lower to 1 because the sequencer's bridges are XSPICE devices). The operating point is a 1 µs transient from rest at the starting inputs (`optran 0 0 0 2n 1u 0`), with the integrators' state preset, so the bias starts as it does on power-up and no node set is needed at any corner.
+
+The cost of a run was measured on a 7.5-clock profile at typ (the generator bench with `nrun=3`, `rusage all` after the transient, schematic array). Gear accepted 1,802 timepoints and rejected 694 in 10,575 Newton iterations. Damped trapezoidal steps accepted 935 and rejected 339 in 6,792 iterations, 36 percent fewer. Raising the Newton limit to 40 iterations changed no count, so every rejection is a truncation-error rejection. Holding the sequencer's clock input still changed the iterations by under 2 percent, so the XSPICE bridges add nothing measurable. Of the accepted timepoints 80 percent (trapezoidal) and 88 percent (gear) fall within 5 ns after a CLK edge, where the clock generator, the weight drivers and the switches move, with steps of 10 to 40 ps, and the settled part of each phase takes a few steps of up to 10 ns. The drawn array adds 14 percent more iterations (7,714 on the same profile), because its switches are extracted finger by finger.
+
 ## Crossings
 
 The four main corners move process, supply, temperature and passives together. The specification's ranges also allow crossings of them, and the short block benches were run once at three more corners and at slow, which is itself the slow and cold crossing. The generator was not run at the crossings.
@@ -107,7 +113,7 @@ The four main corners move process, supply, temperature and passives together. T
 | fast_passives_slow | ff | 1.26 V | 85 °C | wcs | wcs |
 | slow | ss | 1.14 V | 0 °C | wcs | wcs |
 
-The figures below come from one run of `make crossings`, on the schematic with the kit's models. It ran `signoff run signoff/crossings.toml`, which ended in SIGNOFF PASS with every row met and the planted fault caught (the OTA's NMOS cascodes wired to vbpc, which brings the gain down to 43.6 to 47.6 dB), and then the same benches at slow on the main configuration (integrator_settle from the records configuration).
+The figures below come from one run of `make crossings`, on the schematic with the kit's models. The clock generator's rows were run again (`signoff sim signoff/crossings.toml clockgen`, and at slow on the main configuration) after its gap chains got their restoring inverters. It ran `signoff run signoff/crossings.toml`, which ended in SIGNOFF PASS with every row met and the planted fault caught (the OTA's NMOS cascodes wired to vbpc, which brings the gain down to 43.6 to 47.6 dB), and then the same benches at slow on the main configuration (integrator_settle from the records configuration).
 
 | Figure (bench) | Row | fast_low | slow_passives_fast | fast_passives_slow | slow |
 |---|---|---|---|---|---|
@@ -117,8 +123,8 @@ The figures below come from one run of `make crossings`, on the schematic with t
 | input-referred offset without mismatch (ota_loop) | | below 1 nV | below 1 nV | below 1 nV | below 1 nV |
 | settling to 0.05 percent, stage 1 / 2 (integrator_settle) | ≤ 40 ns | 19.58 / 8.84 | 25.03 / 13.57 | 26.58 / 14.05 | 34.62 / 19.23 |
 | bias start-up (startup) | ≤ 10 µs | 0.76 | 0.83 | 0.73 | 0.815 |
-| clear gap between phase families (clockgen) | ≥ 1.5 ns | 2.372 | 2.345 | 2.115 | 2.345 |
-| gap between phases (clockgen) | | 2.505 ns | 2.515 ns | 2.240 ns | 2.530 ns |
+| clear gap between phase families (clockgen) | ≥ 1.5 ns | 2.126 | 2.121 | 1.898 | 2.120 |
+| gap between phases (clockgen) | | 2.259 ns | 2.291 ns | 2.024 ns | 2.305 ns |
 | p1d after p1 (clockgen) | | 0.693 to 0.759 ns | 0.696 to 0.794 ns | 0.619 to 0.670 ns | 0.696 to 0.794 ns |
 | complement skew (clockgen) | | 49.9 ps | 39.8 ps | 45.8 ps | 39.4 ps |
 | edges, 10 to 90 percent into 2 pF (clockgen) | | 132 to 149 ps | 167 to 198 ps | 124 to 145 ps | 182 to 215 ps |

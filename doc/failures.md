@@ -10,11 +10,15 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The first preset start lost its differential state in the first clock.** The CMFB control nodes started at 0.24 V, so both integrators' outputs rose to 0.85 V in common mode and dragged the virtual grounds to 0.5 V, which turned the PMOS input pairs off for several clocks. Fix: the CMFB control nodes start at 0.32 V, near vbn.
 
-**Trapezoidal integration stopped the mismatch samples.** All five mismatch samples at typ stopped with a time step too small near 15 µs, and the nominal start from reset at typ ran past the bench's 30 minutes. Fix: the generator bench uses gear integration at reltol 1e-3, and a start from reset takes 286 clocks, so the bench presets both integrators to the ideal steady state and starts its window 100 clocks after the first step (within 0.13 dB of the start from reset at typ).
+**Trapezoidal integration stopped the mismatch samples.** All five mismatch samples at typ stopped with a time step too small near 15 µs, and the nominal start from reset at typ ran past the bench's 30 minutes. Fix at the time: gear integration at reltol 1e-3, and a preset start with the window 100 clocks after the first step (within 0.13 dB of the start from reset at typ). The cause was found later in the clock generator (below), and gear was dropped.
 
 **The preset start left the sequencer unknown.** With RST_N low only in the operating point, Icarus saw no reset edge, so every sign stayed unknown and the weights moved no charge (the output only rang down). Fix: RST_N pulses low again for 0.4 ns after time zero, which the sequencer sees as an edge, and the integrators lose no measurable state in that time.
 
 **The preset operating point failed at slow,** with RST_N low or high in the operating point. Fix: `.nodeset` on the bias lines near their value at every corner.
+
+**Gear integration at reltol 1e-3 made its own third harmonic.** With gear the preset bench read −67.9 dBc at slow (H3 −68.4 dBc) and −73.3 dBc at hot_low, and gear at reltol 1e-4 moved slow to −75.1 dBc, so the figure was the integrator's error on the settling edges and not the circuit's. Plain trapezoidal steps gave H3 near −100 dBc at slow but rang at fast, with every harmonic near −62 dBc. Fix: trapezoidal steps damped with `xmu=0.4`, whose figures are held against runs at reltol 1e-4 (datasheet, Convergence). It also takes about half the timepoints of gear.
+
+**The damped trapezoidal runs stopped on two mismatch samples.** Samples 3 and 4 at typ stopped with a too-small time step (cause unrecorded) at 2.4029 µs and 10.8525 µs, each 2.9 ns after a CLK edge, where the gap chain releases the next phase. The saved waveforms showed f1, the NAND input that ends the gap, rising over 2 ns from −0.2 V: it came straight from a 1.8 µm inverter, and the NAND's Miller charge pulled it below ground. Moving the step sequence did not help (a smaller maximum step stopped sample 3 at the same point of an earlier clock). Fix: two plain inverters restore the edge after each gap chain in the clock generator. Sample 3 then ran through with both maximum steps, and the clear gap stays 1.88 ns or more at every corner.
 
 ## Analog core
 

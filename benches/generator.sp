@@ -3,7 +3,9 @@ Cobwave generator: tone, THD and supply current
 .include $ROOT/spice/cobwave.sp
 * rshunt gives the capacitor-only nodes a DC path, without which the operating
 * point failed at slow; 1e12 ohm leaks under 1 pA from any node.
-.option num_threads=1 method=trap xmu=0.4 reltol=1e-3 rshunt=1e12
+.option num_threads=1 method=gear reltol=1e-3 rshunt=1e12
+* Gear is kept although its figures are not shown converged (the datasheet, Simulation
+* settings): damped trapezoidal steps stopped with a too-small time step on mismatch samples.
 
 * Timing run, typ, 20 clocks from reset with gear and reltol 1e-4: 798 s, 1,300
 * timepoints a clock. With xtrtol 7, gear and reltol 1e-3 a 286-clock start from

@@ -3,7 +3,7 @@ Cobwave generator: reset asserted in mid-tone
 .include $ROOT/spice/cobwave.sp
 * rshunt gives the capacitor-only nodes a DC path, without which the operating
 * point failed at slow; 1e12 ohm leaks under 1 pA from any node.
-.option num_threads=1 method=trap xmu=0.4 reltol=1e-3 rshunt=1e12
+.option num_threads=1 method=gear reltol=1e-3 rshunt=1e12
 
 * RST_N low 20 clocks, high 100 clocks, then low again during a tone peak
 .param nreset=20 nrun=100

@@ -3,7 +3,7 @@ Cobwave generator from reset: tone, THD and supply current
 .include $ROOT/spice/cobwave.sp
 * rshunt gives the capacitor-only nodes a DC path, without which the operating
 * point failed at slow; 1e12 ohm leaks under 1 pA from any node.
-.option num_threads=1 method=trap xmu=0.4 reltol=1e-3 rshunt=1e12
+.option num_threads=1 method=gear reltol=1e-3 rshunt=1e12
 
 * clock n has p1 while CLK is high and p2 while it is low; CLK rises at (n + 1/2) T
 .param nreset=20 nrun=230 nsample=36

@@ -1,5 +1,6 @@
 Cobwave generator: tone, THD and supply current
 .include $ROOT/spice/biquad.sp
+.include $ROOT/spice/wires.sp
 .include $ROOT/spice/cobwave.sp
 * rshunt gives the capacitor-only nodes a DC path, without which the operating
 * point failed at slow; 1e12 ohm leaks under 1 pA from any node.

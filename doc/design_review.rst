@@ -85,23 +85,23 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 15
      - The generator's THD was the simulator's, not the circuit's. At reltol 1e-3 gear integration put a third harmonic of −68 dBc into the preset bench at slow, and plain trapezoidal integration put a floor near −62 dBc into every harmonic at fast, while the ideal charge equations of the integer weights and biquad give −86.1 dBc.
      - serious
-     - Trapezoidal steps damped with xmu = 0.4 at reltol 1e-3. A figure counts only where a run at reltol 1e-4 moves THD, and every harmonic within 10 dB of the largest, by less than 1 dB, and every other harmonic stays at least 10 dB below the THD in both runs.
-     - records tight (reltol 1e-4) at every corner and at 20 MHz, against the CI bench; table in the datasheet, Convergence. The reference runs of the mismatch samples are listed in signoff/pending where they have not been run.
+     - Not fixed yet. Damped trapezoidal steps (xmu = 0.4) read near the ideal but stop on mismatch samples, so CI stays on gear at reltol 1e-3. A figure will count only where a run at reltol 1e-4 moves THD, and every harmonic within 10 dB of the largest, by less than 1 dB.
+     - open, listed in signoff/pending (generator_convergence, reference_mismatch); records bench tight at reltol 1e-4; datasheet, Simulation settings.
    * - 16
      - The generator converged only where it had been tuned. At slow the operating point failed with vref = 0.125 V, a run at 5 MHz stopped at 5.5 µs, and with the drawn array in place every operating-point method failed at slow.
      - serious
      - The operating point comes from a 1 µs transient from rest at the starting inputs (ngspice optran, no Newton, gmin or source stepping), with only the integrators' state preset. The per-corner node sets are gone. The gap chains of the clock generator got restoring inverters, whose slow edge had stopped two mismatch samples.
-     - records clock5mhz and vref125 at slow and fast; the CI bench at every corner and sample.
+     - the CI bench at every corner and sample (the drawn array at slow). The recorded runs at 5 MHz and vref = 0.125 V are not finished and are listed in signoff/pending.
    * - 17
      - A whole CI run took 47 to 51 minutes and about 200 CPU-minutes on 8 cores, so a 2-core machine would pass CI's 120 minutes.
      - serious
-     - The 12-clock profile shows that every rejected step is a truncation-error rejection at the clock edges (a Newton limit of 40 iterations changed no count) and that the sequencer's events add no iterations. Damped trapezoidal steps take half the timepoints of gear and 36 percent fewer Newton iterations. No row, corner or sample was dropped.
+     - The 12-clock profile shows that every rejected step is a truncation-error rejection at the clock edges (a Newton limit of 40 iterations changed no count) and that the sequencer's events add no iterations. Damped trapezoidal steps take half the timepoints of gear and 36 percent fewer Newton iterations, but CI cannot use them yet (row 15). No row, corner or sample was dropped.
      - CI wall time and CPU-minutes in the README.
    * - 18
      - The datasheet compared a start from reset with trapezoidal integration against the CI bench with gear, and read the difference of 6 to 12 dB as a start effect.
      - minor
      - Starts are compared with one integration setting.
-     - records start230 against the CI bench, both damped trapezoidal at reltol 1e-3; table in the datasheet.
+     - records start230 uses the CI bench's setting. Its run on the present circuit is not finished and is listed in signoff/pending.
    * - 19
      - A convergence test that asks every harmonic to hold within 1 dB can never pass, because the ideal even harmonics and H3 are zero and their printed values are the simulator's error.
      - serious

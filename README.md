@@ -18,7 +18,7 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-All figures come from the schematic, simulated in ngspice 45 with the kit's models. The weight array is drawn and extracted, and its own configuration checks it (doc/blocks/weight_array.md), but the generator still simulates the array's schematic. They are the figures of one run of .ci/run (`signoff run signoff/cobwave.toml`) on a clean clone. The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step (doc/datasheet.md gives the reason and the comparison with a start from reset).
+The generator and block figures below come from the schematic, simulated in ngspice 45 with the kit's models, with the weight array's wire loads taken from its extraction. The weight array is drawn and extracted, and its own configuration checks it (doc/blocks/weight_array.md), but the generator still simulates the array's schematic, and signoff/pending says why. They are the figures of one run of .ci/run (`signoff run signoff/cobwave.toml`) on a clean clone. The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step (doc/datasheet.md gives the reason and the comparison with a start from reset).
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
@@ -45,6 +45,7 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 | `make layout` | draws the weight array with Magic (build/layout/weight_array.gds) and renders doc/weight_array_layout.png with KLayout |
 | `make ratio-spread` | runs the weight array's ratio bench on the extracted layout for 30 mismatch seeds at typ and prints the spread (2 to 5 minutes) |
 | `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, which `make test` also runs) and again at slow, 16 minutes on two cores |
+| `make records` | the recorded runs outside CI: the generator at reltol 1e-4, starts from reset, 5 MHz and vref = 0.125 V, reset in mid-tone and a 10 mV offset; hours of CPU time |
 | `make ota-spread` | OTA gain and offset over 30 fixed mismatch seeds at typ, about 23 minutes, not in CI |
 
 Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog, Magic, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `make layout` also needs KLayout for the picture.

@@ -98,9 +98,11 @@ The generator bench presets both integrators to the ideal steady state (tools/bi
 
 ## Simulation settings
 
-Every generator figure comes from ngspice 45 with trapezoidal steps damped by `xmu=0.4`, reltol 1e-3 and the standard truncation factor (`xtrtol=7`, which ngspice would otherwise lower to 1 because the sequencer's bridges are XSPICE devices). The operating point is a 1 µs transient from rest at the starting inputs (`optran 0 0 0 2n 1u 0`), with the integrators' state preset, so the bias starts as it does on power-up and no node set is needed at any corner.
+Every generator figure in CI comes from ngspice 45 with gear integration at reltol 1e-3 and the standard truncation factor (`xtrtol=7`, which ngspice would otherwise lower to 1 because the sequencer's bridges are XSPICE devices). The operating point is a 1 µs transient from rest at the starting inputs (`optran 0 0 0 2n 1u 0`), with the integrators' state preset, so the bias starts as it does on power-up and no node set is needed. Newton, gmin and source stepping all failed at slow once the drawn array stood in.
 
-The cost of a run was measured on a 7.5-clock profile at typ (the generator bench with `nrun=3`, `rusage all` after the transient, schematic array). Gear accepted 1,802 timepoints and rejected 694 in 10,575 Newton iterations. Damped trapezoidal steps accepted 935 and rejected 339 in 6,792 iterations, 36 percent fewer. Raising the Newton limit to 40 iterations changed no count, so every rejection is a truncation-error rejection. Holding the sequencer's clock input still changed the iterations by under 2 percent, so the XSPICE bridges add nothing measurable. Of the accepted timepoints 80 percent (trapezoidal) and 88 percent (gear) fall within 5 ns after a CLK edge, where the clock generator, the weight drivers and the switches move, with steps of 10 to 40 ps, and the settled part of each phase takes a few steps of up to 10 ns. The drawn array adds 14 percent more iterations (7,714 on the same profile), because its switches are extracted finger by finger.
+These figures are not shown converged. On the schematic, gear at reltol 1e-3 read a third harmonic of −68.4 dBc at slow, gear at reltol 1e-4 −76.5 dBc, and trapezoidal steps damped with `xmu=0.4` near −97 dBc, against an ideal of zero. THD near −68 dBc at slow is therefore partly the integrator's error, and the true figure is lower. Damped trapezoidal steps would be the better setting, and on the drawn array they gave −81.9 dBc at hot_low (H5 −84.7 dBc, 0.5096 Vpp, records run generator). They cannot serve CI yet, because they stopped with a too-small time step on mismatch samples. Samples 3 and 4 stopped on the edge that ends the non-overlap gap, where the gap chain's slow output sank below ground, and restoring inverters in the clock generator cleared both. Sample 2 then stopped at 3.20 µs on the same edge of another clock. The reference runs at reltol 1e-4 on the drawn array, the starts from reset and the runs at 5 MHz and vref = 0.125 V were started but not run to the end in the time available, and signoff/pending lists them.
+
+The cost of a run was measured on a 7.5-clock profile at typ (the generator bench with `nrun=3`, `rusage all` after the transient, schematic array). Gear accepted 1,802 timepoints and rejected 694 in 10,575 Newton iterations. Damped trapezoidal steps accepted 935 and rejected 339 in 6,792 iterations, 36 percent fewer. Raising the Newton limit to 40 iterations changed no count, so every rejection is a truncation-error rejection. Holding the sequencer's clock input still changed the iterations by under 2 percent, so the XSPICE bridges add nothing measurable. Of the accepted timepoints 80 percent (trapezoidal) and 88 percent (gear) fall within 5 ns after a CLK edge, where the clock generator, the weight drivers and the switches move, with steps of 10 to 40 ps, and the settled part of each phase takes a few steps of up to 10 ns. The drawn array adds 14 percent more iterations (7,714 with damped trapezoidal steps on the same profile), because its switches are extracted finger by finger.
 
 ## Crossings
 

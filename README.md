@@ -18,7 +18,7 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-The generator and block figures below come from the schematic, simulated in ngspice 45 with the kit's models, with the weight array's wire loads taken from its extraction. The weight array is drawn and extracted, and its own configuration checks it (doc/blocks/weight_array.md), but the generator still simulates the array's schematic, and signoff/pending says why. They are the figures of one run of .ci/run (`signoff run signoff/cobwave.toml`) on a clean clone. The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step (doc/datasheet.md gives the reason and the comparison with a start from reset).
+The generator and block figures below come from the schematic, simulated in ngspice 45 with the kit's models, with the weight array's wire loads taken from its extraction. The weight array is drawn and extracted, and its own configuration checks it (doc/blocks/weight_array.md), but the generator still simulates the array's schematic, and signoff/pending says why. They are the figures of the last clean-clone run of .ci/run that finished (commit 4a96013, `signoff run signoff/cobwave.toml`). The circuit has changed since in the clock generator, the wire loads and the operating point (doc/datasheet.md, Performance), and a clean-clone run of the present commit had not finished when this table was written. The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step (doc/datasheet.md gives the reason and the comparison with a start from reset).
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The generator and block figures below come from the schematic, simulated in ngsp
 | Bias start-up, startup.settle_us | ≤ 10 µs | 0.785 | 0.815 | 0.745 | 0.810 |
 | THD at 20 MHz (stretch), generator.thd_dbc | ≤ −60 dBc | | −60.6 | | |
 
-The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and stand in signoff/pending, together with the layout of the weight array and the planted faults, so the run ends in SIGNOFF OPEN.
+The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and stand in signoff/pending, together with the generator on the extracted array, the convergence of its figures, the switch Ron·C at slow with the corner's own unit capacitor and the model's and the logic's planted faults, so the run ends in SIGNOFF OPEN.
 
 ## Using it
 
@@ -52,7 +52,7 @@ Both commands install the Python packages they use (numpy, pytest, matplotlib) w
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`. A whole run of .ci/run took 51 minutes on this machine (8 cores), most of it in the ten generator runs. That run came before signoff/crossings.toml, which took 12 minutes on two cores in `make crossings` (its rows and its planted fault) and was not timed inside .ci/run.
+CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The last whole run that finished took 51 minutes of wall time on this machine (8 cores) and about 200 CPU-minutes, most of it in the ten generator runs. That run came before signoff/crossings.toml (12 minutes on two cores in `make crossings`) and signoff/weight_array.toml (about 2 minutes on two cores). The run of the present commit was not timed to its end, so its wall time and CPU-minutes are not recorded yet.
 
 ## Layout of the repository
 

@@ -70,7 +70,7 @@ The capacitance switched onto integrator 1 in p2 is 78 + 117 = 195 units a side,
 | resetbuf | spice/resetbuf.sp | drives the integrators' reset switches from RST_N |
 | biquad | spice/biquad.sp | two integrators in the Fleischer-Laker loop (parent) |
 | cobwave | spice/cobwave.sp | top level, with the sequencer in d_cosim behind bridges (parent) |
-| wires | spice/wires.sp | estimated wire loads of the weight array's nets, until it is drawn |
+| wires | spice/wires.sp | wire loads of the weight array's nets from its extraction, while the generator simulates the array's schematic |
 
 doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/blocks/measure.md give the sizes and the block benches, and doc/blocks/weight_array.md the layout of the weight array, its extraction and its ratios.
 
@@ -84,10 +84,10 @@ doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/bl
 | supply current (mA) | generator, preset start, CI | 0.754 | 0.571 | 1.091 | 0.934 |
 | THD (dBc), worst of 5 mismatch seeds | generator, preset start, CI | −75.6 | | | |
 | THD (dBc), 20 MHz | generator, preset start, CI | | −60.6 | | |
-| THD (dBc) | start230, 230 clocks from reset | −77.9 (gear) | not run | −77.9 (trap) | −85.8 (trap) |
-| fundamental (Vpp) | start230, 230 clocks from reset | 0.4988 (gear) | not run | 0.4981 (trap) | 0.4971 (trap) |
 
-The generator bench presets both integrators to the ideal steady state (tools/biquad_design.py) and starts its window 100 clocks after the first step, because a start from reset took 51 minutes at typ with eight other runs on the machine. At typ the preset start agrees with the start from reset within 0.13 dB in THD and 0.02 percent in amplitude, both with gear integration at reltol 1e-3. The start230 runs at fast and hot_low used trapezoidal integration, which failed with a too-small time step on the mismatch samples, and they differ from the preset runs by 6 and 12 dB in THD. The third harmonic dominates at every corner. At slow it reaches −68.4 dBc, above the −71.8 dBc that the plan's budget allows for the third harmonic, which points at settling or switch resistance at slow and has not been traced yet. The 20 MHz point at slow meets its stretch row by 0.6 dB.
+These are the figures of the last clean-clone run of .ci/run that finished (commit 4a96013), on the schematic with the earlier wire-load estimates (40 to 80 fF a net), gear integration at reltol 1e-3 and an operating point from gmin and source stepping. Since then the clock generator's gap chains got restoring inverters, the wire loads were taken from the extraction of the drawn array (vcm carries 443 fF) and the operating point comes from a transient from rest. A clean-clone run of the present circuit was started last and had not finished when this table was written.
+
+The figures are not shown converged (Simulation settings), and the third harmonic at slow and hot_low is at least partly gear's own. The generator bench presets both integrators to the ideal steady state (tools/biquad_design.py) and starts its window 100 clocks after the first step. At typ the preset start agreed with a start from reset within 0.13 dB in THD and 0.02 percent in amplitude, both with gear at reltol 1e-3 (records start230). Starts at fast and hot_low that were read against the preset bench used another integration setting, so they compared nothing and are not listed. The 20 MHz point at slow met its stretch row by 0.6 dB.
 
 | Recorded run (schematic, typ) | Result |
 |---|---|
@@ -152,4 +152,4 @@ generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The se
 
 ## What is not built yet
 
-The real-number model, the logic bench and the digital flow do not exist yet. signoff/pending lists each of them with its reason.
+The real-number model, the logic bench and the digital flow do not exist yet. The generator does not simulate the extracted array yet, and its figures are not shown converged. signoff/pending lists each of these with its reason.

@@ -91,7 +91,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - The generator converged only where it had been tuned. At slow the operating point failed with vref = 0.125 V, a run at 5 MHz stopped at 5.5 µs, and with the drawn array in place every operating-point method failed at slow.
      - serious
      - The operating point comes from a 1 µs transient from rest at the starting inputs (ngspice optran, no Newton, gmin or source stepping), with only the integrators' state preset. The per-corner node sets are gone. The gap chains of the clock generator got restoring inverters, whose slow edge had stopped two mismatch samples.
-     - the CI bench at every corner and sample (the drawn array at slow). The recorded runs at 5 MHz and vref = 0.125 V are not finished and are listed in signoff/pending.
+     - the CI bench at every corner and sample, and the records run generator with the drawn array at slow, whose operating point converged. The recorded runs at 5 MHz and vref = 0.125 V are not finished and are listed in signoff/pending.
    * - 17
      - A whole CI run took 47 to 51 minutes and about 200 CPU-minutes on 8 cores, so a 2-core machine would pass CI's 120 minutes.
      - serious

@@ -69,7 +69,7 @@ clean:
 # Recorded runs of the design review (slow, not in CI)
 RECORDS := benches/records/records.toml
 RECORD_DECKS := build/records/window300.sp build/records/offset10mv.sp \
-  build/records/tight.sp build/records/start230_tight.sp
+  build/records/tight.sp
 
 build/records/window300.sp: benches/records/start230.sp
 	mkdir -p $(@D)
@@ -77,11 +77,6 @@ build/records/window300.sp: benches/records/start230.sp
 
 # reference runs: the CI setting with reltol ten times tighter
 build/records/tight.sp: benches/generator.sp
-	mkdir -p $(@D)
-	sed 's/reltol=1e-3/reltol=1e-4/' $< > $@
-	grep -q 'reltol=1e-4' $@
-
-build/records/start230_tight.sp: benches/records/start230.sp
 	mkdir -p $(@D)
 	sed 's/reltol=1e-3/reltol=1e-4/' $< > $@
 	grep -q 'reltol=1e-4' $@

@@ -32,8 +32,8 @@ cloadn outn 0 1p
 .control
 set xtrtol=7
 * The operating point is taken from a transient of 1 us from rest at the starting
-* inputs, with the preset nodes held. Newton, gmin and source stepping all failed at
-* slow once the drawn array stood in, and the bias then starts as it does on power-up.
+* inputs, with RST_N low, so the bias starts as it does on power-up. Newton, gmin and
+* source stepping failed at slow once the drawn array stood in.
 optran 0 0 0 2n 1u 0
 save v(outp) v(outn)
 let tmax = tclk/10

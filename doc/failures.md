@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Gear integration at reltol 1e-3 made its own third harmonic.** With gear the preset bench read −67.9 dBc at slow (H3 −68.4 dBc) and −73.3 dBc at hot_low, and gear at reltol 1e-4 moved slow to −75.1 dBc, so the figure was the integrator's error on the settling edges and not the circuit's. Plain trapezoidal steps gave H3 near −100 dBc at slow but rang at fast, with every harmonic near −62 dBc. Damped trapezoidal steps (`xmu=0.4`) read near the ideal at every corner and take half the timepoints of gear, but they stop on mismatch samples (below), so CI still uses gear and its figures are listed as not shown converged.
 
-**The damped trapezoidal runs stopped on two mismatch samples.** Samples 3 and 4 at typ stopped with a too-small time step (cause unrecorded) at 2.4029 µs and 10.8525 µs, each 2.9 ns after a CLK edge, where the gap chain releases the next phase. The saved waveforms showed f1, the NAND input that ends the gap, rising over 2 ns from −0.2 V: it came straight from a 1.8 µm inverter, and the NAND's Miller charge pulled it below ground. Moving the step sequence did not help (a smaller maximum step stopped sample 3 at the same point of an earlier clock). With xmu 0.3, with chgtol 1e-13 or with gmin 1e-11, sample 3 ran through a 30-clock test, but only changing the bridge threshold or the step sequence did the same, so none of them counts as a fix. Fix so far: two plain inverters restore the edge after each gap chain in the clock generator. Sample 3 then ran through with both maximum steps, and the clear gap stays 1.88 ns or more at every corner. Sample 2 then stopped at 3.20 µs, 2.35 ns after CLK fell, on the same edge, so the cause is not fully found and the generator bench stays on gear.
+**The damped trapezoidal runs stopped on two mismatch samples.** Samples 3 and 4 at typ stopped with a too-small time step (cause unrecorded) at 2.4029 µs and 10.8525 µs, each 2.9 ns after a CLK edge, where the gap chain releases the next phase. The saved waveforms showed f1, the NAND input that ends the gap, rising over 2 ns from −0.2 V: it came straight from a 1.8 µm inverter, and the NAND's Miller charge pulled it below ground. Moving the step sequence did not help (a smaller maximum step stopped sample 3 at the same point of an earlier clock). With xmu 0.3, with chgtol 1e-13 or with gmin 1e-11, sample 3 ran through a 30-clock test, but a change of the input bridge's threshold alone did the same. The failure moves with the step sequence, so none of them counts as a fix. Fix so far: two plain inverters restore the edge after each gap chain in the clock generator. Sample 3 then ran through with both maximum steps, and the clear gap stays 1.88 ns or more at every corner. Sample 2 then stopped at 3.20 µs, 2.35 ns after CLK fell, on the same edge, so the cause is not fully found and the generator bench stays on gear.
 
 **A generator run with the drawn array took over 40 minutes with gear.** The extracted array brings 1,966 coupling capacitors and 528 single-finger MOSFETs, a third more circuit equations, and ten such runs in two waves would take CI past 120 minutes. Fix so far: the generator keeps the array's schematic, with each net's wire load taken from the extraction, and the move to the extracted array waits for an integration setting that is both converged and robust.
 

@@ -1,8 +1,8 @@
 # Cobwave build and checks
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# CI's configurations; signoff/crossings.toml runs with `make crossings`
+CONFIGS := signoff/cobwave.toml signoff/weight_array.toml
 TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ_fclk_10000000.0
 
 .PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run records record-decks crossings ota-spread clean
@@ -49,17 +49,20 @@ ratio-spread: build/layout/weight_array.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Two jobs more than cores let the ten generator runs go in one wave on eight cores.
+JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
+
 signoff: all
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "== signoff run $$config -j $(JOBS)"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
 
 test: deps all pytest signoff
 
 # The 20 MHz row would add a second generator run, so the clock is pinned to 10 MHz.
 run: deps all
-	@echo "make run: one generator run at typ, 10 MHz, schematic; about 20 minutes on one core"
+	@echo "make run: one generator run at typ, 10 MHz, extracted weight array; about an hour on one core"
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ --samples 0 --at fclk=10e6
 	PYTHONPATH=. $(PYTHON) tools/plot_tone.py $(TYP_RUN)/samples.txt doc/tone_typ.png
 

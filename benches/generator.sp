@@ -1,12 +1,12 @@
 Cobwave generator: tone, THD and supply current
 .include $ROOT/spice/biquad.sp
-.include $ROOT/spice/wires.sp
 .include $ROOT/spice/cobwave.sp
 * rshunt gives the capacitor-only nodes a DC path, without which the operating
 * point failed at slow; 1e12 ohm leaks under 1 pA from any node.
 .option num_threads=1 method=gear reltol=1e-3 rshunt=1e12
-* Gear is kept although its figures are not shown converged (the datasheet, Simulation
-* settings): damped trapezoidal steps stopped with a too-small time step on mismatch samples.
+* Gear with a maximum step of a fiftieth of the clock (the datasheet, Simulation settings).
+* With a tenth, gear put a false third harmonic near -70 dBc at slow. Damped trapezoidal
+* steps read the same figures but collapsed on the edge that ends the non-overlap gap.
 
 * Timing run, typ, 20 clocks from reset with gear and reltol 1e-4: 798 s, 1,300
 * timepoints a clock. With xtrtol 7, gear and reltol 1e-3 a 286-clock start from
@@ -66,14 +66,15 @@ cloadn outn 0 1p
 
 .control
 * ngspice drops trtol to 1 when XSPICE devices are present, which tripled the
-* timepoints in the timing run; 7 is the standard value.
+* timepoints; 7 is the standard value. At 20 a step crossed a whole phase edge and the
+* next steps collapsed.
 set xtrtol=7
 * The operating point is taken from a transient of 1 us from rest at the starting
 * inputs, with the preset nodes held. Newton, gmin and source stepping all failed at
 * slow once the drawn array stood in, and the bias then starts as it does on power-up.
 optran 0 0 0 2n 1u 0
 save v(outp) v(outn) i(vdd)
-let tmax = tclk/10
+let tmax = tclk/50
 tran $&tclk $&tlast $&tfirst $&tmax
 
 * mean supply current over the sample window

@@ -117,10 +117,10 @@ xsstp ctp out1 p2 p2b vddo 0 tgate wn=24u wp=34u
 xsstn ctn out1 p2 p2b vddo 0 tgate wn=24u wp=34u
 
 * F, 6 units of damping, across the integrator in p1
-xsftp outp ftp p1 p1b vddo 0 tgate wn=5u wp=8u
-xsftn outn ftn p1 p1b vddo 0 tgate wn=5u wp=8u
-xsrftp ftp vcm p2 p2b vddo 0 tgate wn=5u wp=8u
-xsrftn ftn vcm p2 p2b vddo 0 tgate wn=5u wp=8u
+xsftp outp ftp p1 p1b vddo 0 tgate wn=5.4u wp=8.6u
+xsftn outn ftn p1 p1b vddo 0 tgate wn=5.4u wp=8.6u
+xsrftp ftp vcm p2 p2b vddo 0 tgate wn=5.4u wp=8.6u
+xsrftn ftn vcm p2 p2b vddo 0 tgate wn=5.4u wp=8.6u
 xfp ftp fbp cap_cmim w=3u l=3u m=6
 xfn ftn fbn cap_cmim w=3u l=3u m=6
 xsfbp fbp vgn p1 p1b vddo 0 tgate wn=0.6u wp=0.3u

@@ -26,7 +26,7 @@ xcm a b3 vdd 0 vdd vss tgate wn=8u wp=12u
 v3 a b3 1m
 xsht a b4 vdd 0 vdd vss tgate wn=0.5u wp=9u
 v4 a b4 1m
-xbot a b5 vdd 0 vdd vss tgate wn=0.8u wp=0.3u
+xbot a b5 vdd 0 vdd vss tgate wn=0.9u wp=0.3u
 v5 a b5 1m
 xa_out a b6 vdd 0 vdd vss tgate wn=110u wp=138u
 v6 a b6 1m
@@ -36,7 +36,7 @@ xc_out a b8 vdd 0 vdd vss tgate wn=24u wp=34u
 v8 a b8 1m
 xc_vg a b9 vdd 0 vdd vss tgate wn=2.4u wp=0.3u
 v9 a b9 1m
-xf_out a b10 vdd 0 vdd vss tgate wn=5u wp=8u
+xf_out a b10 vdd 0 vdd vss tgate wn=5.4u wp=8.6u
 v10 a b10 1m
 xf_vg a b11 vdd 0 vdd vss tgate wn=0.6u wp=0.3u
 v11 a b11 1m
@@ -44,9 +44,9 @@ xcmfb_vcm a b12 vdd 0 vdd vss tgate wn=1.8u wp=2.6u
 v12 a b12 1m
 xcmfb_vbn a b13 vdd 0 vdd vss tgate wn=0.5u wp=0.3u
 v13 a b13 1m
-xrst_vg a b14 vdd 0 vdd vss tgate wn=0.5u wp=0.3u
+xrst_vg a b14 vdd 0 vdd vss tgate wn=0.56u wp=0.3u
 v14 a b14 1m
-xrst_out a b15 vdd 0 vdd vss tgate wn=4.2u wp=6.6u
+xrst_out a b15 vdd 0 vdd vss tgate wn=4.7u wp=7.4u
 v15 a b15 1m
 
 * one unit capacitor, read in a short AC run at the corner's capacitance

@@ -40,8 +40,8 @@ xs_refn vrefn vrefn ref refb vdd vss tgate wn=3u wp=0.3u
 xs_cmp vcm vcm cm cmb vdd vss tgate wn=8u wp=12u
 xs_cmn vcm vcm cm cmb vdd vss tgate wn=8u wp=12u
 xs_sht vcm vcm sht shtb vdd vss tgate wn=0.5u wp=9u
-xs_botp vcmi vcmi bot botb vdd vss tgate wn=0.8u wp=0.3u
-xs_botn vcmi vcmi bot botb vdd vss tgate wn=0.8u wp=0.3u
+xs_botp vcmi vcmi bot botb vdd vss tgate wn=0.9u wp=0.3u
+xs_botn vcmi vcmi bot botb vdd vss tgate wn=0.9u wp=0.3u
 xs_strp vcmi vcmi str strb vdd vss tgate wn=0.8u wp=0.3u
 xs_strn vcmi vcmi str strb vdd vss tgate wn=0.8u wp=0.3u
 xs_crsp vcmi vcmi crs crsb vdd vss tgate wn=0.8u wp=0.3u

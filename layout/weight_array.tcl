@@ -228,7 +228,7 @@ set slices(south) {
     sht {{p tp tn {0.5 1} {1.8 5}}}
 }
 set slices(north) {
-    bot {{p vcmi bp {0.8 1} {0.3 1}} {n vcmi bn {0.8 1} {0.3 1}}}
+    bot {{p vcmi bp {0.9 1} {0.3 1}} {n vcmi bn {0.9 1} {0.3 1}}}
     str {{p bp vgp {0.8 1} {0.3 1}} {n bn vgn {0.8 1} {0.3 1}}}
     crs {{p bp vgn {0.8 1} {0.3 1}} {n bn vgp {0.8 1} {0.3 1}}}
 }

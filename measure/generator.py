@@ -1,10 +1,9 @@
 """THD figures of the generator bench, from the samples of OUTP-OUTN."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
+from .run_folder import input_path, report
 from .samples import read_samples
 from .spectrum import HARMONICS, MeasurementError, analyse
 
@@ -27,23 +26,12 @@ def main(argv=None):
     parser.add_argument("--period", type=int, default=18, help="samples a tone period (default 18)")
     options = parser.parse_args(argv)
 
-    path = options.samples
+    path = input_path(options.samples, "samples.txt")
     if path is None:
-        run_folder = os.environ.get("SIGNOFF_DIR")
-        if not run_folder:
-            print("measure.generator: no sample file given and SIGNOFF_DIR is not set",
-                  file=sys.stderr)
-            return 2
-        path = Path(run_folder) / "samples.txt"
-
-    # Every figure is checked before the first one is printed.
-    try:
-        lines = figures(path, options.count, options.period)
-    except MeasurementError as error:
-        print(f"measure.generator: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        print("measure.generator: no sample file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    return report("measure.generator", lambda: figures(path, options.count, options.period),
+                  MeasurementError)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 """Ratio and matching figures of the weight array from the weight_ratio bench's pairs.txt."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
+
+from .run_folder import input_path, report
 
 UNITS = {1: 3, 2: 6, 3: 8, 4: 9}
 SETS = "cab"
@@ -92,20 +93,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.weight_ratio", description=__doc__)
     parser.add_argument("pairs", nargs="?", help="pair file (default: $SIGNOFF_DIR/pairs.txt)")
     options = parser.parse_args(argv)
-    path = options.pairs
+
+    path = input_path(options.pairs, "pairs.txt")
     if path is None:
-        run_folder = os.environ.get("SIGNOFF_DIR")
-        if not run_folder:
-            print("measure.weight_ratio: no pair file given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = Path(run_folder) / "pairs.txt"
-    try:
-        lines = figures(read_pairs(path))
-    except RatioError as error:
-        print(f"measure.weight_ratio: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        print("measure.weight_ratio: no pair file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    return report("measure.weight_ratio", lambda: figures(read_pairs(path)), RatioError)
 
 
 if __name__ == "__main__":

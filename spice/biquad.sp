@@ -2,12 +2,12 @@
 .subckt biquad vgp vgn outp outn p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
 + vbp vbpc vbnc vbn vcm vcmi vdd vss
 
-* switch widths by family, Ron*C under 0.5 ns at slow and hot_low (tgate_ron bench)
+* switch widths by family, Ron*C under 0.5 ns at slow and hot_low with the corner's own unit (tgate_ron bench)
 .param wa_out=110u wpa_out=138u wa_vg=9.6u wpa_vg=0.3u
 .param wc_out=24u wpc_out=34u wc_vg=2.4u wpc_vg=0.3u
-.param wf_out=5u wpf_out=8u wf_vg=0.6u wpf_vg=0.3u
+.param wf_out=5.4u wpf_out=8.6u wf_vg=0.6u wpf_vg=0.3u
 * reset switches clear the integrators within about 30 ns
-.param wr_vg=0.5u wpr_vg=0.3u wr_out=4.2u wpr_out=6.6u
+.param wr_vg=0.56u wpr_vg=0.3u wr_out=4.7u wpr_out=7.4u
 
 * Capacitors in 3 x 3 um cap_cmim units (13.98 fF), PLUS plate on the virtual-ground
 * side. Values from the design equations in the datasheet: D/A set w0, F/B sets Q,

@@ -62,16 +62,20 @@ xp1dx_nb p1ds1 p1dbs1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ a quarter of th
 xp1dx_pb p1ds1 p1dbs1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
 
 * Phase 2 may start only once p1d itself has fallen, sensed at the loaded pin.
+* The delay comes from weak inverters into MIM loads. Long-channel inverters loading
+* each other coupled their input edge through the gate-drain charge and took their
+* outputs 0.39 V above VDD and 0.22 V below ground.
 xf1a_n f1a p1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the output pin
 xf1a_p f1a p1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
-xf1b_n f1b f1a vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
-xf1b_p f1b f1a vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
-xf1c_n f1c f1b vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
-xf1c_p f1c f1b vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
+xf1b_n f1b f1a vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak drive into the MIM load sets the gap
+xf1b_p f1b f1a vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ twice the NMOS for equal edges
+xf1bc f1b vss cap_cmim w=5.5u l=5.5u $ about 47 fF, keeps the coupled input edge within 0.1 V of the rails
+xf1c_n f1c f1b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak drive into the MIM load sets the gap
+xf1c_p f1c f1b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ twice the NMOS for equal edges
+xf1cc f1c vss cap_cmim w=5.5u l=5.5u $ about 47 fF, keeps the coupled input edge within 0.1 V of the rails
 
-* Two plain inverters restore the edge before the NAND. Driven straight from the long
-* inverter, f1 rose over 2 ns, sank to -0.2 V from the NAND's Miller charge, and ngspice
-* stopped on that edge with a too-small time step on two of five mismatch samples.
+* Two plain inverters restore the slow edge before the NAND, whose Miller charge
+* otherwise pulled f1 below ground.
 xf1d_n f1d f1c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the slow node
 xf1d_p f1d f1c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
 xf1_n f1 f1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one NAND input, about 8 fF
@@ -132,14 +136,15 @@ xp2dx_pb p2ds1 p2dbs1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS fo
 * p2d sense
 xf2a_n f2a p2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the output pin
 xf2a_p f2a p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
-xf2b_n f2b f2a vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
-xf2b_p f2b f2a vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
-xf2c_n f2c f2b vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ long channel keeps the gap above 2.2 ns at fast
-xf2c_p f2c f2b vdd vdd sg13_lv_pmos w=1u l=1.8u ng=1 $ twice the NMOS for equal edges
+xf2b_n f2b f2a vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak drive into the MIM load sets the gap
+xf2b_p f2b f2a vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ twice the NMOS for equal edges
+xf2bc f2b vss cap_cmim w=5.5u l=5.5u $ about 47 fF, keeps the coupled input edge within 0.1 V of the rails
+xf2c_n f2c f2b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ weak drive into the MIM load sets the gap
+xf2c_p f2c f2b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ twice the NMOS for equal edges
+xf2cc f2c vss cap_cmim w=5.5u l=5.5u $ about 47 fF, keeps the coupled input edge within 0.1 V of the rails
 
-* Two plain inverters restore the edge before the NAND. Driven straight from the long
-* inverter, f2 rose over 2 ns, sank to -0.2 V from the NAND's Miller charge, and ngspice
-* stopped on that edge with a too-small time step on two of five mismatch samples.
+* Two plain inverters restore the slow edge before the NAND, whose Miller charge
+* otherwise pulled f2 below ground.
 xf2d_n f2d f2c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the slow node
 xf2d_p f2d f2c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS for equal edges
 xf2_n f2 f2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one NAND input, about 8 fF

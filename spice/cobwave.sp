@@ -38,5 +38,4 @@ xarray vrefp vrefn vcm vcmi vgp vgn bot_c1 botb_c1 ref_c1 refb_c1 cm_c1 cmb_c1 s
 + shtb_b4 str_b4 strb_b4 crs_b4 crsb_b4 vdd vss weight_array
 xfilter vgp vgn outp outn p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
 + vbp vbpc vbnc vbn vcm vcmi vdd vss biquad
-xwires vgp vgn vrefp vrefn vcm vcmi vss wires
 .ends cobwave

@@ -1,6 +1,5 @@
 Cobwave generator: reset asserted in mid-tone
 .include $ROOT/spice/biquad.sp
-.include $ROOT/spice/wires.sp
 .include $ROOT/spice/cobwave.sp
 * rshunt gives the capacitor-only nodes a DC path, without which the operating
 * point failed at slow; 1e12 ohm leaks under 1 pA from any node.
@@ -36,7 +35,7 @@ set xtrtol=7
 * source stepping failed at slow once the drawn array stood in.
 optran 0 0 0 2n 1u 0
 save v(outp) v(outn)
-let tmax = tclk/10
+let tmax = tclk/50
 let tstart = tassert - 2*tclk
 tran $&tclk $&tstop $&tstart $&tmax
 let vdiff = abs(v(outp) - v(outn))

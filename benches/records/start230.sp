@@ -1,6 +1,5 @@
 Cobwave generator from reset: tone, THD and supply current
 .include $ROOT/spice/biquad.sp
-.include $ROOT/spice/wires.sp
 .include $ROOT/spice/cobwave.sp
 * rshunt gives the capacitor-only nodes a DC path, without which the operating
 * point failed at slow; 1e12 ohm leaks under 1 pA from any node.
@@ -35,15 +34,14 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-* ngspice drops trtol to 1 when XSPICE devices are present, which tripled the
-* timepoints in the timing run; 7 is the standard value.
+* the generator bench's setting
 set xtrtol=7
 * The operating point is taken from a transient of 1 us from rest at the starting
 * inputs, with RST_N low, so the bias starts as it does on power-up. Newton, gmin and
 * source stepping failed at slow once the drawn array stood in.
 optran 0 0 0 2n 1u 0
 save v(outp) v(outn) i(vdd)
-let tmax = tclk/10
+let tmax = tclk/50
 tran $&tclk $&tlast $&tfirst $&tmax
 
 * mean supply current over the sample window

@@ -60,7 +60,7 @@ The capacitance switched onto integrator 1 in p2 is 78 + 117 = 195 units a side,
 
 | Block | File | Function |
 |---|---|---|
-| clockgen | spice/clockgen.sp | NAND-loop non-overlap generator with delay chains, 104 MOSFETs |
+| clockgen | spice/clockgen.sp | NAND-loop non-overlap generator with delay chains, 112 MOSFETs and four MIM delay loads |
 | tgate | spice/tgate.sp | transmission gate, fingers of at most 2 µm |
 | bias | spice/bias.sp | constant-gm reference with rppd resistor and start-up, cascode lines, VCM and VCMI |
 | ota | spice/ota.sp | folded-cascode fully differential OTA, PMOS input pair, boosted NMOS cascodes |
@@ -70,7 +70,6 @@ The capacitance switched onto integrator 1 in p2 is 78 + 117 = 195 units a side,
 | resetbuf | spice/resetbuf.sp | drives the integrators' reset switches from RST_N |
 | biquad | spice/biquad.sp | two integrators in the Fleischer-Laker loop (parent) |
 | cobwave | spice/cobwave.sp | top level, with the sequencer in d_cosim behind bridges (parent) |
-| wires | spice/wires.sp | wire loads of the weight array's nets from its extraction, while the generator simulates the array's schematic |
 
 doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/blocks/measure.md give the sizes and the block benches, and doc/blocks/weight_array.md the layout of the weight array, its extraction and its ratios.
 

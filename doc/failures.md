@@ -52,9 +52,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The first clock generator missed its timing,** with p1 to p1d at 1.05 to 1.2 ns and a gap of 1.08 ns at fast. Fix: delay inverters at L = 0.7 µm and gap inverters at L = 1.8 µm.
 
+**The gap chains drove their own nodes beyond the rails.** Each gap chain was two inverters at L = 1.8 µm, the second loading the first with its large gate. The fast input edge coupled through the first inverter's gate-drain charge, so its output rose to 1.59 V before falling, and that edge pushed the second output to −0.22 V (clockgen bench at typ, gear at reltol 1e-4). Fix: each delay stage is a weak inverter at L = 0.5 µm into a 5.5 × 5.5 µm cap_cmim (about 47 fF). The nodes now stay within 32 mV of the rails, and the clear gap is 1.92 ns at fast and 3.59 ns at hot_low.
+
 ## Crossings
 
-**Switch Ron·C at slow was read with the nominal unit capacitor.** The tgate_ron bench multiplies each family's on-resistance by 13.98 fF at every corner, but cap wcs makes the unit 15.33 fF (slow, hot_low and fast_passives_slow) and cap bcs makes it 12.63 fF. With the corner's own unit the worst family at slow reaches 1.063 of its limit (reset short of OUTP to OUTN), and three more exceed theirs: the weight bottom plate to VCMI (1.043), the reset of the virtual grounds (1.022) and the output side of the F branch (1.015). At the three crossings every family stays within its limit (at most 0.875, at slow_passives_fast). Fix so far: the bench also prints rc_corner_over_limit_max with the corner's unit, held to 1 by the switch_rc_corner row of the crossings configuration. The four families still have to be resized in the weight array's generator and in the biquad, so the miss at slow stands.
+**Switch Ron·C at slow was read with the nominal unit capacitor.** The tgate_ron bench multiplies each family's on-resistance by 13.98 fF at every corner, but cap wcs makes the unit 15.33 fF (slow, hot_low and fast_passives_slow) and cap bcs makes it 12.63 fF. With the corner's own unit the worst family at slow reaches 1.063 of its limit (reset short of OUTP to OUTN), and three more exceed theirs: the weight bottom plate to VCMI (1.043), the reset of the virtual grounds (1.022) and the output side of the F branch (1.015). At the three crossings every family stays within its limit (at most 0.875, at slow_passives_fast). Fix: the bench also prints rc_corner_over_limit_max with the corner's unit, held to 1 by the switch_rc_corner rows, and the four families were widened (reset short 4.7/7.4 µm, bottom plate to VCMI 0.9/0.3 µm in the weight array's generator and layout, virtual-ground reset 0.56/0.3 µm, F output side 5.4/8.6 µm). The worst family is now at 0.993 of its limit at slow.
 
 **The stage 1 OTA has 60.8 dB of gain at fast_low,** below the 62 dB design target, though 5.8 dB above the 55 dB row. Hot with low resistors, the constant-gm bias lifts vbnc to 0.30 V, while VCM falls with the supply to 0.57 V. At the low end of the swing (0.42 V) the folding node sits at 0.28 V, so the NMOS cascode keeps only about 0.14 V. Not changed, because the row holds and a new OTA would move every generator figure.
 

@@ -76,21 +76,22 @@ Each family is sized for Ron·C of at most 0.5 ns, a tenth of the OTA's settling
 | weight top plate to VREFN | 0.455 to 0.495 V | 9 units | 3.0 / 0.3 | 3.51 kΩ | 2.48 kΩ | 0.44 ns |
 | weight top plate to VCM | 0.55 to 0.62 V | 9 units | 8 / 12 | 3.43 kΩ | 1.45 kΩ | 0.43 ns |
 | weight top-plate short | 0.59 to 0.61 V | 4.5 units (9 in series with 9) | 0.5 / 9 | 6.75 kΩ | 3.12 kΩ | 0.42 ns |
-| weight bottom plate to VCMI, straight, crossed | 0.25 to 0.35 V | 9 units | 0.8 / 0.3 | 3.78 kΩ | 3.53 kΩ | 0.48 ns |
+| weight bottom plate to VCMI | 0.25 to 0.35 V | 9 units | 0.9 / 0.3 | 3.28 kΩ | 3.07 kΩ | 0.41 ns |
+| weight bottom plate to a virtual ground, straight, crossed | 0.25 to 0.35 V | 9 units | 0.8 / 0.3 | 3.78 kΩ | 3.53 kΩ | 0.48 ns |
 | biquad A branch, output side | 0.42 to 0.75 V | 117 units | 110 / 138 | 275 Ω | 118 Ω | 0.45 ns |
 | biquad A branch, virtual-ground side | 0.25 to 0.35 V | 117 units | 9.6 / 0.3 | 265 Ω | 252 Ω | 0.43 ns |
 | biquad C branch, output side | 0.42 to 0.75 V | 27 units | 24 / 34 | 1.18 kΩ | 501 Ω | 0.45 ns |
 | biquad C branch, virtual-ground side | 0.25 to 0.35 V | 27 units | 2.4 / 0.3 | 1.16 kΩ | 1.09 kΩ | 0.44 ns |
-| biquad F branch, output side | 0.42 to 0.75 V | 6 units | 5 / 8 | 5.52 kΩ | 2.30 kΩ | 0.46 ns |
+| biquad F branch, output side | 0.42 to 0.75 V | 6 units | 5.4 / 8.6 | 5.06 kΩ | 2.11 kΩ | 0.42 ns |
 | biquad F branch, virtual-ground side | 0.25 to 0.35 V | 6 units | 0.6 / 0.3 | 5.36 kΩ | 4.97 kΩ | 0.45 ns |
 | CMFB, at VCM | 0.55 to 0.65 V | 2 units | 1.8 / 2.6 | 16.2 kΩ | 6.74 kΩ | 0.45 ns |
 | CMFB, at vbn | 0.25 to 0.40 V | 2 units | 0.5 / 0.3 | 9.92 kΩ | 8.51 kΩ | 0.28 ns |
-| biquad reset, VG to VCMI | 0.25 to 0.35 V | 300 units | 0.5 / 0.3 | 6.67 kΩ | 6.16 kΩ | 28 ns |
-| biquad reset, OUTP to OUTN | 0.42 to 0.75 V | 300 units | 4.2 / 6.6 | 6.93 kΩ | 2.84 kΩ | 29 ns |
+| biquad reset, VG to VCMI | 0.25 to 0.35 V | 300 units | 0.56 / 0.3 | 5.82 kΩ | 5.39 kΩ | 24 ns |
+| biquad reset, OUTP to OUTN | 0.42 to 0.75 V | 300 units | 4.7 / 7.4 | 6.01 kΩ | 2.49 kΩ | 25 ns |
 
 The reset switches are sized for Ron·C of 30 ns against all 300 units, so the integrators clear to 0.1 % within 2 clocks at 10 MHz. The 0.3 µm device in the mainly NMOS and mainly PMOS gates adds almost nothing at slow and is kept only so that every switch is a full transmission gate. The weight sizes are for the 9-unit weight and serve every weight. Since every pair switches at every clock, equal switches inject the same charge at every step.
 
-The sizes above were checked with the nominal unit. The capacitor corner cap wcs makes the unit 15.33 fF, so at slow the same switches give Ron·C up to 1.063 times the limit (the reset short of OUTP to OUTN), and the weight bottom plate to VCMI, the reset of the virtual grounds and the output side of F also exceed it (1.043, 1.022 and 1.015). The tgate_ron bench prints this as rc_corner_over_limit_max beside rc_over_limit_max. These four families have not been resized yet.
+The capacitor corner cap wcs makes the unit 15.33 fF, so each family also has to hold its limit with the corner's own unit, which the tgate_ron bench prints as rc_corner_over_limit_max beside rc_over_limit_max. Sized for the nominal unit alone, four families exceeded it at slow (the reset short of OUTP to OUTN by 6.3 percent, the weight bottom plate to VCMI, the reset of the virtual grounds and the output side of F). They were widened to the sizes above, and with the corner's unit the worst family is now at 0.993 of its limit at slow (the CMFB switch at VCM) and 0.914 at hot_low (the virtual-ground side of F).
 
 The A branch output switch is the only large one (248 µm of gate a switch). Its size follows from mid-rail operation at slow, where a 1/1 µm gate is near 40 kΩ. With about 1.1 fF per µm of gate, the switches above and the twelve weight drivers put about 0.5 pF on p1d and on p1db and about 0.1 pF on p1 and p1b, and the same on the p2 lines. The assumed 2 pF a pin therefore leaves room for wiring, and the output stages can shrink once the wiring is known.
 

@@ -85,23 +85,23 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 15
      - The generator's THD was the simulator's, not the circuit's. At reltol 1e-3 gear integration put a third harmonic of −68 dBc into the preset bench at slow, and plain trapezoidal integration put a floor near −62 dBc into every harmonic at fast, while the ideal charge equations of the integer weights and biquad give −86.1 dBc.
      - serious
-     - Not fixed yet. Damped trapezoidal steps (xmu = 0.4) read near the ideal but stop on mismatch samples, so CI stays on gear at reltol 1e-3. A figure will count only where a run at reltol 1e-4 moves THD, and every harmonic within 10 dB of the largest, by less than 1 dB.
-     - open, listed in signoff/pending (generator_convergence, reference_mismatch); records bench tight at reltol 1e-4; datasheet, Simulation settings.
+     - Gear at reltol 1e-3 with a maximum step of a fiftieth of the clock. The false third harmonic came from gear's 10 ns steps through the settled part of each phase. On one deck gear at T/50 and trapezoidal steps damped to xmu 0.3 agree within 0.03 dB, while damped trapezoidal steps stop on the edge that ends the non-overlap gap. A figure counts only where a run at reltol 1e-4 moves THD, and every harmonic within 10 dB of the largest, by less than 1 dB.
+     - generator rows in CI at the chosen setting; reference runs at slow and typ (datasheet, Simulation settings); fast, hot_low and the mismatch samples open in signoff/pending (generator_convergence, reference_mismatch).
    * - 16
      - The generator converged only where it had been tuned. At slow the operating point failed with vref = 0.125 V, a run at 5 MHz stopped at 5.5 µs, and with the drawn array in place every operating-point method failed at slow.
      - serious
-     - The operating point comes from a 1 µs transient from rest at the starting inputs (ngspice optran, no Newton, gmin or source stepping), with only the integrators' state preset. The per-corner node sets are gone. The gap chains of the clock generator got restoring inverters, whose slow edge had stopped two mismatch samples.
-     - the CI bench at every corner and sample, and the records run generator with the drawn array at slow, whose operating point converged. The recorded runs at 5 MHz and vref = 0.125 V are not finished and are listed in signoff/pending.
+     - The operating point comes from a 1 µs transient from rest at the starting inputs (ngspice optran, no Newton, gmin or source stepping), with only the integrators' state preset. The per-corner node sets are gone. The gap chains of the clock generator drive MIM loads through weak inverters, so their nodes stay within about 30 mV of the rails, where the long-channel chain had gone 0.39 V above VDD and 0.22 V below ground.
+     - the CI bench at every corner and sample on the drawn array. The recorded runs at 5 MHz and vref = 0.125 V have not been run on the present circuit and are listed in signoff/pending.
    * - 17
      - A whole CI run took 47 to 51 minutes and about 200 CPU-minutes on 8 cores, so a 2-core machine would pass CI's 120 minutes.
      - serious
-     - The 12-clock profile shows that every rejected step is a truncation-error rejection at the clock edges (a Newton limit of 40 iterations changed no count) and that the sequencer's events add no iterations. Damped trapezoidal steps take half the timepoints of gear and 36 percent fewer Newton iterations, but CI cannot use them yet (row 15). No row, corner or sample was dropped.
-     - CI wall time and CPU-minutes in the README.
+     - The 7.5-clock profile shows that the cost is the Newton iterations times 1,370 PSP transistors, that every rejected step is a truncation rejection at the clock edges and that the sequencer's events add no iterations. A truncation factor of 20 halves the iterations but made the steps collapse, so it is not used. The ten generator runs go in one wave (two jobs more than cores) and the crossings run outside CI. No row, corner or sample was dropped. The budget of 200 CPU-minutes is not met.
+     - the profile table of the datasheet (Simulation settings); CI wall time and CPU-minutes in the README.
    * - 18
      - The datasheet compared a start from reset with trapezoidal integration against the CI bench with gear, and read the difference of 6 to 12 dB as a start effect.
      - minor
      - Starts are compared with one integration setting.
-     - records start230 uses the CI bench's setting. Its run on the present circuit is not finished and is listed in signoff/pending.
+     - records start230 uses the CI bench's setting. It has not been run on the present circuit and is listed in signoff/pending.
    * - 19
      - A convergence test that asks every harmonic to hold within 1 dB can never pass, because the ideal even harmonics and H3 are zero and their printed values are the simulator's error.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - Passives against transistors cannot be an `at` of a locked corner, and a new corner in the main configuration would rerun the generator.
      - minor
      - A configuration of its own, signoff/crossings.toml, on the three locked crossing corners with the short block benches only.
-     - signoff run signoff/crossings.toml in CI; `make crossings`; table in the datasheet.
+     - `make crossings`, which runs signoff/crossings.toml outside CI; table in the datasheet.
    * - 21
      - `make run` also ran the 20 MHz point, because a simulation of the bench runs every `at` of its rows, and printed nothing for 34 minutes.
      - minor

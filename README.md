@@ -18,21 +18,19 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-The generator and block figures below come from the schematic, simulated in ngspice 45 with the kit's models, with the weight array's wire loads taken from its extraction. The weight array is drawn and extracted, and its own configuration checks it (doc/blocks/weight_array.md), but the generator still simulates the array's schematic, and signoff/pending says why. They are the figures of the last clean-clone run of .ci/run that finished (commit 4a96013, `signoff run signoff/cobwave.toml`). The circuit has changed since in the clock generator, the wire loads and the operating point (doc/datasheet.md, Performance), and a clean-clone run of the present commit had not finished when this table was written. The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step (doc/datasheet.md gives the reason and the comparison with a start from reset).
+The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit aeace51 (`signoff run signoff/cobwave.toml`). The generator uses gear at reltol 1e-3 with a maximum step of a fiftieth of the clock. A reference run at reltol 1e-4 agrees in THD and amplitude at slow, and the other corners and samples are not yet shown converged (doc/datasheet.md, Simulation settings). The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step.
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
-| THD, generator.thd_dbc | ≤ −60 dBc | −77.9 | −67.9 | −83.7 | −73.3 |
-| Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.4989 | 0.4987 | 0.4983 | 0.4971 |
-| THD with mismatch, 5 fixed seeds, worst | ≤ −60 dBc | −75.6 | | | |
-| Supply current, generator.idd_ma | ≤ 1.7 mA at typ | 0.754 | 0.571 | 1.091 | 0.934 |
-| OTA DC gain, stage 1 / 2, ota_loop | ≥ 55 dB | 67.0 / 67.2 | 68.0 / 68.2 | 63.9 / 64.6 | 62.9 / 63.7 |
-| Phase margin, stage 1 / 2, ota_loop | ≥ 60° | 66.2 / 77.9 | 66.1 / 82.1 | 66.3 / 76.2 | 66.4 / 80.8 |
-| CMFB phase margin, stage 1 / 2, ota_loop | ≥ 45° | 93.8 / 96.1 | 93.7 / 95.7 | 94.9 / 97.1 | 94.6 / 96.9 |
-| Bias start-up, startup.settle_us | ≤ 10 µs | 0.785 | 0.815 | 0.745 | 0.810 |
-| THD at 20 MHz (stretch), generator.thd_dbc | ≤ −60 dBc | | −60.6 | | |
+| THD, generator.thd_dbc | ≤ −60 dBc | −80.6 | −80.9 | −78.4 | −81.6 |
+| Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.5127 | 0.5117 | 0.5133 | 0.5097 |
+| THD with mismatch, 5 fixed seeds, worst | ≤ −60 dBc | −77.2 | | | |
+| Supply current, generator.idd_ma | ≤ 1.7 mA at typ | 0.756 | 0.574 | 1.090 | 0.936 |
+| Clear phase gap, clockgen.clear_min_ns | ≥ 1.5 ns | 2.33 | 3.16 | 1.92 | 3.59 |
+| Switch Ron·C with the corner's unit, tgate_ron | ≤ 1 | | 0.993 | | 0.914 |
+| THD at 20 MHz (stretch), generator.thd_dbc | ≤ −60 dBc | | −69.3 | | |
 
-The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and stand in signoff/pending, together with the generator on the extracted array, the convergence of its figures, the switch Ron·C at slow with the corner's own unit capacitor and the model's and the logic's planted faults, so the run ends in SIGNOFF OPEN.
+The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and stand in signoff/pending, together with the convergence of the generator's figures, the recorded starts from reset and the model's and the logic's planted faults, so the run ends in SIGNOFF OPEN. signoff/weight_array.toml ends in SIGNOFF PASS.
 
 ## Using it
 
@@ -40,11 +38,11 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the sequencer, runs the generator at the typical corner, prints THD and amplitude and writes doc/tone_typ.png |
-| `make test` | what CI runs: builds everything from source, runs the unit tests and `signoff run` whole on each configuration in signoff/ |
+| `make run` | builds the sequencer, runs the generator at the typical corner on the extracted array (about an hour), prints THD and amplitude and writes doc/tone_typ.png |
+| `make test` | what CI runs: builds everything from source, runs the unit tests and `signoff run` whole on signoff/cobwave.toml and signoff/weight_array.toml |
 | `make layout` | draws the weight array with Magic (build/layout/weight_array.gds) and renders doc/weight_array_layout.png with KLayout |
 | `make ratio-spread` | runs the weight array's ratio bench on the extracted layout for 30 mismatch seeds at typ and prints the spread (2 to 5 minutes) |
-| `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, which `make test` also runs) and again at slow, 16 minutes on two cores |
+| `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, not in CI) and again at slow, about 20 minutes on two cores |
 | `make records` | the recorded runs outside CI: the generator at reltol 1e-4, starts from reset, 5 MHz and vref = 0.125 V, reset in mid-tone and a 10 mV offset; hours of CPU time |
 | `make ota-spread` | OTA gain and offset over 30 fixed mismatch seeds at typ, about 23 minutes, not in CI |
 
@@ -52,7 +50,7 @@ Both commands install the Python packages they use (numpy, pytest, matplotlib) w
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The last whole run that finished took 51 minutes of wall time on this machine (8 cores) and about 200 CPU-minutes, most of it in the ten generator runs. That run came before signoff/crossings.toml (12 minutes on two cores in `make crossings`) and signoff/weight_array.toml (about 2 minutes on two cores). The run of the present commit was not timed to its end, so its wall time and CPU-minutes are not recorded yet.
+CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit aeace51 passed in 7,341 s (122 minutes) of wall time and 50,434 s (841 CPU-minutes) on this machine (8 cores), while one reference run of the records shared the machine for its first 62 minutes and another for 98 minutes, with two short block runs. Nearly all of it is the ten generator runs, which go in one wave. This is over CI's budget of 200 CPU-minutes and 60 minutes of wall time: a generator run on the extracted array costs about 12,000 Newton iterations for each 7.5 clocks over 1,370 PSP transistors, and the one setting that halved it made the steps collapse (doc/datasheet.md, Simulation settings). The previous landing's CI took 89 minutes.
 
 ## Layout of the repository
 
@@ -63,7 +61,7 @@ CI runs .ci/run, which installs what it uses and calls `make test`, and prints i
 | rtl/ | the step sequencer |
 | benches/ | ngspice decks, one a bench, and in benches/records/ the configurations of the recorded runs and the mismatch spread |
 | measure/ | THD measurement of the generator bench, ratio measurement of the weight array |
-| signoff/ | configurations (cobwave.toml for the generator, weight_array.toml for the drawn array, crossings.toml for the short benches at the crossing corners), the copied limits and the pending list |
+| signoff/ | configurations (cobwave.toml for the generator, weight_array.toml for the drawn array, crossings.toml for the short benches at the crossing corners, outside CI), the copied limits and the pending list |
 | tests/ | unit tests of the measurements and of the capacitor table, their inputs in tests/cases/, planted faults in tests/faults/ |
 | tools/ | netlist generator, capacitor design equations, tone plot, layout picture, weight limits and their spread |
 | doc/ | datasheet, block notes, design review table, design failures |

@@ -75,18 +75,22 @@ doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/bl
 
 ## Performance
 
-| Figure | Run (schematic) | typ | slow | fast | hot_low |
+| Figure | Run | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
-| THD (dBc) | generator, preset start, CI | −77.9 | −67.9 | −83.7 | −73.3 |
-| third harmonic (dBc) | generator, preset start, CI | −80.0 | −68.4 | −89.1 | −73.7 |
-| fundamental (Vpp) | generator, preset start, CI | 0.4989 | 0.4987 | 0.4983 | 0.4971 |
-| supply current (mA) | generator, preset start, CI | 0.754 | 0.571 | 1.091 | 0.934 |
-| THD (dBc), worst of 5 mismatch seeds | generator, preset start, CI | −75.6 | | | |
-| THD (dBc), 20 MHz | generator, preset start, CI | | −60.6 | | |
+| THD (dBc) | generator, extracted array, CI | −80.6 | −80.9 | −78.4 | −81.6 |
+| H2 (dBc) | generator, extracted array, CI | −87.0 | −87.2 | −83.4 | −88.0 |
+| H3 (dBc) | generator, extracted array, CI | −89.6 | −89.6 | −86.7 | −92.7 |
+| H4 (dBc) | generator, extracted array, CI | −90.8 | −91.4 | −88.1 | −92.5 |
+| H5 (dBc) | generator, extracted array, CI | −84.0 | −84.4 | −83.2 | −84.5 |
+| H7 (dBc) | generator, extracted array, CI | −96.9 | −97.4 | −96.2 | −96.6 |
+| fundamental (Vpp) | generator, extracted array, CI | 0.5127 | 0.5117 | 0.5133 | 0.5097 |
+| supply current (mA) | generator, extracted array, CI | 0.756 | 0.574 | 1.090 | 0.936 |
+| THD (dBc), 5 mismatch seeds | generator, extracted array, CI | −77.2, −81.6, −79.3, −81.1, −82.9 | | | |
+| THD (dBc), 20 MHz (stretch) | generator, extracted array, CI | | −69.3 | | |
 
-These are the figures of the last clean-clone run of .ci/run that finished (commit 4a96013), on the schematic with the earlier wire-load estimates (40 to 80 fF a net), gear integration at reltol 1e-3 and an operating point from gmin and source stepping. Since then the clock generator's gap chains got restoring inverters, the wire loads were taken from the extraction of the drawn array (vcm carries 443 fF) and the operating point comes from a transient from rest. A clean-clone run of the present circuit was started last and had not finished when this table was written.
+These are the figures of the clean-clone run of .ci/run on commit aeace51, with the drawn weight array extracted by signoff and gear at reltol 1e-3 with a 2 ns maximum step (Simulation settings). They are not yet shown converged except in THD and amplitude at slow, where the damped trapezoidal reference at reltol 1e-4 read −80.78 dBc and 0.5117 Vpp. Its harmonics differ more than the convergence rule allows (H5 −85.6 against −84.4 dBc, H3 −86.0 against −89.6 dBc), so the harmonic figures are not claimed. The ideal charge equations give −86.1 dBc, so the circuit adds about 5 dB at typ, mostly H5 and H2. The figures of the array's schematic at this setting have not been run, and signoff/pending lists both. doc/tone_typ.png is the output at typ from the same run.
 
-The figures are not shown converged (Simulation settings), and the third harmonic at slow and hot_low is at least partly gear's own. The generator bench presets both integrators to the ideal steady state (tools/biquad_design.py) and starts its window 100 clocks after the first step. At typ the preset start agreed with a start from reset within 0.13 dB in THD and 0.02 percent in amplitude, both with gear at reltol 1e-3 (records start230). Starts at fast and hot_low that were read against the preset bench used another integration setting, so they compared nothing and are not listed. The 20 MHz point at slow met its stretch row by 0.6 dB.
+The generator bench presets both integrators to the ideal steady state (tools/biquad_design.py) and starts its window 100 clocks after the first step. A start from reset has not been compared at this setting on the present circuit.
 
 | Recorded run (schematic, typ) | Result |
 |---|---|
@@ -97,11 +101,44 @@ The figures are not shown converged (Simulation settings), and the third harmoni
 
 ## Simulation settings
 
-Every generator figure in CI comes from ngspice 45 with gear integration at reltol 1e-3 and the standard truncation factor (`xtrtol=7`, which ngspice would otherwise lower to 1 because the sequencer's bridges are XSPICE devices). The operating point is a 1 µs transient from rest at the starting inputs (`optran 0 0 0 2n 1u 0`), with the integrators' state preset, so the bias starts as it does on power-up and no node set is needed. Newton, gmin and source stepping all failed at slow once the drawn array stood in.
+Every generator figure in CI comes from ngspice 45 with gear integration at reltol 1e-3, a maximum step of a fiftieth of the clock (2 ns at 10 MHz) and the standard truncation factor (`xtrtol=7`, which ngspice would otherwise lower to 1 because the sequencer's bridges are XSPICE devices). The operating point is a 1 µs transient from rest at the starting inputs (`optran 0 0 0 2n 1u 0`), with the integrators' state preset, so the bias starts as it does on power-up and no node set is needed. Newton, gmin and source stepping all failed at slow with the drawn array.
 
-These figures are not shown converged. On the schematic, gear at reltol 1e-3 read a third harmonic of −68.4 dBc at slow, gear at reltol 1e-4 −76.5 dBc, and trapezoidal steps damped with `xmu=0.4` near −97 dBc, against an ideal of zero. THD near −68 dBc at slow is therefore partly the integrator's error, and the true figure is lower. Damped trapezoidal steps would be the better setting, and on the drawn array they gave −81.9 dBc at hot_low (H5 −84.7 dBc, 0.5096 Vpp, records run generator). They cannot serve CI yet, because they stopped with a too-small time step on mismatch samples. Samples 3 and 4 stopped on the edge that ends the non-overlap gap, where the gap chain's slow output sank below ground, and restoring inverters in the clock generator cleared both. Sample 2 then stopped at 3.20 µs on the same edge of another clock. The reference runs at reltol 1e-4 on the drawn array, the starts from reset and the runs at 5 MHz and vref = 0.125 V were started but not run to the end in the time available, and signoff/pending lists them.
+The setting was chosen on full generator runs with the drawn array. In the first set below the circuit is the one before the clock generator's MIM loads and the four widened switch families, and the "slow" deck has the slow models, 0 °C and wcs passives but a supply of 1.2 V, because the run scripts kept the typical supply (the runs compare settings on one circuit, not corners).
 
-The cost of a run was measured on a 7.5-clock profile at typ (the generator bench with `nrun=3`, `rusage all` after the transient, schematic array). Gear accepted 1,802 timepoints and rejected 694 in 10,575 Newton iterations. Damped trapezoidal steps accepted 935 and rejected 339 in 6,792 iterations, 36 percent fewer. Raising the Newton limit to 40 iterations changed no count, so every rejection is a truncation-error rejection. Holding the sequencer's clock input still changed the iterations by under 2 percent, so the XSPICE bridges add nothing measurable. Of the accepted timepoints 80 percent (trapezoidal) and 88 percent (gear) fall within 5 ns after a CLK edge, where the clock generator, the weight drivers and the switches move, with steps of 10 to 40 ps, and the settled part of each phase takes a few steps of up to 10 ns. The drawn array adds 14 percent more iterations (7,714 with damped trapezoidal steps on the same profile), because its switches are extracted finger by finger.
+| Setting (reltol 1e-3) | ss, 0 °C, wcs, 1.2 V | typ, mismatch sample 2 |
+|---|---|---|
+| gear up to third order (maxord 3), maximum step T/10 | −70.44 dBc (H3 −71.0) | |
+| gear, maximum step T/50 | −80.92 dBc (H3 −90.5, H5 −84.2) | |
+| trapezoidal, xmu 0.3 | −80.95 dBc (H3 −90.3, H5 −83.8) | −81.87 dBc (H5 −84.3) |
+| trapezoidal, xmu 0.25 | | −81.86 dBc (H5 −84.0) |
+| trapezoidal, xmu 0.4 | | stopped at 3.20 µs |
+
+Gear with the 10 ns maximum step made a third harmonic of its own near −70 dBc (−68.4 dBc at slow on the array's schematic with second order, −71.0 dBc here with third order), and a 2 ns maximum step removed it, so the error came from the long steps through the settled part of each phase and not from the edges. Gear at T/50 and damped trapezoidal steps then agree within 0.03 dB in THD and 0.4 dB in H5, two different integration methods on the same deck. Damped trapezoidal steps would cost less (below), but on the present circuit they stopped with a too-small time step at slow at 6.95 µs (xmu 0.3), always on the edge that ends the non-overlap gap. A truncation factor of 20, which halves the timepoints, stopped trapezoidal steps at xmu 0.3 and 0.2 within the first 2.4 µs and gear on mismatch sample 2 at 1.00 µs. The saved waveforms of one such stop show why: with the looser factor the step grew to 0.59 ns in the quiet end of the gap and crossed the whole 150 ps edge of p1b in one step, and the steps that followed shrank below 1e-20 s. CI therefore keeps the standard factor, with gear.
+
+| Reference run (present circuit) | THD | H5 | fundamental |
+|---|---|---|---|
+| slow, trapezoidal xmu 0.3, reltol 1e-4, xtrtol 20 | −80.78 dBc | −85.6 dBc (H3 −86.0, H2 −88.7) | 0.5117 Vpp |
+
+This reference run tightens reltol tenfold and so the Newton tolerance tenfold, but its truncation tolerance (reltol times xtrtol) only 3.5-fold, because it was started before the truncation factor was settled. It uses the other integration method, so it checks the CI figure at slow against both a tighter tolerance and another method. A reference with gear at reltol 1e-4 at typ was stopped after two hours, unfinished, to give the clean-clone CI run the machine. No reference run was made at typ, fast or hot_low or on the mismatch samples, and signoff/pending lists them.
+
+The cost of a run was measured on a 7.5-clock profile at typ (the generator bench with `nrun=3`, `rusage all` after the transient), on the extracted array of the earlier circuit.
+
+| Profile setting | Newton iterations | timepoints | CPU time |
+|---|---|---|---|
+| trapezoidal xmu 0.3 | 8,140 | 1,424 | 196 s |
+| trapezoidal xmu 0.4 | 7,648 | 1,447 | 203 s |
+| trapezoidal xmu 0.3, xtrtol 20 | 3,903 | 645 | 121 s |
+| trapezoidal xmu 0.3, reltol 2e-3 | 5,607 | 859 | 164 s |
+| trapezoidal xmu 0.3, reltol 2e-3, xtrtol 20 | stopped at 0.45 µs | | |
+| trapezoidal xmu 0.3, chgtol 1e-13 | 7,507 | 1,009 | 197 s |
+| trapezoidal xmu 0.3, abstol 1e-10, vntol 1e-4 | 7,475 | 1,396 | 194 s |
+| gear, maximum step T/10 | 11,829 | 2,664 | 264 s |
+| gear, maximum step T/50 (CI) | 12,128 | 2,843 | 316 s |
+| gear, maximum step T/50, xtrtol 20 | 7,974 | 1,550 | 216 s |
+| trapezoidal xmu 0.3, array's schematic | 8,290 | 1,436 | 163 s |
+| trapezoidal xmu 0.3, array's parallel fingers merged | 7,755 | 1,403 | 170 s |
+
+About 50 s of each profile is parsing and the 1 µs operating-point transient. Of the analysis time, 83 percent is the loading of the device equations and 11 percent the factoring of the matrix, so the cost follows the Newton iterations times the device count (1,370 PSP transistors with the extracted array, 528 of them in the array, finger by finger). Newton takes 4 to 6 iterations a timepoint whatever the setting, and a Newton limit of 40 changed no count, so every rejected step is a truncation rejection. The timepoints fall within 5 ns after each CLK edge, where the clock generator, the weight drivers and the switches move one after the other. Merging the array's fingers or grounding its couplings saved 2 to 13 percent. The only large saving, a looser truncation tolerance, is the one that made the steps collapse, so a converged run costs about 12,000 Newton iterations for each 7.5 clocks.
 
 ## Crossings
 
@@ -114,36 +151,36 @@ The four main corners move process, supply, temperature and passives together. T
 | fast_passives_slow | ff | 1.26 V | 85 °C | wcs | wcs |
 | slow | ss | 1.14 V | 0 °C | wcs | wcs |
 
-The figures below come from one run of `make crossings`, on the schematic with the kit's models. The clock generator's rows were run again (`signoff sim signoff/crossings.toml clockgen`, and at slow on the main configuration) after its gap chains got their restoring inverters. It ran `signoff run signoff/crossings.toml`, which ended in SIGNOFF PASS with every row met and the planted fault caught (the OTA's NMOS cascodes wired to vbpc, which brings the gain down to 43.6 to 47.6 dB), and then the same benches at slow on the main configuration (integrator_settle from the records configuration).
+The figures below come from one run of `make crossings` on the present circuit, on the schematic with the kit's models. It ran `signoff run signoff/crossings.toml`, which ended in SIGNOFF PASS with every row met, and then the same benches at slow on the main configuration (integrator_settle from the records configuration). The crossings configuration is not part of CI.
 
 | Figure (bench) | Row | fast_low | slow_passives_fast | fast_passives_slow | slow |
 |---|---|---|---|---|---|
 | OTA DC gain, stage 1 / 2 (ota_loop) | ≥ 55 dB | 60.80 / 62.56 | 67.02 / 67.20 | 65.22 / 65.67 | 68.03 / 68.18 |
-| phase margin, stage 1 / 2 (ota_loop) | ≥ 60° | 66.66 / 77.06 | 65.41 / 80.24 | 66.81 / 77.35 | 66.06 / 82.12 |
+| phase margin, stage 1 / 2 (ota_loop) | ≥ 60° | 66.66 / 77.07 | 65.41 / 80.26 | 66.81 / 77.36 | 66.06 / 82.13 |
 | CMFB phase margin, stage 1 / 2 (ota_loop) | ≥ 45° | 95.28 / 97.56 | 94.60 / 97.13 | 93.57 / 95.61 | 93.68 / 95.72 |
 | input-referred offset without mismatch (ota_loop) | | below 1 nV | below 1 nV | below 1 nV | below 1 nV |
-| settling to 0.05 percent, stage 1 / 2 (integrator_settle) | ≤ 40 ns | 19.58 / 8.84 | 25.03 / 13.57 | 26.58 / 14.05 | 34.62 / 19.23 |
+| settling to 0.05 percent, stage 1 / 2 (integrator_settle) | ≤ 40 ns | 19.58 / 8.86 | 25.03 / 13.60 | 26.58 / 14.08 | 34.62 / 19.26 |
 | bias start-up (startup) | ≤ 10 µs | 0.76 | 0.83 | 0.73 | 0.815 |
-| clear gap between phase families (clockgen) | ≥ 1.5 ns | 2.126 | 2.121 | 1.898 | 2.120 |
-| gap between phases (clockgen) | | 2.259 ns | 2.291 ns | 2.024 ns | 2.305 ns |
-| p1d after p1 (clockgen) | | 0.693 to 0.759 ns | 0.696 to 0.794 ns | 0.619 to 0.670 ns | 0.696 to 0.794 ns |
-| complement skew (clockgen) | | 49.9 ps | 39.8 ps | 45.8 ps | 39.4 ps |
+| clear gap between phase families (clockgen) | ≥ 1.5 ns | 2.200 | 2.744 | 2.220 | 3.158 |
+| gap between phases (clockgen) | | 2.333 ns | 2.914 ns | 2.346 ns | 3.343 ns |
+| p1d after p1 (clockgen) | | 0.699 to 0.759 ns | 0.710 to 0.794 ns | 0.622 to 0.670 ns | 0.710 to 0.794 ns |
+| complement skew (clockgen) | | 49.9 ps | 39.8 ps | 45.8 ps | 39.5 ps |
 | edges, 10 to 90 percent into 2 pF (clockgen) | | 132 to 149 ps | 167 to 198 ps | 124 to 145 ps | 182 to 215 ps |
-| clock generator current (clockgen) | | 200 µA | 185 µA | 240 µA | 199 µA |
+| clock generator current (clockgen) | | 200 µA | 186 µA | 241 µA | 201 µA |
 | clk pin capacitance (clockgen) | | 6.95 fF | 6.47 fF | 7.00 fF | 6.47 fF |
-| worst Ron·C over its limit, nominal unit (tgate_ron) | ≤ 1 | 0.561 | 0.969 | 0.410 | 0.969 |
-| worst Ron·C over its limit, corner's unit (tgate_ron) | ≤ 1 (crossings only) | 0.507 | 0.875 | 0.450 | **1.063** |
+| worst Ron·C over its limit, nominal unit (tgate_ron) | ≤ 1 | 0.550 | 0.906 | 0.407 | 0.906 |
+| worst Ron·C over its limit, corner's unit (tgate_ron) | ≤ 1 | 0.497 | 0.818 | 0.447 | 0.993 |
 | unit capacitor (tgate_ron) | | 12.63 fF | 12.63 fF | 15.33 fF | 15.33 fF |
 | 1/1 µm gate, peak on-resistance (tgate_ron) | | 4.52 kΩ | 41.3 kΩ | 3.31 kΩ | 41.3 kΩ |
 | logic errors (weight_driver) | 0 | 0 | 0 | 0 | 0 |
-| delay spread of the six paths (weight_driver) | ≤ 100 ps | 10.4 ps | 15.5 ps | 12.5 ps | 22.0 ps |
-| path delays (weight_driver) | | 71 to 124 ps | 94 to 179 ps | 63 to 115 ps | 96 to 189 ps |
-| complement skew (weight_driver) | | 40.3 ps | 63.8 ps | 37.2 ps | 69.6 ps |
+| delay spread of the six paths (weight_driver) | ≤ 100 ps | 10.4 ps | 16.0 ps | 12.7 ps | 22.4 ps |
+| path delays (weight_driver) | | 71 to 124 ps | 94 to 179 ps | 63 to 115 ps | 96 to 190 ps |
+| complement skew (weight_driver) | | 40.3 ps | 64.3 ps | 37.2 ps | 70.0 ps |
 | sel and sign pin capacitance (weight_driver) | | 3.85 fF | 3.61 fF | 3.88 fF | 3.61 fF |
 
-Every block works at every crossing and meets every row that the main corners hold it to. The stage 1 gain at fast_low (60.8 dB) is 1.2 dB under the OTA's 62 dB design target, and the list of design failures gives the cause. slow_passives_fast has the MOSFETs of slow, so its switches have the same on-resistance as at slow, while its capacitors are 18 percent smaller. fast_passives_slow settles slowest of the three crossings, because its resistors set less bias current and its capacitors are larger.
+Every block works at every crossing and meets every row that the main corners hold it to. The stage 1 gain at fast_low (60.8 dB) is 1.2 dB under the OTA's 62 dB design target, and the list of design failures gives the cause. slow_passives_fast has the MOSFETs of slow, so its switches have the same on-resistance as at slow, while its capacitors are 18 percent smaller. fast_passives_slow settles slowest of the three crossings, because its resistors set less bias current and its capacitors are larger. The gap chains' delay comes from weak inverters into MIM loads, so the clear gap grows with slow devices and large capacitors, from 2.20 ns at fast_low to 3.16 ns at slow.
 
-One miss comes from the slow corner itself. The switch_rc row of the main configuration reads Ron·C with the nominal 13.98 fF unit, while the slow corner's capacitors are 15.33 fF. With the corner's unit, four switch families exceed their limit at slow, the worst by 6.3 percent (the reset short of OUTP to OUTN). The crossings configuration holds the corrected figure at its own three corners. At slow it stays a listed miss until the switches of the biquad and the weight array are resized.
+With the corner's own unit capacitor the switches come closest to their limit at slow (0.993, the CMFB switch at VCM), after four families were widened for it (doc/blocks/switches.md).
 
 ## Supply current
 
@@ -151,4 +188,4 @@ generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The se
 
 ## What is not built yet
 
-The real-number model, the logic bench and the digital flow do not exist yet. The generator does not simulate the extracted array yet, and its figures are not shown converged. signoff/pending lists each of these with its reason.
+The real-number model, the logic bench and the digital flow do not exist yet. The generator's figures are not shown converged at every corner and sample, and the starts from reset, the 5 MHz and vref = 0.125 V runs and window300 have not been run on the present circuit. signoff/pending lists each of these with its reason.

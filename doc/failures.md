@@ -16,11 +16,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The preset operating point failed at slow,** with RST_N low or high in the operating point. Fix: `.nodeset` on the bias lines near their value at every corner.
 
-**Gear integration at reltol 1e-3 made its own third harmonic.** With gear the preset bench read −67.9 dBc at slow (H3 −68.4 dBc) and −73.3 dBc at hot_low, and gear at reltol 1e-4 moved slow to −75.1 dBc, so the figure was the integrator's error on the settling edges and not the circuit's. Plain trapezoidal steps gave H3 near −100 dBc at slow but rang at fast, with every harmonic near −62 dBc. Damped trapezoidal steps (`xmu=0.4`) read near the ideal at every corner and take half the timepoints of gear, but they stop on mismatch samples (below), so CI still uses gear and its figures are listed as not shown converged.
+**Gear integration at reltol 1e-3 made its own third harmonic.** With gear the preset bench read −67.9 dBc at slow (H3 −68.4 dBc) and −73.3 dBc at hot_low, and gear at reltol 1e-4 moved slow to −75.1 dBc, so the figure was the integrator's error and not the circuit's. The error came from gear's 10 ns maximum step through the settled part of each phase: on one deck with the drawn array, gear of up to third order read −70.4 dBc (H3 −71.0 dBc) with that step, second-order gear −80.92 dBc (H3 −90.5 dBc) with 2 ns, and damped trapezoidal steps −80.95 dBc. Fix: the generator bench limits the step to a fiftieth of the clock, which costs gear 3 percent more Newton iterations.
 
-**The damped trapezoidal runs stopped on two mismatch samples.** Samples 3 and 4 at typ stopped with a too-small time step (cause unrecorded) at 2.4029 µs and 10.8525 µs, each 2.9 ns after a CLK edge, where the gap chain releases the next phase. The saved waveforms showed f1, the NAND input that ends the gap, rising over 2 ns from −0.2 V: it came straight from a 1.8 µm inverter, and the NAND's Miller charge pulled it below ground. Moving the step sequence did not help (a smaller maximum step stopped sample 3 at the same point of an earlier clock). With xmu 0.3, with chgtol 1e-13 or with gmin 1e-11, sample 3 ran through a 30-clock test, but a change of the input bridge's threshold alone did the same. The failure moves with the step sequence, so none of them counts as a fix. Fix so far: two plain inverters restore the edge after each gap chain in the clock generator. Sample 3 then ran through with both maximum steps, and the clear gap stays 1.88 ns or more at every corner. Sample 2 then stopped at 3.20 µs, 2.35 ns after CLK fell, on the same edge, so the cause is not fully found and the generator bench stays on gear.
+**The damped trapezoidal runs stopped with a too-small time step.** Samples 3 and 4 at typ stopped at 2.4029 µs and 10.8525 µs, each 2.9 ns after a CLK edge, where the gap chain releases the next phase, and sample 2 later stopped at 3.20 µs on the same edge. Restoring inverters after the gap chains, MIM loads in place of their long channels and xmu 0.3 each let the failing sample through, but the present circuit then stopped at slow at 6.95 µs on the same kind of edge. With a truncation factor of 20 trapezoidal steps at xmu 0.3 and 0.2 stopped within 2.4 µs, and so did gear on mismatch sample 2. The saved waveforms of one of these stops show the step growing to 0.59 ns in the quiet end of the gap and crossing the whole 150 ps edge of p1b in one step, after which the steps shrank below 1e-20 s. Fix: CI uses gear, which did not stop with the standard truncation factor, and the failing cases are listed in the datasheet (Simulation settings).
 
-**A generator run with the drawn array took over 40 minutes with gear.** The extracted array brings 1,966 coupling capacitors and 528 single-finger MOSFETs, a third more circuit equations, and ten such runs in two waves would take CI past 120 minutes. Fix so far: the generator keeps the array's schematic, with each net's wire load taken from the extraction, and the move to the extracted array waits for an integration setting that is both converged and robust.
+**A generator run with the drawn array costs about 60 CPU-minutes.** The extracted array has 528 single-finger MOSFETs (240 in the schematic), 1,533 coupling capacitors and a third more circuit equations, and the converged setting takes about twice the timepoints of damped trapezoidal steps. The cost is the Newton iterations times 1,370 PSP transistors. Merging the array's parallel fingers saved 13 percent and grounding its couplings 2 percent on the profile, and the large saving of a looser truncation tolerance made the steps collapse. Not fixed: CI runs its ten generator runs in one wave and keeps the crossings out, but it does not meet its budget of 200 CPU-minutes.
 
 ## Analog core
 

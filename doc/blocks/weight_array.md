@@ -78,8 +78,8 @@ We allow a systematic difference between sets to cost at most about 3 dB of the 
 |---|---|---|---|
 | ratio | weight_ratio.ratio_max_pct, every weight, set and side, every corner | ≤ 0.5 % | 0.338 % (fast) |
 | set_difference | weight_ratio.set_diff_max_pct, every weight and side, every corner | ≤ 0.15 % | 0.0122 % (fast) |
-| set_mismatch_a | weight_ratio.delta_a_w4_p_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.154 % |
-| set_mismatch_b | weight_ratio.delta_b_w4_n_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.151 % |
+| set_mismatch_a | weight_ratio.delta_a_w4_p_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.133 % |
+| set_mismatch_b | weight_ratio.delta_b_w4_n_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.141 % |
 
 ## Spread over mismatch
 
@@ -87,20 +87,20 @@ We allow a systematic difference between sets to cost at most about 3 dB of the 
 
 | Figure (extracted layout, typ, 30 samples) | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| ratio_max_pct | 0.482 | 0.097 | 0.280 | 0.658 |
-| set_diff_max_pct | 0.415 | 0.087 | 0.273 | 0.604 |
-| set_diff_w4_p_pct | 0.195 | 0.093 | 0.034 | 0.398 |
-| set_diff_w4_n_pct | 0.172 | 0.087 | 0.029 | 0.363 |
-| delta_a_w4_p_pct | −0.011 | 0.154 | −0.263 | 0.294 |
-| delta_b_w4_n_pct | −0.025 | 0.151 | −0.361 | 0.257 |
+| ratio_max_pct | 0.487 | 0.143 | 0.222 | 0.742 |
+| set_diff_max_pct | 0.450 | 0.121 | 0.253 | 0.794 |
+| set_diff_w4_p_pct | 0.178 | 0.089 | 0.031 | 0.359 |
+| set_diff_w4_n_pct | 0.173 | 0.097 | 0.010 | 0.406 |
+| delta_a_w4_p_pct | 0.048 | 0.133 | −0.225 | 0.316 |
+| delta_b_w4_n_pct | −0.023 | 0.141 | −0.298 | 0.254 |
 
-The improvement of the third harmonic with these weights has a median of 30.3 dB and a least value of 25.6 dB over the 30 samples, against a median of 30.0 dB for mismatch alone in the 2,001 draws above.
+The improvement of the third harmonic with these weights has a median of 30.7 dB and a least value of 23.7 dB over the 30 samples, against a median of 30.0 dB for mismatch alone in the 2,001 draws above. With the bottom-plate switch to VCMI widened to 0.9 µm the same seeds gave other samples than on the earlier layout (median 30.3 dB, sigmas 0.154 and 0.151 percent). Why the draws moved was not traced.
 
 ## Wiring on the shared nets
 
-Extracted wiring capacitance (capacitance only, typ, to every other net) of the nets that spice/wires.sp estimates for the schematic:
+Extracted wiring capacitance (capacitance only, typ, to every other net) of the shared nets, beside the estimates that the schematic carried before the generator simulated the drawn array:
 
-| Net | Extracted | Estimate in wires.sp |
+| Net | Extracted | Earlier estimate |
 |---|---|---|
 | vgp | 81.1 fF | 40 fF |
 | vgn | 76.1 fF | 40 fF |
@@ -117,4 +117,4 @@ tests/faults/dummy_tie_dropped.patch leaves out the TopVia1 that ties the ring's
 
 ## Not done
 
-The generator configuration still simulates the schematic of the array with the estimated wire loads of spice/wires.sp. The layout has no LEF and no antenna check, and the extraction has no wire resistance.
+The generator configuration simulates this extracted array at every corner. The layout has no LEF and no antenna check, and the extraction has no wire resistance.

@@ -18,7 +18,7 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit aeace51 (`signoff run signoff/cobwave.toml`). The generator uses gear at reltol 1e-3 with a maximum step of a fiftieth of the clock. A reference run at reltol 1e-4 agrees in THD and amplitude at slow, and the other corners and samples are not yet shown converged (doc/datasheet.md, Simulation settings). The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step.
+The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit aeace51 (`signoff run signoff/cobwave.toml`). The generator uses gear at reltol 1e-3 with a maximum step of a fiftieth of the clock. A reference run at reltol 1e-4 agrees in THD (0.12 dB) and amplitude at slow, but H3 moves by 3.6 dB and H5 by 1.2 dB, so even slow does not meet the convergence rule, and the other corners and samples have no reference run (doc/datasheet.md, Simulation settings). The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step.
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The generator figures below come from the drawn weight array, extracted by signo
 | THD with mismatch, 5 fixed seeds, worst | ≤ −60 dBc | −77.2 | | | |
 | Supply current, generator.idd_ma | ≤ 1.7 mA at typ | 0.756 | 0.574 | 1.090 | 0.936 |
 | Clear phase gap, clockgen.clear_min_ns | ≥ 1.5 ns | 2.33 | 3.16 | 1.92 | 3.59 |
-| Switch Ron·C with the corner's unit, tgate_ron | ≤ 1 | | 0.993 | | 0.914 |
+| Switch Ron·C with the corner's unit, tgate_ron | ≤ 1 | 0.533 | 0.993 | 0.368 | 0.914 |
 | THD at 20 MHz (stretch), generator.thd_dbc | ≤ −60 dBc | | −69.3 | | |
 
 The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and stand in signoff/pending, together with the convergence of the generator's figures, the recorded starts from reset and the model's and the logic's planted faults, so the run ends in SIGNOFF OPEN. signoff/weight_array.toml ends in SIGNOFF PASS.

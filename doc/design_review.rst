@@ -86,7 +86,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - The generator's THD was the simulator's, not the circuit's. At reltol 1e-3 gear integration put a third harmonic of −68 dBc into the preset bench at slow, and plain trapezoidal integration put a floor near −62 dBc into every harmonic at fast, while the ideal charge equations of the integer weights and biquad give −86.1 dBc.
      - serious
      - Gear at reltol 1e-3 with a maximum step of a fiftieth of the clock. The false third harmonic came from gear's 10 ns steps through the settled part of each phase. On one deck gear at T/50 and trapezoidal steps damped to xmu 0.3 agree within 0.03 dB, while damped trapezoidal steps stop on the edge that ends the non-overlap gap. A figure counts only where a run at reltol 1e-4 moves THD, and every harmonic within 10 dB of the largest, by less than 1 dB.
-     - generator rows in CI at the chosen setting; reference runs at slow and typ (datasheet, Simulation settings); fast, hot_low and the mismatch samples open in signoff/pending (generator_convergence, reference_mismatch).
+     - generator rows in CI at the chosen setting; one reference run at slow, which agrees in THD but not in H3 and H5 (datasheet, Simulation settings); typ, fast, hot_low and the mismatch samples open in signoff/pending (generator_convergence, reference_mismatch).
    * - 16
      - The generator converged only where it had been tuned. At slow the operating point failed with vref = 0.125 V, a run at 5 MHz stopped at 5.5 µs, and with the drawn array in place every operating-point method failed at slow.
      - serious

@@ -20,7 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The damped trapezoidal runs stopped with a too-small time step.** Samples 3 and 4 at typ stopped at 2.4029 µs and 10.8525 µs, each 2.9 ns after a CLK edge, where the gap chain releases the next phase, and sample 2 later stopped at 3.20 µs on the same edge. Restoring inverters after the gap chains, MIM loads in place of their long channels and xmu 0.3 each let the failing sample through, but the present circuit then stopped at slow at 6.95 µs on the same kind of edge. With a truncation factor of 20 trapezoidal steps at xmu 0.3 and 0.2 stopped within 2.4 µs, and so did gear on mismatch sample 2. The saved waveforms of one of these stops show the step growing to 0.59 ns in the quiet end of the gap and crossing the whole 150 ps edge of p1b in one step, after which the steps shrank below 1e-20 s. Fix: CI uses gear, which did not stop with the standard truncation factor, and the failing cases are listed in the datasheet (Simulation settings).
 
-**A generator run with the drawn array costs about 60 CPU-minutes.** The extracted array has 528 single-finger MOSFETs (240 in the schematic), 1,533 coupling capacitors and a third more circuit equations, and the converged setting takes about twice the timepoints of damped trapezoidal steps. The cost is the Newton iterations times 1,370 PSP transistors. Merging the array's parallel fingers saved 13 percent and grounding its couplings 2 percent on the profile, and the large saving of a looser truncation tolerance made the steps collapse. Not fixed: CI runs its ten generator runs in one wave and keeps the crossings out, but it does not meet its budget of 200 CPU-minutes.
+**A generator run with the drawn array costs about 60 CPU-minutes.** The extracted array has 528 single-finger MOSFETs (240 in the schematic), 1,533 coupling capacitors and a third more circuit equations, and the chosen gear setting takes about twice the timepoints of damped trapezoidal steps. The cost is the Newton iterations times 1,370 PSP transistors. Merging the array's parallel fingers saved 13 percent and grounding its couplings 2 percent on the profile, and the large saving of a looser truncation tolerance made the steps collapse. Not fixed: CI runs its ten generator runs in one wave and keeps the crossings out, but it does not meet its budget of 200 CPU-minutes.
 
 ## Analog core
 

@@ -72,7 +72,8 @@ clean:
 # Recorded runs of the design review (slow, not in CI)
 RECORDS := benches/records/records.toml
 RECORD_DECKS := build/records/window300.sp build/records/offset10mv.sp \
-  build/records/tight.sp
+  build/records/tight.sp build/records/preset_scaled.sp \
+  build/records/weight_ratio_crossed.sp
 
 build/records/window300.sp: benches/records/start230.sp
 	mkdir -p $(@D)
@@ -83,6 +84,19 @@ build/records/tight.sp: benches/generator.sp
 	mkdir -p $(@D)
 	sed 's/reltol=1e-3/reltol=1e-4/' $< > $@
 	grep -q 'reltol=1e-4' $@
+
+# the generator bench with its preset 2.2 percent larger, the circuit's own amplitude at typ
+# (0.5127 against 0.5018 Vpp), which tests what the preset start leaves in the window
+build/records/preset_scaled.sp: benches/generator.sp
+	mkdir -p $(@D)
+	sed 's/0\.38895\*vref/0.39751*vref/g; s/0\.37770\*vref/0.38601*vref/g' $< > $@
+	test $$(grep -c '0.39751\*vref\|0.38601\*vref' $@) -eq 2
+
+# the weight array's ratio bench with the bottom plates crossed, the path of a negative sign
+build/records/weight_ratio_crossed.sp: benches/weight_ratio.sp
+	mkdir -p $(@D)
+	sed 's/^bstr str 0 v = v(p2)$$/bstr str 0 v = 0/; s/^vcrs crs 0 0$$/bcrs crs 0 v = v(p2)/; s/imag(vvgp#branch)/imag(VGN#branch)/; s/imag(vvgn#branch)/imag(vvgp#branch)/; s/VGN#branch/vvgn#branch/' $< > $@
+	test $$(grep -c '^bcrs crs 0 v = v(p2)$$\|^bstr str 0 v = 0$$' $@) -eq 2
 
 build/records/biquad_offset.sp: spice/biquad.sp
 	mkdir -p $(@D)
@@ -102,8 +116,11 @@ records: all record-decks
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ --samples 5 --at fclk=10e6 --out build/records/generator_mismatch
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --out build/records/generator
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow --samples 0 --at fclk=20e6 --out build/records/generator_20mhz
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --schematic --out build/records/generator_schematic
 	$(SIGNOFF) sim $(RECORDS) start230 --corner typ,slow,fast,hot_low --out build/records/start230
 	$(SIGNOFF) sim $(RECORDS) window300 --corner typ --out build/records/window300
+	$(SIGNOFF) sim $(RECORDS) preset_scaled --corner typ,fast --out build/records/preset_scaled
+	$(SIGNOFF) sim $(RECORDS) weight_ratio_crossed --corner typ,slow,fast,hot_low --out build/records/weight_ratio_crossed
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow,fast --samples 0 --at fclk=5e6 --out build/records/clock5mhz
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow,fast --samples 0 --at vref=0.125 --at fclk=10e6 --out build/records/vref125
 	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ --out build/records/reset_midtone

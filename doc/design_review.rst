@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - The start transient leaks 23 to 24 dB below its amplitude into bins 2 to 8, which the THD budget left out.
      - serious
      - The window starts 230 clocks after reset release and holds 36 samples.
-     - start230 at typ, 230 clocks from reset, agrees with the preset generator bench within 0.13 dB. The recorded run with the window at 300 clocks (window300) is not run yet.
+     - start230 at the four corners, 230 clocks from reset, on the present circuit with the extracted array. On the schematic of an earlier circuit it agreed with the preset generator bench within 0.13 dB at typ; with the drawn array the preset bench reads 4.9 to 7.6 dB more THD, because the preset misses the circuit's steady state by 2.2 percent and the window at 100 clocks still holds the residual (datasheet, Performance; signoff/pending, generator_start). The recorded run with the window at 300 clocks (window300) is not run yet.
    * - 3
      - An OTA offset of 5 to 10 mV times the number of units switched per step gives a second harmonic of −70 to −64 dBc.
      - serious
@@ -40,7 +40,7 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 6
      - The CPU time of a generator run was estimated from too few timepoints a clock.
      - serious
-     - A 20-clock timing run was made first (798 s). The generator bench now presets the integrators and starts its window 100 clocks after the first step, shown within 0.5 dB of the 230-clock start.
+     - A 20-clock timing run was made first (798 s). The generator bench now presets the integrators and starts its window 100 clocks after the first step. That was within 0.5 dB of the 230-clock start on an earlier circuit, but not with the drawn array (finding 2).
      - the timing run recorded in benches/generator.sp; CI wall time in the README.
    * - 7
      - The biquad capacitors were missing from the OTA load and settling budgets.
@@ -91,17 +91,17 @@ The plan was reviewed before design by reviewers who had only the specification,
      - The generator converged only where it had been tuned. At slow the operating point failed with vref = 0.125 V, a run at 5 MHz stopped at 5.5 µs, and with the drawn array in place every operating-point method failed at slow.
      - serious
      - The operating point comes from a 1 µs transient from rest at the starting inputs (ngspice optran, no Newton, gmin or source stepping), with only the integrators' state preset. The per-corner node sets are gone. The gap chains of the clock generator drive MIM loads through weak inverters, so their nodes stay within about 30 mV of the rails, where the long-channel chain had gone 0.39 V above VDD and 0.22 V below ground.
-     - the CI bench at every corner and sample on the drawn array. The recorded runs at 5 MHz and vref = 0.125 V have not been run on the present circuit and are listed in signoff/pending.
+     - the CI bench at every corner and sample on the drawn array, and records clock5mhz and vref125 at slow and fast on the present circuit, each of which gave a figure (datasheet, Performance). The start from reset failed its operating point at typ until it was given the generator bench's start values for the nodes with no DC path (list of design failures).
    * - 17
      - A whole CI run took 47 to 51 minutes and about 200 CPU-minutes on 8 cores, so a 2-core machine would pass CI's 120 minutes.
      - serious
      - The 7.5-clock profile shows that the cost is the Newton iterations times 1,370 PSP transistors, that every rejected step is a truncation rejection at the clock edges and that the sequencer's events add no iterations. A truncation factor of 20 halves the iterations but made the steps collapse, so it is not used. The ten generator runs go in one wave (two jobs more than cores) and the crossings run outside CI. No row, corner or sample was dropped. The budget of 200 CPU-minutes is not met.
-     - the profile table of the datasheet (Simulation settings); CI wall time and CPU-minutes in the README.
+     - the profile table of the datasheet (Simulation settings); CI wall time and CPU-minutes in the README. Even the 36 window clocks of the ten runs would cost about 210 CPU-minutes, so the budget is open in signoff/pending (ci_budget).
    * - 18
      - The datasheet compared a start from reset with trapezoidal integration against the CI bench with gear, and read the difference of 6 to 12 dB as a start effect.
      - minor
      - Starts are compared with one integration setting.
-     - records start230 uses the CI bench's setting. It has not been run on the present circuit and is listed in signoff/pending.
+     - records start230 uses the CI bench's setting and ran at the four corners on the present circuit. It reads 4.9 to 7.6 dB lower THD than the preset CI bench, with the same amplitude within 0.04 percent, so the preset start misses the start rule; records preset_scaled and tools/start_residual.py show the cause (datasheet, Performance). The bench's start is open in signoff/pending (generator_start).
    * - 19
      - A convergence test that asks every harmonic to hold within 1 dB can never pass, because the ideal even harmonics and H3 are zero and their printed values are the simulator's error.
      - serious

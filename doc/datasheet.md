@@ -87,10 +87,54 @@ doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/bl
 | supply current (mA) | generator, extracted array, CI | 0.756 | 0.574 | 1.090 | 0.936 |
 | THD (dBc), 5 mismatch seeds | generator, extracted array, CI | −77.2, −81.6, −79.3, −81.1, −82.9 | | | |
 | THD (dBc), 20 MHz (stretch) | generator, extracted array, CI | | −69.3 | | |
+| THD (dBc) | start from reset (records start230), extracted array | −86.6 | −86.8 | −86.0 | −86.5 |
+| H2 / H3 / H5 / H7 (dBc) | start from reset (records start230), extracted array | −96.5 / −100.9 / −88.7 / −93.7 | −102.9 / −96.5 / −89.0 / −93.7 | −92.1 / −100.8 / −89.0 / −93.8 | −99.9 / −96.0 / −88.8 / −93.4 |
+| fundamental (Vpp) | start from reset (records start230), extracted array | 0.5129 | 0.5118 | 0.5135 | 0.5097 |
+| THD (dBc) | generator, array's schematic (records generator_schematic) | −86.0 | −85.8 | not run | not run |
+| fundamental (Vpp) | generator, array's schematic (records generator_schematic) | 0.4990 | 0.4990 | not run | not run |
 
-These are the figures of the clean-clone run of .ci/run on commit aeace51, with the drawn weight array extracted by signoff and gear at reltol 1e-3 with a 2 ns maximum step (Simulation settings). They are not yet shown converged except in THD and amplitude at slow, where the damped trapezoidal reference at reltol 1e-4 read −80.78 dBc and 0.5117 Vpp. Its harmonics differ more than the convergence rule allows (H5 −85.6 against −84.4 dBc, H3 −86.0 against −89.6 dBc), so the harmonic figures are not claimed. The ideal charge equations give −86.1 dBc, so the circuit adds about 5 dB at typ, mostly H5 and H2. The figures of the array's schematic at this setting have not been run, and signoff/pending lists both. doc/tone_typ.png is the output at typ from the same run.
+The CI rows are the figures of the clean-clone run of .ci/run on commit aeace51, with the drawn weight array extracted by signoff and gear at reltol 1e-3 with a 2 ns maximum step (Simulation settings). The other rows are recorded runs of `make records` at the same setting, made once each on the present circuit. start230 at slow ran before its deck gained the start values of the nodes with no DC path (list of design failures); those nodes are driven through the 20 reset clocks in either case. No generator figure is shown converged yet: the one reference run at reltol 1e-4 (slow) agrees with CI in THD and amplitude, but not in H3 and H5. doc/tone_typ.png is the output at typ from the CI run.
 
-The generator bench presets both integrators to the ideal steady state (tools/biquad_design.py) and starts its window 100 clocks after the first step. A start from reset has not been compared at this setting on the present circuit.
+**The CI bench's harmonics are mostly its own start.** The CI bench presets both integrators to the steady state of the ideal charge equations and starts its 36-sample window 100 clocks after the first step. The starts from reset (records start230: 20 clocks in reset, the window 230 clocks after it) read 4.9 to 7.6 dB lower THD at every corner, with the same amplitude within 0.04 percent, so the CI bench misses the start rule (1 dB and 0.2 percent) at every corner, and its THD is pessimistic. The thd, thd_typical, thd_mismatch and thd_20mhz rows are still judged on it, and each is met by more than 9 dB. The cause is that the drawn array's weights deliver 2.6 percent more charge than the schematic's (0.34 fF of wiring a unit, doc/blocks/weight_array.md), against biquad capacitors that are still simulated from the schematic, so the circuit's steady state is 2.2 percent larger than the preset (0.5127 against 0.5018 Vpp at typ). The difference dies out through the biquad's own poles, whose decay takes 28.6 clocks, and what is left of it in the window is a decaying tone near the fundamental that leaks into every harmonic bin. Three runs show it:
+
+| Run | Corner | THD (dBc) | H2 | H5 | Fundamental (Vpp) |
+|---|---|---|---|---|---|
+| CI bench, ideal preset, extracted array | typ | −80.6 | −87.0 | −84.0 | 0.5127 |
+| records preset_scaled: the same with the preset 2.2 percent larger | typ | −84.8 | −94.0 | −86.4 | 0.5129 |
+| records start230: from reset | typ | −86.6 | −96.5 | −88.7 | 0.5129 |
+| CI bench, ideal preset, extracted array | fast | −78.4 | −83.4 | −83.2 | 0.5133 |
+| records preset_scaled | fast | −82.2 | −87.4 | −85.5 | 0.5134 |
+| records start230 | fast | −86.0 | −92.1 | −89.0 | 0.5135 |
+| records generator_schematic: CI bench, array's schematic, whose steady state is 0.6 percent under the preset | typ | −86.0 | −103.4 | −87.0 | 0.4990 |
+
+Scaling the preset to the circuit's amplitude takes away most of the difference, and the rest is the phase of the circuit's steady state, which the scaled preset does not match. tools/start_residual.py gives the size of the effect from the ideal charge equations alone: with a steady state 2.2 percent larger than the preset and the window at 100 clocks, the leakage is H2 −86.3, H3 −91.1, H4 −93.7 and H5 −95.4 dBc with −0.034 percent of amplitude, and at 150 clocks H2 −106.1 dBc. The bench has to start later, from a preset that matches the circuit in amplitude and phase, or from reset; each costs clocks, and signoff/pending holds it (generator_start).
+
+The same start explains what the clock and the reference did not move. Records clock5mhz and vref125 ran the CI bench at slow and fast (extracted array, once each):
+
+| Run | Corner | THD (dBc) | H2 | H3 | H5 | Fundamental (Vpp) | Supply (mA) |
+|---|---|---|---|---|---|---|---|
+| CI, 10 MHz, vref 0.25 V | slow | −80.9 | −87.2 | −89.6 | −84.4 | 0.5117 | 0.574 |
+| 5 MHz | slow | −81.1 | −87.5 | −91.4 | −84.1 | 0.5117 | 0.532 |
+| vref 0.125 V | slow | −80.4 | −87.9 | −87.9 | −84.1 | 0.2564 | 0.574 |
+| CI, 10 MHz, vref 0.25 V | fast | −78.4 | −83.4 | −86.7 | −83.2 | 0.5133 | 1.090 |
+| 5 MHz | fast | −78.4 | −83.4 | −86.7 | −83.2 | 0.5133 | 1.037 |
+| vref 0.125 V | fast | −78.1 | −82.5 | −86.0 | −83.7 | 0.2571 | 1.090 |
+
+Each run gives a figure. Halving the reference halves the tone, and the harmonics in dBc stay within 1 dB except H3 at slow (1.7 dB); halving the clock doubles every settling time, and they stay within 2 dB. A harmonic of the OTA's gain against output swing would fall by 6 dB (second order) or 12 dB (third order) and more with the tone, and one of incomplete settling with the clock. What these runs print is linear in the tone and counts clocks, as the start's leakage does. The 5 MHz and vref = 0.125 V runs carry the same start error as the CI bench, so their figures are pessimistic in the same way.
+
+### What the circuit adds to the ideal charge equations
+
+The ideal charge equations of the integer weights and the biquad of spice/biquad.sp give −86.1 dBc (H5 −87.3, H7 −92.6 dBc, every other harmonic zero) and 0.5018 Vpp (tools/biquad_design.py). From reset, the circuit with the extracted array reads −86.0 to −86.8 dBc at the four corners, within 0.7 dB of the ideal, with H5 −88.7 to −89.0 and H7 −93.4 to −93.8 dBc, and every other harmonic at least 92 dBc down (H2 −92.1 dBc at fast). These are single runs at the CI setting and not yet shown converged. What is known of the differences, and what shows it:
+
+| Effect | Run that shows it | Size |
+|---|---|---|
+| The weights grow against the biquad's capacitors. The extracted unit carries 0.34 fF of wiring, while the biquad's capacitors are still simulated from the schematic. | weight_ratio, extracted, CI (unit 14.351 fF at typ against 13.98 fF of the kit's model); records generator_schematic | +2.6 percent of charge, which would give 0.5148 Vpp; the transistors give 0.5129 Vpp from reset, 0.4 percent less, and 0.4990 Vpp with the array's schematic, 0.6 percent under the ideal |
+| Ratio errors that the three sets share (w1 up to −0.34 percent, w4 up to +0.10 percent) | weight_ratio, extracted, CI; tools/weight_limits.py | −101 dBc or less on its own (0.5 percent on any weight), which can move H5 by about 1.5 dB either way where it adds to the ideal H5; from reset H5 reads 1.4 to 1.7 dB under the ideal |
+| Differences between the sets (at most 0.012 percent) | weight_ratio, extracted, CI; tools/weight_limits.py | far under −100 dBc at H3 |
+| A sign that moves charge differently. A negative sign crosses the bottom plates to the other virtual ground, through other switches and wires than a positive one. | records weight_ratio_crossed against weight_ratio, extracted, at the four corners | the differential charge of every pair differs by at most 0.0012 percent between the two paths; even 0.03 percent would give H2 of only −107 dBc through the biquad (charge equations) |
+| OTA gain against output swing, incomplete settling | records vref125 and clock5mhz (above) | not seen at the level of the CI bench's start error; not yet measured below it |
+
+The even harmonics from reset (−92.1 to −102.9 dBc) and H3 (−96.0 to −100.9 dBc) stand where the ideal is zero, and whether they are the circuit's (the extracted P and N sides differ by about 0.09 fF a pair) or the simulator's is not yet known; the CI setting is not shown converged there (Simulation settings). The thd_mechanisms row of signoff/pending holds what is not named.
 
 | Recorded run (schematic, typ) | Result |
 |---|---|
@@ -188,4 +232,4 @@ generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The se
 
 ## What is not built yet
 
-The real-number model, the logic bench and the digital flow do not exist yet. The generator's figures are not shown converged at every corner and sample, and the starts from reset, the 5 MHz and vref = 0.125 V runs and window300 have not been run on the present circuit. signoff/pending lists each of these with its reason.
+The real-number model, the logic bench and the digital flow do not exist yet. The generator's figures are not shown converged at every corner and sample, the CI bench's preset start misses the start from reset by 4.9 to 7.6 dB, window300 has not been run on the present circuit, and the array's schematic has been run only at typ and slow. signoff/pending lists each of these with its reason.

@@ -12,6 +12,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Trapezoidal integration stopped the mismatch samples.** All five mismatch samples at typ stopped with a time step too small near 15 µs, and the nominal start from reset at typ ran past the bench's 30 minutes. Fix at the time: gear integration at reltol 1e-3, and a preset start with the window 100 clocks after the first step (within 0.13 dB of the start from reset at typ). The cause was found later in the clock generator (below), and gear was dropped.
 
+**The preset start put its own harmonics into the CI figures.** The generator bench presets the integrators to the ideal steady state, but with the drawn array the weights deliver 2.6 percent more charge than the schematic's against the biquad's schematic capacitors, so the circuit's steady state is 2.2 percent larger. After 100 clocks the difference still leaked into every harmonic bin: the CI bench read −80.6 dBc at typ and −78.4 dBc at fast, where the starts from reset read −86.6 and −86.0 dBc with the same amplitude. A preset 2.2 percent larger gave −84.8 and −82.2 dBc. Fix: not made yet; the bench needs a later window or a preset matched in amplitude and phase (signoff/pending, generator_start).
+
+**The start from reset failed its operating point at typ.** The recorded start from reset (records start230) had no start values at all, and at typ the transient operating point finished once and then failed with a time step too small on its second pass, while slow ran. The CMFB control nodes and the weights' top plates have no DC path there, only the 1e12 Ω leak. Fix: start230 gives those nodes the same start values as the generator bench (0.32 V and VCM), and only the integrators are left to RST_N. The slow run of that record was made before the fix.
+
 **The preset start left the sequencer unknown.** With RST_N low only in the operating point, Icarus saw no reset edge, so every sign stayed unknown and the weights moved no charge (the output only rang down). Fix: RST_N pulses low again for 0.4 ns after time zero, which the sequencer sees as an edge, and the integrators lose no measurable state in that time.
 
 **The preset operating point failed at slow,** with RST_N low or high in the operating point. Fix: `.nodeset` on the bias lines near their value at every corner.

@@ -107,9 +107,9 @@ The CI rows are the figures of the clean-clone run of .ci/run on commit aeace51,
 | records start230 | fast | −86.0 | −92.1 | −89.0 | 0.5135 |
 | records generator_schematic: CI bench, array's schematic, whose steady state is 0.6 percent under the preset | typ | −86.0 | −103.4 | −87.0 | 0.4990 |
 
-Scaling the preset to the circuit's amplitude takes away most of the difference, and the rest is the phase of the circuit's steady state, which the scaled preset does not match. tools/start_residual.py gives the size of the effect from the ideal charge equations alone: with a steady state 2.2 percent larger than the preset and the window at 100 clocks, the leakage is H2 −86.3, H3 −91.1, H4 −93.7 and H5 −95.4 dBc with −0.034 percent of amplitude, and at 150 clocks H2 −106.1 dBc. The bench has to start later, from a preset that matches the circuit in amplitude and phase, or from reset; each costs clocks, and signoff/pending holds it (generator_start).
+Scaling the preset to the circuit's amplitude takes away most of the difference but not all of it; the scaled preset does not match the phase of the circuit's steady state, which has not been measured. tools/start_residual.py gives the size of the effect from the ideal charge equations alone: with a steady state 2.2 percent larger than the preset and the window at 100 clocks, the leakage is H2 −86.3, H3 −91.1, H4 −93.7 and H5 −95.4 dBc with −0.034 percent of amplitude, and at 150 clocks H2 −106.1 dBc. The bench has to start later, from a preset that matches the circuit in amplitude and phase, or from reset; each costs clocks, and signoff/pending holds it (generator_start).
 
-The same start explains what the clock and the reference did not move. Records clock5mhz and vref125 ran the CI bench at slow and fast (extracted array, once each):
+The same start is consistent with what the clock and the reference did not move. Records clock5mhz and vref125 ran the CI bench at slow and fast (extracted array, once each):
 
 | Run | Corner | THD (dBc) | H2 | H3 | H5 | Fundamental (Vpp) | Supply (mA) |
 |---|---|---|---|---|---|---|---|

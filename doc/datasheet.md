@@ -107,7 +107,7 @@ The CI rows are the figures of the clean-clone run of .ci/run on commit aeace51,
 | records start230 | fast | −86.0 | −92.1 | −89.0 | 0.5135 |
 | records generator_schematic: CI bench, array's schematic, whose steady state is 0.6 percent under the preset | typ | −86.0 | −103.4 | −87.0 | 0.4990 |
 
-Scaling the preset to the circuit's amplitude takes away most of the difference but not all of it; the scaled preset does not match the phase of the circuit's steady state, which has not been measured. tools/start_residual.py gives the size of the effect from the ideal charge equations alone: with a steady state 2.2 percent larger than the preset and the window at 100 clocks, the leakage is H2 −86.3, H3 −91.1, H4 −93.7 and H5 −95.4 dBc with −0.034 percent of amplitude, and at 150 clocks H2 −106.1 dBc. The bench has to start later, from a preset that matches the circuit in amplitude and phase, or from reset; each costs clocks, and signoff/pending holds it (generator_start).
+Scaling the preset to the circuit's amplitude takes away most of the difference but not all of it. In the window, the fundamental of the scaled preset matches that of the start from reset within 0.001° and 0.004 percent at typ (0.009° and 0.02 percent at fast, DFT of the two sample files), so what remains is not left at the fundamental, and its source is not known yet. tools/start_residual.py gives the size of the effect from the ideal charge equations alone: with a steady state 2.2 percent larger than the preset and the window at 100 clocks, the leakage is H2 −86.3, H3 −91.1, H4 −93.7 and H5 −95.4 dBc with −0.034 percent of amplitude, and at 150 clocks H2 −106.1 dBc. The bench has to start later, from a preset that matches the circuit in amplitude and phase, or from reset; each costs clocks, and signoff/pending holds it (generator_start).
 
 The same start is consistent with what the clock and the reference did not move. Records clock5mhz and vref125 ran the CI bench at slow and fast (extracted array, once each):
 

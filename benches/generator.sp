@@ -32,16 +32,7 @@ Cobwave generator: tone, THD and supply current
 .ic v(xdut.vgp)={vdd/4} v(xdut.vgn)={vdd/4}
 .ic v(xdut.xfilter.vg2p)={vdd/4} v(xdut.xfilter.vg2n)={vdd/4}
 
-* The CMFB control nodes and the weights' top plates have no DC path in the
-* operating point, so they start near their steady state (vbn and VCM).
-.ic v(xdut.xfilter.cmc1)=0.32 v(xdut.xfilter.cmc2)=0.32
-
-.ic v(xdut.xarray.tp_c1)={vdd/2} v(xdut.xarray.tn_c1)={vdd/2} v(xdut.xarray.tp_c2)={vdd/2} v(xdut.xarray.tn_c2)={vdd/2}
-.ic v(xdut.xarray.tp_c3)={vdd/2} v(xdut.xarray.tn_c3)={vdd/2} v(xdut.xarray.tp_c4)={vdd/2} v(xdut.xarray.tn_c4)={vdd/2}
-.ic v(xdut.xarray.tp_a1)={vdd/2} v(xdut.xarray.tn_a1)={vdd/2} v(xdut.xarray.tp_a2)={vdd/2} v(xdut.xarray.tn_a2)={vdd/2}
-.ic v(xdut.xarray.tp_a3)={vdd/2} v(xdut.xarray.tn_a3)={vdd/2} v(xdut.xarray.tp_a4)={vdd/2} v(xdut.xarray.tn_a4)={vdd/2}
-.ic v(xdut.xarray.tp_b1)={vdd/2} v(xdut.xarray.tn_b1)={vdd/2} v(xdut.xarray.tp_b2)={vdd/2} v(xdut.xarray.tn_b2)={vdd/2}
-.ic v(xdut.xarray.tp_b3)={vdd/2} v(xdut.xarray.tn_b3)={vdd/2} v(xdut.xarray.tp_b4)={vdd/2} v(xdut.xarray.tn_b4)={vdd/2}
+.include $ROOT/benches/no_dc_path.inc
 
 * supplies and references through their source impedance
 vdd vdd 0 {vdd}

@@ -12,19 +12,8 @@ Cobwave generator from reset: tone, THD and supply current
 .csparam tfirst={(0.5 + nreset + nrun + 1)/fclock - 1n}
 .csparam tlast={(0.5 + nreset + nrun + nsample)/fclock - 1n}
 
-* The CMFB control nodes and the weights' top plates have no DC path in the
-* operating point, so they start near their steady state (vbn and VCM), as in the
-* generator bench. Without them the operating point failed at typ (timestep too small
-* in the transient operating point). The integrators are not preset: RST_N holds them
-* reset for the first nreset clocks.
-.ic v(xdut.xfilter.cmc1)=0.32 v(xdut.xfilter.cmc2)=0.32
-
-.ic v(xdut.xarray.tp_c1)={vdd/2} v(xdut.xarray.tn_c1)={vdd/2} v(xdut.xarray.tp_c2)={vdd/2} v(xdut.xarray.tn_c2)={vdd/2}
-.ic v(xdut.xarray.tp_c3)={vdd/2} v(xdut.xarray.tn_c3)={vdd/2} v(xdut.xarray.tp_c4)={vdd/2} v(xdut.xarray.tn_c4)={vdd/2}
-.ic v(xdut.xarray.tp_a1)={vdd/2} v(xdut.xarray.tn_a1)={vdd/2} v(xdut.xarray.tp_a2)={vdd/2} v(xdut.xarray.tn_a2)={vdd/2}
-.ic v(xdut.xarray.tp_a3)={vdd/2} v(xdut.xarray.tn_a3)={vdd/2} v(xdut.xarray.tp_a4)={vdd/2} v(xdut.xarray.tn_a4)={vdd/2}
-.ic v(xdut.xarray.tp_b1)={vdd/2} v(xdut.xarray.tn_b1)={vdd/2} v(xdut.xarray.tp_b2)={vdd/2} v(xdut.xarray.tn_b2)={vdd/2}
-.ic v(xdut.xarray.tp_b3)={vdd/2} v(xdut.xarray.tn_b3)={vdd/2} v(xdut.xarray.tp_b4)={vdd/2} v(xdut.xarray.tn_b4)={vdd/2}
+* The integrators are not preset: RST_N holds them reset for the first nreset clocks.
+.include $ROOT/benches/no_dc_path.inc
 
 * supplies and references through their source impedance
 vdd vdd 0 {vdd}

@@ -52,7 +52,7 @@ Both commands install the Python packages they use (numpy, pytest, matplotlib) w
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit aeace51 passed in 7,341 s (122 minutes) of wall time and 50,434 s (841 CPU-minutes) on this machine (8 cores), while one reference run of the records shared the machine for its first 62 minutes and another for 98 minutes, with two short block runs. Nearly all of it is the ten generator runs, which go in one wave. This is over CI's budget of 200 CPU-minutes and 60 minutes of wall time: a generator run on the extracted array costs about 12,000 Newton iterations for each 7.5 clocks over 1,370 PSP transistors, and the one setting that halved it made the steps collapse (doc/datasheet.md, Simulation settings). The previous landing's CI took 89 minutes, and the project's CI passed commit 01f09c4 in 6,155 s. A clean-clone run of 01f09c4 on this machine was started later and stopped after 15 minutes, to give the recorded runs the machine; since aeace51 no file that CI runs has changed except the records' targets of the Makefile and the pending list, so its figures above still stand. A clean clone of 994d111 was checked with `make all record-decks`, the unit tests (40 passed) and `signoff run signoff/weight_array.toml` (SIGNOFF PASS, 47 s of wall time); `signoff run signoff/cobwave.toml` was not rerun. The 200 CPU-minute budget is out of reach with every generator row on transistors at this setting: even the 36 window clocks of the ten runs would cost about 210 CPU-minutes (signoff/pending, ci_budget).
+CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit aeace51 passed in 7,341 s (122 minutes) of wall time and 50,434 s (841 CPU-minutes) on this machine (8 cores), while one reference run of the records shared the machine for its first 62 minutes and another for 98 minutes, with two short block runs. Nearly all of it is the ten generator runs, which go in one wave. This is over CI's budget of 200 CPU-minutes and 60 minutes of wall time: a generator run on the extracted array costs about 12,000 Newton iterations for each 7.5 clocks over 1,370 PSP transistors, and the one setting that halved it made the steps collapse (doc/datasheet.md, Simulation settings). The previous landing's CI took 89 minutes, and the project's CI passed commit 01f09c4 in 6,155 s. A clean-clone run of 01f09c4 on this machine was started later and stopped after 15 minutes, to give the recorded runs the machine; since aeace51 no file that CI runs has changed except the records' targets of the Makefile, the pending list and benches/generator.sp, whose start values for the nodes with no DC path moved into benches/no_dc_path.inc (the netlist that signoff writes from it was compared at fast and is the same but for comments), so its figures above still stand. A clean clone of 994d111 was checked with `make all record-decks`, the unit tests (40 passed) and `signoff run signoff/weight_array.toml` (SIGNOFF PASS, 47 s of wall time); `signoff run signoff/cobwave.toml` was not rerun. The 200 CPU-minute budget is out of reach with every generator row on transistors at this setting: even the 36 window clocks of the ten runs would cost about 210 CPU-minutes (signoff/pending, ci_budget).
 
 ## Layout of the repository
 

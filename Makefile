@@ -3,7 +3,6 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 # CI's configurations; signoff/crossings.toml runs with `make crossings`
 CONFIGS := signoff/cobwave.toml signoff/weight_array.toml
-TYP_RUN := build/signoff/cobwave.sim.generator/spec/generator/typ_fclk_10000000.0
 
 .PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run records record-decks crossings ota-spread clean
 
@@ -18,11 +17,13 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# the committed netlist must equal what its generator writes
+# the committed netlists must equal what their generators write
 netlists:
 	mkdir -p build/netlists
 	$(PYTHON) tools/weight_array.py build/netlists/weight_array.sp
 	cmp build/netlists/weight_array.sp spice/weight_array.sp
+	$(PYTHON) tools/biquad_caps.py build/netlists/biquad_caps.sp
+	cmp build/netlists/biquad_caps.sp spice/biquad_caps.sp
 
 # weight array layout from the kit's generators
 PDK_ROOT ?= /opt/pdk
@@ -60,11 +61,14 @@ signoff: all
 
 test: deps all pytest signoff
 
-# The 20 MHz row would add a second generator run, so the clock is pinned to 10 MHz.
+RUN_DIR := build/run/spec/tone/typ
+
 run: deps all
-	@echo "make run: one generator run at typ, 10 MHz, extracted weight array; about an hour on one core"
-	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ --samples 0 --at fclk=10e6
-	PYTHONPATH=. $(PYTHON) tools/plot_tone.py $(TYP_RUN)/samples.txt doc/tone_typ.png
+	@echo "make run: one generator run at typ, 10 MHz, on the extracted weight array;"
+	@echo "about 12 CPU-minutes on an idle core, up to 20 with the other cores busy"
+	$(SIGNOFF) sim $(RECORDS) tone --corner typ --out build/run
+	$(PYTHON) tools/plot_tone.py $(RUN_DIR)/samples.txt doc/tone_typ.png \
+	  "generator bench (make run), typ, 10 MHz, extracted weight array"
 
 clean:
 	rm -rf build
@@ -72,7 +76,8 @@ clean:
 # Recorded runs of the design review (slow, not in CI)
 RECORDS := benches/records/records.toml
 RECORD_DECKS := build/records/window300.sp build/records/offset10mv.sp \
-  build/records/tight.sp build/records/preset_scaled.sp \
+  build/records/tight.sp build/records/settle10.sp build/records/settle100.sp \
+  build/records/generator_m.sp build/records/weight_array_balanced.sp \
   build/records/weight_ratio_crossed.sp
 
 build/records/window300.sp: benches/records/start230.sp
@@ -85,12 +90,30 @@ build/records/tight.sp: benches/generator.sp
 	sed 's/reltol=1e-3/reltol=1e-4/' $< > $@
 	grep -q 'reltol=1e-4' $@
 
-# the generator bench with its preset 2.2 percent larger, the circuit's own amplitude at typ
-# (0.5127 against 0.5018 Vpp), which tests what the preset start leaves in the window
-build/records/preset_scaled.sp: benches/generator.sp
+# the generator bench with its window N clocks after the first step in place of 5
+build/records/settle%.sp: benches/generator.sp
 	mkdir -p $(@D)
-	sed 's/0\.38895\*vref/0.39751*vref/g; s/0\.37770\*vref/0.38601*vref/g' $< > $@
-	test $$(grep -c '0.39751\*vref\|0.38601\*vref' $@) -eq 2
+	sed 's/^.param nrun=[0-9]* /.param nrun=$* /' $< > $@
+	grep -q '^.param nrun=$* ' $@
+
+# the biquad with each capacitor as one cap_cmim with m=, whose units share one mismatch draw
+build/records/biquad_m.sp: spice/biquad.sp tools/biquad_caps.py
+	mkdir -p $(@D)
+	sed '/^.include .*biquad_caps.sp$$/d; s/ biquad_cap_a$$/ cap_cmim w=3u l=3u m=117/; s/ biquad_cap_b$$/ cap_cmim w=3u l=3u m=83/; s/ biquad_cap_c$$/ cap_cmim w=3u l=3u m=27/; s/ biquad_cap_d$$/ cap_cmim w=3u l=3u m=305/; s/ biquad_cap_f$$/ cap_cmim w=3u l=3u m=6/' $< > $@
+	test $$(grep -c 'cap_cmim w=3u l=3u m=' $@) -eq 10
+
+build/records/generator_m.sp: benches/generator.sp build/records/biquad_m.sp
+	mkdir -p $(@D)
+	sed 's#^.include $$ROOT/spice/biquad.sp#.include $$ROOT/build/records/biquad_m.sp#' $< > $@
+	grep -q 'build/records/biquad_m.sp' $@
+
+# the extracted weight array with the bottom plates' wiring to still nets and the switch
+# gate lines' couplings made the same on the P and N sides (second-harmonic cause)
+BALANCED_GROUPS := bottom:supply bottom:vcmi bottom:vg bottom:control vg:control
+
+build/records/weight_array_balanced.sp: build/layout/weight_array.gds tools/mirror_caps.py
+	$(SIGNOFF) extract signoff/weight_array.toml --out build/records/extract
+	$(PYTHON) tools/mirror_caps.py build/records/extract/netlists/weight_array.spice $@ $(BALANCED_GROUPS)
 
 # the weight array's ratio bench with the bottom plates crossed, the path of a negative sign
 build/records/weight_ratio_crossed.sp: benches/weight_ratio.sp
@@ -109,23 +132,25 @@ build/records/offset10mv.sp: benches/generator.sp build/records/biquad_offset.sp
 record-decks: $(RECORD_DECKS)
 
 # Each line is one folder under build/records/, so the runs can go side by side.
+# The references and the start comparison come first; each line is one to four generator runs.
 records: all record-decks
 	$(SIGNOFF) sim $(RECORDS) tight --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --out build/records/tight
 	$(SIGNOFF) sim $(RECORDS) tight --corner typ --samples 5 --at fclk=10e6 --out build/records/tight_mismatch
 	$(SIGNOFF) sim $(RECORDS) tight --corner slow --samples 0 --at fclk=20e6 --out build/records/tight_20mhz
-	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ --samples 5 --at fclk=10e6 --out build/records/generator_mismatch
-	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --out build/records/generator
-	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow --samples 0 --at fclk=20e6 --out build/records/generator_20mhz
-	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --schematic --out build/records/generator_schematic
-	$(SIGNOFF) sim $(RECORDS) start230 --corner typ,slow,fast,hot_low --out build/records/start230
+	$(SIGNOFF) sim $(RECORDS) settle100 --corner typ,slow,fast,hot_low --out build/records/settle100
+	$(SIGNOFF) sim $(RECORDS) settle10 --corner typ,slow,fast,hot_low --out build/records/settle10
+	$(SIGNOFF) sim $(RECORDS) start230 --corner typ,fast --out build/records/start230
 	$(SIGNOFF) sim $(RECORDS) window300 --corner typ --out build/records/window300
-	$(SIGNOFF) sim $(RECORDS) preset_scaled --corner typ,fast --out build/records/preset_scaled
-	$(SIGNOFF) sim $(RECORDS) weight_ratio_crossed --corner typ,slow,fast,hot_low --out build/records/weight_ratio_crossed
+	$(SIGNOFF) sim $(RECORDS) generator_m --corner typ --samples 2 --out build/records/generator_m
+	$(SIGNOFF) sim benches/records/balanced.toml balanced --corner typ,fast --out build/records/balanced
+	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --schematic --out build/records/generator_schematic
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow,fast --samples 0 --at fclk=5e6 --out build/records/clock5mhz
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner slow,fast --samples 0 --at vref=0.125 --at fclk=10e6 --out build/records/vref125
-	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ --out build/records/reset_midtone
 	$(SIGNOFF) sim $(RECORDS) offset10mv --corner typ --out build/records/offset10mv
-	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1,2 --out build/records/integrator_settle
+	$(SIGNOFF) sim $(RECORDS) weight_ratio_crossed --corner typ,slow,fast,hot_low --out build/records/weight_ratio_crossed
+	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ --out build/records/reset_midtone
+	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1,2 --at fclk=10e6,20e6 --out build/records/integrator_settle
+	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1 --at fclk=20e6 --at vref=0.0625,0.125,0.25,0.375 --out build/records/integrator_settle_steps
 
 # Short block benches at the crossing corners, and again at slow, the slow and cold crossing
 SHORT_BENCHES := ota_loop startup clockgen tgate_ron weight_driver

@@ -8,18 +8,19 @@ Cobwave generator: tone, THD and supply current
 * With a tenth, gear put a false third harmonic near -70 dBc at slow. Damped trapezoidal
 * steps read the same figures but collapsed on the edge that ends the non-overlap gap.
 
-* Timing run, typ, 20 clocks from reset with gear and reltol 1e-4: 798 s, 1,300
-* timepoints a clock. With xtrtol 7, gear and reltol 1e-3 a 286-clock start from
-* reset still took 51 minutes at typ, so this bench presets both integrators to the
-* ideal steady state and starts its window 100 clocks after the first step.
-* benches/records/start230.sp is the same circuit from reset with 230 clocks.
+* Short start: both integrators are preset to the ideal steady state and the window
+* starts 5 clocks after the first step. The drawn array's steady state is about 2
+* percent larger, and what is left of the preset in the window is the biquad's own
+* decaying pole pair, which measure.generator fits out with the harmonics. The
+* comparison with a 100-clock settle and with the start from reset is in the
+* datasheet (Start). benches/records/start230.sp is the same circuit from reset.
 
 * clock c has p1 while CLK is high and p2 while it is low; CLK rises at (c + 1/2) T.
 * RST_N is low in the operating point, which gives the integrators a DC path, and
 * rises at once. The sequencer in Icarus sees no reset level at time zero, only an
 * edge, so a second low pulse of 0.4 ns follows. It then idles for two clocks and
 * plays step 1 in clock 2.
-.param nrun=100 nsample=36
+.param nrun=5 nsample=36
 .param fclock={fclk}
 .csparam tclk={1/fclock}
 .csparam tfirst={(nrun + 3.5)/fclock - 1n}
@@ -67,6 +68,8 @@ optran 0 0 0 2n 1u 0
 save v(outp) v(outn) i(vdd)
 let tmax = tclk/50
 tran $&tclk $&tlast $&tfirst $&tmax
+* cost of the run, for the CI budget
+rusage time totiter traniter tranpoints
 
 * mean supply current over the sample window
 let charge = integ(i(vdd))

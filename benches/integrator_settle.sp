@@ -2,6 +2,11 @@ integrator_settle: step response of one integrator in its transfer phase
 .option num_threads=1
 .option method=gear reltol=1e-4
 
+* The transfer phase of a clock at fclk ends half a period less the clear gap after
+* the step; 3.3 ns is the gap at slow (clockgen bench).
+.param fclock={fclk}
+.csparam tphase_end={10n + 0.5/fclock - 3.3n}
+
 * supplies
 vddo vddo 0 {vdd}
 vddb vddb 0 {vdd}
@@ -20,7 +25,8 @@ xcmfb outp outn cmc vcm vbn p1 p1b p2 p2b vddo 0 cmfb
 
 * Step sources: the weight top plates of stage 1 fall by vref/2 a side, the sampled
 * plate of stage 2 falls by 0.15 V a side. Edges are 200 ps at 10 ns.
-.param step = {stage == 2 ? 0.15 : vref/2}
+.param vreference={vref}
+.param step = {stage == 2 ? 0.15 : vreference/2}
 vstepp stepp vcm pwl(0 {-step} 10n {-step} 10.2n 0)
 vstepn stepn vcm pwl(0 {step} 10n {step} 10.2n 0)
 
@@ -162,5 +168,10 @@ if abs(final - before) < 10m
 end
 let settle = (last_out - 10n)/1n
 echo "settle_ns = $&settle"
+
+* error left when the transfer phase of a clock at fclk ends
+let index = floor(tphase_end/10p)
+let end_error = 100*(vod[index] - final)/(final - before)
+echo "end_error_pct = $&end_error"
 .endc
 .end

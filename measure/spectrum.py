@@ -22,7 +22,7 @@ class Spectrum:
     thd_dbc: float
 
 
-def _wrap_degrees(angle):
+def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
@@ -58,25 +58,33 @@ def analyse(samples, period=18):
         kernel = np.exp(-2j * np.pi * harmonic * periods * index / count)
         return 2.0 * np.dot(values, kernel) / count
 
-    fundamental = bin_phasor(1)
-    peak = float(abs(fundamental))
     scale = float(np.sqrt(np.mean(values ** 2)))
-    if peak == 0.0 or peak <= 1e-9 * scale:
+    if abs(bin_phasor(1)) <= 1e-9 * scale:
         raise MeasurementError("the samples hold no fundamental")
-    fund_phase = np.degrees(np.angle(fundamental)) + 90.0
+    # a DFT bin's angle is that of a cosine; the phasors below are of sine terms
+    return from_phasors({harmonic: 1j * bin_phasor(harmonic) for harmonic in range(1, max(HARMONICS) + 1)},
+                        periods)
+
+
+def from_phasors(phasors, periods):
+    """Spectrum from the peak phasors of sine terms, harmonic 1 to 8 (angle: the sine's phase)."""
+    fundamental = phasors[1]
+    peak = float(abs(fundamental))
+    if peak == 0.0:
+        raise MeasurementError("the samples hold no fundamental")
+    fund_phase = float(np.degrees(np.angle(fundamental)))
 
     # harmonics relative to the fundamental
     harmonic_dbc = {}
     harmonic_phase = {}
     power = 0.0
     for harmonic in HARMONICS:
-        phasor = bin_phasor(harmonic)
-        ratio = abs(phasor) / peak
+        ratio = abs(phasors[harmonic]) / peak
         power += ratio ** 2
         with np.errstate(divide="ignore"):
             harmonic_dbc[harmonic] = float(20.0 * np.log10(ratio))
-        phase = np.degrees(np.angle(phasor)) + 90.0
-        harmonic_phase[harmonic] = float(_wrap_degrees(phase - harmonic * fund_phase))
+        phase = np.degrees(np.angle(phasors[harmonic]))
+        harmonic_phase[harmonic] = float(wrap_degrees(phase - harmonic * fund_phase))
     with np.errstate(divide="ignore"):
         thd_dbc = float(10.0 * np.log10(power))
 
@@ -84,7 +92,7 @@ def analyse(samples, period=18):
         periods=periods,
         peak=peak,
         fund_vpp=2.0 * peak,
-        fund_phase_deg=float(_wrap_degrees(fund_phase)),
+        fund_phase_deg=float(wrap_degrees(fund_phase)),
         harmonic_dbc=harmonic_dbc,
         harmonic_phase_deg=harmonic_phase,
         thd_dbc=thd_dbc,

@@ -1,4 +1,6 @@
 * Fleischer-Laker low-pass biquad, fully differential
+.include $ROOT/spice/biquad_caps.sp
+
 .subckt biquad vgp vgn outp outn p1 p1b p1d p1db p2 p2b p2d p2db rst rstb
 + vbp vbpc vbnc vbn vcm vcmi vdd vss
 
@@ -9,20 +11,21 @@
 * reset switches clear the integrators within about 30 ns
 .param wr_vg=0.56u wpr_vg=0.3u wr_out=4.7u wpr_out=7.4u
 
-* Capacitors in 3 x 3 um cap_cmim units (13.98 fF), PLUS plate on the virtual-ground
-* side. Values from the design equations in the datasheet: D/A set w0, F/B sets Q,
+* Capacitors in 3 x 3 um cap_cmim units (13.98 fF), one instance a unit so that each
+* draws its own mismatch (spice/biquad_caps.sp), PLUS plate on the virtual-ground side.
+* Values from the design equations in the datasheet: D/A set w0, F/B sets Q,
 * A against the weights sets the amplitude.
 
 * integrator 1, integrates in p2
 xota1 vgp vgn v1p v1n cmc1 vbp vbpc vbnc vbn vdd vss ota
 xcmfb1 v1p v1n cmc1 vcm vbn p1 p1b p2 p2b vdd vss cmfb
 * D, 305 units, sets the swing of integrator 1 to +-0.15 V a side
-xd1p vgp v1n cap_cmim w=3u l=3u m=305
-xd1n vgn v1p cap_cmim w=3u l=3u m=305
+xd1p vgp v1n biquad_cap_d
+xd1n vgn v1p biquad_cap_d
 
 * A branch, 117 units, output of integrator 2 into integrator 1
-xa1p ap_vg ap_in cap_cmim w=3u l=3u m=117
-xa1n an_vg an_in cap_cmim w=3u l=3u m=117
+xa1p ap_vg ap_in biquad_cap_a
+xa1n an_vg an_in biquad_cap_a
 xsa1p ap_in vcm p1d p1db vdd vss tgate wn={wa_out} wp={wpa_out}
 xsa1n an_in vcm p1d p1db vdd vss tgate wn={wa_out} wp={wpa_out}
 xsa2p ap_in outp p2d p2db vdd vss tgate wn={wa_out} wp={wpa_out}
@@ -38,8 +41,8 @@ xr1n vgn vcmi rst rstb vdd vss tgate wn={wr_vg} wp={wpr_vg}
 xr1o v1p v1n rst rstb vdd vss tgate wn={wr_out} wp={wpr_out}
 
 * C branch, 27 units, samples integrator 1 in p2 and delivers in p1
-xc2p cp_vg cp_in cap_cmim w=3u l=3u m=27
-xc2n cn_vg cn_in cap_cmim w=3u l=3u m=27
+xc2p cp_vg cp_in biquad_cap_c
+xc2n cn_vg cn_in biquad_cap_c
 xsc1p cp_in v1p p2d p2db vdd vss tgate wn={wc_out} wp={wpc_out}
 xsc1n cn_in v1n p2d p2db vdd vss tgate wn={wc_out} wp={wpc_out}
 xsc2p cp_in vcm p1d p1db vdd vss tgate wn={wc_out} wp={wpc_out}
@@ -53,12 +56,12 @@ xsc4n cn_vg vg2n p1 p1b vdd vss tgate wn={wc_vg} wp={wpc_vg}
 xota2 vg2p vg2n outp outn cmc2 vbp vbpc vbnc vbn vdd vss ota
 xcmfb2 outp outn cmc2 vcm vbn p1 p1b p2 p2b vdd vss cmfb
 * B, 83 units
-xb2p vg2p outn cap_cmim w=3u l=3u m=83
-xb2n vg2n outp cap_cmim w=3u l=3u m=83
+xb2p vg2p outn biquad_cap_b
+xb2n vg2n outp biquad_cap_b
 
 * F damping, 6 units, crossed like B and reset in p2
-xf2p fp_vg fp_in cap_cmim w=3u l=3u m=6
-xf2n fn_vg fn_in cap_cmim w=3u l=3u m=6
+xf2p fp_vg fp_in biquad_cap_f
+xf2n fn_vg fn_in biquad_cap_f
 xsf1p fp_in outn p1d p1db vdd vss tgate wn={wf_out} wp={wpf_out}
 xsf1n fn_in outp p1d p1db vdd vss tgate wn={wf_out} wp={wpf_out}
 xsf2p fp_in vcm p2d p2db vdd vss tgate wn={wf_out} wp={wpf_out}

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from tools import biquad_design as design
 
@@ -39,6 +40,7 @@ def test_a_missing_capacitor_is_an_error(tmp_path):
     text = (ROOT / "spice/biquad.sp").read_text()
     broken = tmp_path / "biquad.sp"
     broken.write_text(re.sub(r"^xd1p .*$", "", text, flags=re.MULTILINE))
+    (tmp_path / "biquad_caps.sp").write_text((ROOT / "spice/biquad_caps.sp").read_text())
     try:
         design.netlist_caps(broken)
     except ValueError as error:
@@ -66,3 +68,59 @@ def test_generator_preset_matches_the_charge_equations():
     assert first and output
     assert abs(float(first.group(1)) - (-v1 / 2)) < 1e-4
     assert abs(float(output.group(1)) - (-vo / 2)) < 1e-4
+
+
+def write_m_form(folder):
+    """spice/biquad.sp with each capacitor as one cap_cmim with m=, the earlier form."""
+    text = (ROOT / "spice/biquad.sp").read_text()
+    text = text.replace(".include $ROOT/spice/biquad_caps.sp\n", "")
+    for name, units in {"a": 117, "b": 83, "c": 27, "d": 305, "f": 6}.items():
+        text = re.sub(rf" biquad_cap_{name}$", f" cap_cmim w=3u l=3u m={units}", text, flags=re.MULTILINE)
+    path = folder / "biquad.sp"
+    path.write_text(text)
+    return path
+
+
+def test_both_netlist_forms_read_alike(tmp_path):
+    repeated = design.netlist_caps(ROOT / "spice/biquad.sp")
+    single = design.netlist_caps(write_m_form(tmp_path))
+    assert repeated == single == {"A": 117, "B": 83, "C": 27, "D": 305, "F": 6}
+
+
+def test_repeated_units_are_counted(tmp_path):
+    (tmp_path / "biquad.sp").write_text((ROOT / "spice/biquad.sp").read_text())
+    caps = (ROOT / "spice/biquad_caps.sp").read_text()
+    (tmp_path / "biquad_caps.sp").write_text(caps.replace(
+        "xu5 plus minus cap_cmim w=3u l=3u\n.ends biquad_cap_f",
+        "xu5 plus minus cap_cmim w=3u l=3u\nxu6 plus minus cap_cmim w=3u l=3u\n.ends biquad_cap_f"))
+    assert design.netlist_caps(tmp_path / "biquad.sp")["F"] == 7
+
+
+def test_a_missing_capacitor_subcircuit_is_an_error(tmp_path):
+    (tmp_path / "biquad.sp").write_text((ROOT / "spice/biquad.sp").read_text())
+    caps = (ROOT / "spice/biquad_caps.sp").read_text()
+    (tmp_path / "biquad_caps.sp").write_text(caps.replace(".subckt biquad_cap_b ", ".subckt biquad_cap_x "))
+    with pytest.raises(ValueError, match="biquad_cap_b"):
+        design.netlist_caps(tmp_path / "biquad.sp")
+
+
+def test_an_m_form_without_m_is_an_error(tmp_path):
+    path = write_m_form(tmp_path)
+    path.write_text(path.read_text().replace("cap_cmim w=3u l=3u m=27", "cap_cmim w=3u l=3u", 1))
+    with pytest.raises(ValueError, match="no m= on xc2p"):
+        design.netlist_caps(path)
+
+
+def test_design_pole_of_the_netlist():
+    radius, angle = design.design_pole(design.netlist_caps(ROOT / "spice/biquad.sp"))
+    target_radius, target_angle = design.pole_targets()
+    assert radius == pytest.approx(target_radius, abs=2e-4)
+    assert angle == pytest.approx(target_angle, rel=2e-3)
+    # F/B alone sets the radius: r^2 = B/(B+F)
+    assert radius ** 2 == pytest.approx(83 / 89, rel=1e-9)
+
+
+def test_a_missing_include_is_an_error(tmp_path):
+    (tmp_path / "biquad.sp").write_text((ROOT / "spice/biquad.sp").read_text())
+    with pytest.raises(ValueError, match="cannot read biquad_caps.sp"):
+        design.netlist_caps(tmp_path / "biquad.sp")

@@ -10,7 +10,9 @@ from measure.spectrum import MeasurementError, analyse
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FIGURES = ["thd_dbc", "fund_vpp"] + [f"h{h}_dbc" for h in range(2, 9)]
+FIGURES = (["thd_dbc", "fund_vpp"] + [f"h{h}_dbc" for h in range(2, 9)]
+           + ["plain_thd_dbc", "plain_fund_vpp", "pole_radius", "pole_angle_rad", "pole_fitted",
+              "mode_dbc", "floor_dbc"])
 
 
 def tone(peak=0.25, phase=30.0, h3_dbc=-52.0, h3_phase=75.0, count=36):
@@ -114,6 +116,15 @@ def test_command_prints_the_figures():
     values = dict(line.split(" = ") for line in lines)
     assert float(values["fund_vpp"]) == pytest.approx(0.5, abs=1e-6)
     assert float(values["h3_dbc"]) == pytest.approx(-52.0, abs=0.1)
+
+
+def test_command_plain_prints_the_dft_alone():
+    result = run_command(str(CASES / "tone_h3.txt"), "--plain")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == \
+        ["plain_thd_dbc", "plain_fund_vpp"] + [f"plain_h{h}_dbc" for h in range(2, 9)]
+    assert float(dict(line.split(" = ") for line in lines)["plain_h3_dbc"]) == pytest.approx(-52.0, abs=0.1)
 
 
 def test_command_reads_the_run_folder(tmp_path):

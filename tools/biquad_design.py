@@ -90,15 +90,54 @@ def amplitude(samples):
     return 2 * abs(spectrum[len(samples) // STEPS])
 
 
-def netlist_caps(path):
-    text = Path(path).read_text()
-    caps = {}
-    for key, name in (("A", "xa1p"), ("B", "xb2p"), ("C", "xc2p"), ("D", "xd1p"), ("F", "xf2p")):
-        match = re.search(rf"^{name} .* m=(\d+)", text, re.MULTILINE)
-        if not match:
-            raise ValueError(f"{path}: no m= on {name}")
-        caps[key] = int(match.group(1))
-    return caps
+CAPACITORS = (("A", "xa1p"), ("B", "xb2p"), ("C", "xc2p"), ("D", "xd1p"), ("F", "xf2p"))
+
+
+def _unit_count(instance, text, path):
+    """Units of one capacitor instance: m= on a cap_cmim, or the cap_cmim units of its subcircuit."""
+    match = re.search(rf"^{instance} \S+ \S+ (\S+)(.*)$", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"{path}: no capacitor {instance}")
+    model, rest = match.groups()
+    if model == "cap_cmim":
+        count = re.search(r"\bm=(\d+)", rest)
+        if not count:
+            raise ValueError(f"{path}: no m= on {instance}")
+        return int(count.group(1))
+    body = re.search(rf"^\.subckt {re.escape(model)} \S+ \S+\s*$(.*?)^\.ends", text,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise ValueError(f"{path}: {instance} is a {model}, whose subcircuit is not found")
+    units = re.findall(r"^x\S+ plus minus cap_cmim w=3u l=3u\s*$", body.group(1),
+                       re.MULTILINE | re.IGNORECASE)
+    if not units:
+        raise ValueError(f"{path}: {model} holds no unit capacitor")
+    return len(units)
+
+
+def netlist_caps(path="spice/biquad.sp"):
+    """Units a side of A, B, C, D and F in the biquad netlist.
+
+    Either form is read: one cap_cmim with m=N, or an instance of a subcircuit
+    of N unit instances. Subcircuits are looked up in the file and in the files
+    it includes from spice/.
+    """
+    path = Path(path)
+    text = path.read_text()
+    for include in re.findall(r"^\.include \$ROOT/spice/(\S+)$", text, re.MULTILINE):
+        try:
+            text += "\n" + (path.parent / include).read_text()
+        except OSError as error:
+            raise ValueError(f"{path}: cannot read {include}: {error.strerror}") from None
+    return {key: _unit_count(name, text, path) for key, name in CAPACITORS}
+
+
+def design_pole(caps):
+    """Radius a clock and angle in radians of the charge equations' pole pair."""
+    step = np.column_stack([clock(caps, *np.eye(2)[k], 0.0) for k in range(2)])
+    pole = np.linalg.eigvals(step)
+    pole = pole[np.argmax(pole.imag)]
+    return float(abs(pole)), float(np.angle(pole))
 
 
 def main(path="spice/biquad.sp"):

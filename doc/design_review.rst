@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
+The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on, and the review of the drawn array numbered its cases from 23, which the rows below keep. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design by reviewers who had only the specification,
      - The start transient leaks 23 to 24 dB below its amplitude into bins 2 to 8, which the THD budget left out.
      - serious
      - The window starts 230 clocks after reset release and holds 36 samples.
-     - start230 at the four corners, 230 clocks from reset, on the present circuit with the extracted array. On the schematic of an earlier circuit it agreed with the preset generator bench within 0.13 dB at typ; with the drawn array the preset bench reads 4.9 to 7.6 dB more THD, because the preset misses the circuit's steady state by 2.2 percent and the window at 100 clocks still holds the residual (datasheet, Performance; signoff/pending, generator_start). The recorded run with the window at 300 clocks (window300) is not run yet.
+     - The generator bench now reads the periodic part of its window with the start mode fitted out (finding 23). records start230 at fast, read with the fit, and window300 at typ, 300 clocks from reset and read with a plain DFT, agree with the 5-clock CI bench within 0.10 dB (datasheet, Start). start230 at typ is refused by the fit's pole bounds.
    * - 3
      - An OTA offset of 5 to 10 mV times the number of units switched per step gives a second harmonic of −70 to −64 dBc.
      - serious
      - Every pair switches at every clock. An unselected pair holds its top plates at VCM and goes straight, so 78 units a side reach integrator 1 at every step.
-     - weight_array and weight_driver netlists; thd_mismatch row (5 seeds); offset10mv, recorded at typ: h2 −80.4 dBc with 10 mV at OTA1's input.
+     - weight_array and weight_driver netlists; thd_mismatch row (5 seeds); offset10mv, recorded at typ on the present bench: H2 −98.8 dBc with 10 mV at OTA1's input.
    * - 4
      - With a constant-gm bias, VDS,sat at 85 C, low resistors and 1.14 V is 1.43 times typical, so the cascodes leave saturation.
      - serious
@@ -40,8 +40,8 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 6
      - The CPU time of a generator run was estimated from too few timepoints a clock.
      - serious
-     - A 20-clock timing run was made first (798 s). The generator bench now presets the integrators and starts its window 100 clocks after the first step. That was within 0.5 dB of the 230-clock start on an earlier circuit, but not with the drawn array (finding 2).
-     - the timing run recorded in benches/generator.sp; CI wall time in the README.
+     - A 20-clock timing run was made first (798 s). The generator bench presets the integrators, starts its window 5 clocks after the first step and fits the biquad's start mode out (finding 23), so a run is 43.5 clocks and about 70,000 Newton iterations.
+     - the per-run iterations that each generator run prints; CI wall time and CPU time in the README.
    * - 7
      - The biquad capacitors were missing from the OTA load and settling budgets.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - The generator's THD was the simulator's, not the circuit's. At reltol 1e-3 gear integration put a third harmonic of −68 dBc into the preset bench at slow, and plain trapezoidal integration put a floor near −62 dBc into every harmonic at fast, while the ideal charge equations of the integer weights and biquad give −86.1 dBc.
      - serious
      - Gear at reltol 1e-3 with a maximum step of a fiftieth of the clock. The false third harmonic came from gear's 10 ns steps through the settled part of each phase. On one deck gear at T/50 and trapezoidal steps damped to xmu 0.3 agree within 0.03 dB, while damped trapezoidal steps stop on the edge that ends the non-overlap gap. A figure counts only where a run at reltol 1e-4 moves THD, and every harmonic within 10 dB of the largest, by less than 1 dB.
-     - generator rows in CI at the chosen setting; one reference run at slow, which agrees in THD but not in H3 and H5 (datasheet, Simulation settings); typ, fast, hot_low and the mismatch samples open in signoff/pending (generator_convergence, reference_mismatch).
+     - generator rows in CI at the chosen setting; records tight, the same bench at reltol 1e-4, at the four corners, on the five mismatch samples and at 20 MHz, each of which meets the rule (datasheet, Convergence).
    * - 16
      - The generator converged only where it had been tuned. At slow the operating point failed with vref = 0.125 V, a run at 5 MHz stopped at 5.5 µs, and with the drawn array in place every operating-point method failed at slow.
      - serious
@@ -95,13 +95,13 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 17
      - A whole CI run took 47 to 51 minutes and about 200 CPU-minutes on 8 cores, so a 2-core machine would pass CI's 120 minutes.
      - serious
-     - The 7.5-clock profile shows that the cost is the Newton iterations times 1,370 PSP transistors, that every rejected step is a truncation rejection at the clock edges and that the sequencer's events add no iterations. A truncation factor of 20 halves the iterations but made the steps collapse, so it is not used. The ten generator runs go in one wave (two jobs more than cores) and the crossings run outside CI. No row, corner or sample was dropped. The budget of 200 CPU-minutes is not met.
-     - the profile table of the datasheet (Simulation settings); CI wall time and CPU-minutes in the README. Even the 36 window clocks of the ten runs would cost about 210 CPU-minutes, so the budget is open in signoff/pending (ci_budget).
+     - The 7.5-clock profile shows that the cost is the Newton iterations times 1,370 PSP transistors, that every rejected step is a truncation rejection at the clock edges and that the sequencer's events add no iterations. A truncation factor of 20 halves the iterations but made the steps collapse, so it is not used. The fitted 5-clock settle (finding 23) cut a run from 139.5 to 43.5 clocks. The crossings run outside CI, and no row, corner or sample was dropped.
+     - the profile table of the datasheet (Simulation settings); CI wall time and CPU-minutes of the clean-clone run in the README.
    * - 18
      - The datasheet compared a start from reset with trapezoidal integration against the CI bench with gear, and read the difference of 6 to 12 dB as a start effect.
      - minor
      - Starts are compared with one integration setting.
-     - records start230 uses the CI bench's setting and ran at the four corners on the present circuit. It reads 4.9 to 7.6 dB lower THD than the preset CI bench, with the same amplitude within 0.04 percent, so the preset start misses the start rule; records preset_scaled and tools/start_residual.py show the cause (datasheet, Performance). The bench's start is open in signoff/pending (generator_start).
+     - records start230, window300, settle10 and settle100 use the CI bench's setting, and each is read with the same fit (window300 with a plain DFT, 300 clocks after reset). They agree with the CI bench within 0.20 dB of THD (datasheet, Start).
    * - 19
      - A convergence test that asks every harmonic to hold within 1 dB can never pass, because the ideal even harmonics and H3 are zero and their printed values are the simulator's error.
      - serious
@@ -117,3 +117,54 @@ The plan was reviewed before design by reviewers who had only the specification,
      - minor
      - `make run` pins the clock to 10 MHz and says what it runs and about how long before it starts.
      - `make run`.
+   * - 23
+     - The generator's THD in CI was mostly its own start. The preset carried the drawn array's 2.2 percent of extra amplitude into the window through the biquad's pole pair (28.6 clocks), so a plain DFT read −80.6 dBc at typ after a 100-clock settle, where the settled circuit reads −84.6 dBc, and those 100 clocks were most of every run.
+     - serious
+     - The figures come from the periodic part of the window: a least-squares fit of DC, harmonics 1 to 8 and the biquad's pole pair (measure.fit), with the plain DFT printed beside them. The window starts 5 clocks after the first step.
+     - tests/test_fit.py; records settle10, settle100, start230 and window300 against the CI bench (datasheet, Start).
+   * - 24
+     - The CI budget was judged from CPU times taken while ten simulations shared eight cores.
+     - serious
+     - The budget is counted from clocks and Newton iterations. Every generator run prints its iterations and timepoints (`rusage`), and the README gives each run's clocks, iterations and CPU-minutes with the clean-clone totals.
+     - README, CI time; datasheet, Simulation settings.
+   * - 25
+     - Each biquad capacitor was one cap_cmim with m = 305 to 6, whose units share one mismatch draw, so thd_mismatch saw each at the 0.33 percent of a unit.
+     - minor
+     - One instance a unit, written by tools/biquad_caps.py into spice/biquad_caps.sp.
+     - records generator_m (mismatch samples 1 and 2 with m=) against the CI's samples 1 and 2 (datasheet, Capacitor mismatch of the biquad).
+   * - 26
+     - The drawn unit carries 0.34 fF of wiring (+2.6 percent) while the biquad's capacitors are simulated from the schematic, so the fundamental sits 2.6 percent high and the margin to the upper limit is smaller than the plan's.
+     - minor
+     - The datasheet gives the margin at each corner and over the mismatch samples, with the cause. Drawing the biquad's capacitors from the same unit comes after the specification stands.
+     - fundamental row; datasheet, Amplitude.
+   * - 27
+     - `make run` took about an hour on one core.
+     - minor
+     - The short start, and `make run` runs one 10 MHz run of the bench tone and says what it runs and about how long before it starts.
+     - `make run` on a clean clone (README).
+   * - 28
+     - The start from reset is no steady state either. 228 clocks after the first step its start mode is still about −69 dBc, and a plain DFT read H5 and H7 1.1 to 1.4 dB under the ideal, which the datasheet took as the circuit's.
+     - serious
+     - The start from reset is read with the same fit, or at 300 clocks, and the short start is held to it. The datasheet's H5 explanation is withdrawn.
+     - records start230 at fast and window300 at typ (datasheet, Start). start230 at typ is refused by the fit's pole bounds and listed as such.
+   * - 29
+     - Ten runs of 58.5 clocks cost about 200 CPU-minutes, the whole budget.
+     - serious
+     - A settle of 5 clocks, so a run is 43.5 clocks. The fitted figures agree with the 100-clock settle at every corner.
+     - clean-clone CI totals and per-run figures in the README.
+   * - 30
+     - A residual compared with the smallest harmonic refuses every healthy run, and a free pole with no start mode wanders.
+     - serious
+     - The fit refuses on the noise floor that its residual implies, within 10 dB of the THD, and judges the pole (15 percent in damping, 3 percent in angle) only where the mode stands 20 dB above that floor. Otherwise it holds the design pole.
+     - tests/test_fit.py (no start mode, a harmonic at zero, a weak mode with a distant pole, noise near the THD, a pole far from the design).
+   * - 31
+     - The model, started from the bench's preset, carries the same start error, and read with a plain DFT it would miss the agreement goal.
+     - serious
+     - measure.fit.fit_window is one function that reads the model's samples as it reads the transistors'.
+     - model bench, once the model exists (signoff/pending, model).
+   * - 32
+     - Repeating the biquad's capacitors leaves no m= for tools/biquad_design.py to read, so every generator measurement and three tests would fail.
+     - minor
+     - tools/biquad_design.netlist_caps reads both forms, and the design pole of the fit comes from it.
+     - tests/test_biquad_design.py (both forms, a changed unit count, a missing subcircuit, a missing m=, a missing include).
+

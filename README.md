@@ -18,21 +18,21 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit aeace51 (`signoff run signoff/cobwave.toml`). The generator uses gear at reltol 1e-3 with a maximum step of a fiftieth of the clock. A reference run at reltol 1e-4 agrees in THD (0.12 dB) and amplitude at slow, but H3 moves by 3.6 dB and H5 by 1.2 dB, so even slow does not meet the convergence rule, and the other corners and samples have no reference run (doc/datasheet.md, Simulation settings). The generator bench presets both integrators to the ideal steady state and takes its 36 samples from 100 clocks after the first step. That start leaves a residual of the circuit's own steady state in the window: the recorded starts from reset (records start230, same setting, extracted array) read 4.9 to 7.6 dB lower THD at every corner with the same amplitude within 0.04 percent, within 0.7 dB of the ideal charge equations' −86.1 dBc. The CI figures are therefore pessimistic, the bench misses the start rule, and signoff/pending holds it (doc/datasheet.md, Performance).
+The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit CICOMMIT (`signoff run signoff/cobwave.toml`). The generator bench presets both integrators to the ideal steady state, starts its 36-sample window 5 clocks after the first step, and reads THD, the harmonics and the fundamental from the periodic part of the window, a least-squares fit of the harmonics and the biquad's own decaying pole pair (doc/blocks/measure.md). The plain DFT of the same window, which still holds the start, is printed beside them. The fitted figures agree with a 100-clock settle within 0.2 dB at every corner and with the start from reset within 0.1 dB at typ and fast, and reference runs at reltol 1e-4 move THD by at most 0.23 dB and every harmonic within 10 dB of the largest by less than 1 dB at every corner, on every mismatch sample and at 20 MHz (doc/datasheet.md, Performance).
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
-| THD, generator.thd_dbc | ≤ −60 dBc | −80.6 | −80.9 | −78.4 | −81.6 |
-| Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.5127 | 0.5117 | 0.5133 | 0.5097 |
-| THD with mismatch, 5 fixed seeds, worst | ≤ −60 dBc | −77.2 | | | |
+| THD, generator.thd_dbc | ≤ −60 dBc | −84.65 | −85.62 | −83.57 | −85.77 |
+| Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.5130 | 0.5118 | 0.5137 | 0.5098 |
+| THD with mismatch, 5 fixed seeds, worst | ≤ −60 dBc | −82.87 | | | |
 | Supply current, generator.idd_ma | ≤ 1.7 mA at typ | 0.756 | 0.574 | 1.090 | 0.936 |
-| Clear phase gap, clockgen.clear_min_ns | ≥ 1.5 ns | 2.33 | 3.16 | 1.92 | 3.59 |
-| Switch Ron·C with the corner's unit, tgate_ron | ≤ 1 | 0.533 | 0.993 | 0.368 | 0.914 |
-| THD at 20 MHz (stretch), generator.thd_dbc | ≤ −60 dBc | | −69.3 | | |
-| THD from reset (records start230, not a CI row) | | −86.6 | −86.8 | −86.0 | −86.5 |
-| THD on the array's schematic (records generator_schematic, not a CI row) | | −86.0 | −85.8 | not run | not run |
+| Clear phase gap, clockgen.clear_min_ns | ≥ 1.5 ns | CLEAR_TYP | CLEAR_SLOW | CLEAR_FAST | CLEAR_HOT |
+| Switch Ron·C with the corner's unit, tgate_ron | ≤ 1 | RC_TYP | RC_SLOW | RC_FAST | RC_HOT |
+| THD at 20 MHz (stretch), generator.thd_dbc | ≤ −60 dBc | | −73.31 | | |
+| plain DFT of the same window, THD (not a row) | | −59.4 | −61.2 | −53.2 | −61.3 |
+| THD on the array's schematic (records generator_schematic, not a row) | | −86.22 | −86.03 | −86.23 | −86.12 |
 
-The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and stand in signoff/pending, together with the convergence of the generator's figures, the CI bench's preset start, the CI time budget and the model's and the logic's planted faults, so the run ends in SIGNOFF OPEN. signoff/weight_array.toml ends in SIGNOFF PASS.
+The ideal charge equations give −86.15 dBc. What the circuit adds at 10 MHz is a second harmonic of −90.7 dBc at typ and −87.4 dBc at fast, from a P/N asymmetry of the drawn array's bottom-plate wiring and gate-line couplings, which records balanced removes (H2 −123.3 dBc). At 20 MHz integrator 1 no longer settles, which gives H3 and H5. The supply current excludes the sequencer, which runs in d_cosim. The rows on the real-number model, the logic bench and the digital flow have no bench yet and stand in signoff/pending, together with the model's and the logic's planted faults and the harmonics not yet named, so the run ends in SIGNOFF OPEN. signoff/weight_array.toml ends in SIGNOFF PASS.
 
 ## Using it
 
@@ -40,12 +40,12 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the sequencer, runs the generator at the typical corner on the extracted array (about an hour), prints THD and amplitude and writes doc/tone_typ.png |
+| `make run` | builds the sequencer, runs the generator once at typ and 10 MHz on the extracted array (about 12 CPU-minutes on an idle core), prints the fitted and plain THD and amplitude and writes doc/tone_typ.png |
 | `make test` | what CI runs: builds everything from source, runs the unit tests and `signoff run` whole on signoff/cobwave.toml and signoff/weight_array.toml |
 | `make layout` | draws the weight array with Magic (build/layout/weight_array.gds) and renders doc/weight_array_layout.png with KLayout |
 | `make ratio-spread` | runs the weight array's ratio bench on the extracted layout for 30 mismatch seeds at typ and prints the spread (2 to 5 minutes) |
 | `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, not in CI) and again at slow, about 20 minutes on two cores |
-| `make records` | the recorded runs outside CI: the generator at reltol 1e-4, starts from reset, a scaled preset, the array's schematic, 5 MHz and vref = 0.125 V, the ratio bench through the crossed path, reset in mid-tone and a 10 mV offset; hours of CPU time |
+| `make records` | the recorded runs outside CI: the generator at reltol 1e-4 at every corner and sample, settles of 10 and 100 clocks, starts from reset, the biquad with m= capacitors, the array's schematic, the array with balanced P and N wiring, 5 MHz and vref = 0.125 V, a 10 mV offset, the ratio bench through the crossed path, reset in mid-tone and the integrators' settling; about 15 CPU-hours |
 | `make ota-spread` | OTA gain and offset over 30 fixed mismatch seeds at typ, about 23 minutes, not in CI |
 
 Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog, Magic, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `make layout` also needs KLayout for the picture.
@@ -58,12 +58,12 @@ CI runs .ci/run, which installs what it uses and calls `make test`, and prints i
 
 | Folder | Contents |
 |---|---|
-| spice/ | block netlists; weight_array.sp is written by tools/weight_array.py |
+| spice/ | block netlists; weight_array.sp and biquad_caps.sp are written by tools/weight_array.py and tools/biquad_caps.py |
 | layout/ | Magic script that draws the weight array from the kit's generators |
 | rtl/ | the step sequencer |
 | benches/ | ngspice decks, one a bench, and in benches/records/ the configurations of the recorded runs and the mismatch spread |
-| measure/ | THD measurement of the generator bench, ratio measurement of the weight array |
+| measure/ | THD measurement of the generator bench (the fit of the window's periodic part), ratio measurement of the weight array |
 | signoff/ | configurations (cobwave.toml for the generator, weight_array.toml for the drawn array, crossings.toml for the short benches at the crossing corners, outside CI), the copied limits and the pending list |
 | tests/ | unit tests of the measurements and of the capacitor table, their inputs in tests/cases/, planted faults in tests/faults/ |
-| tools/ | netlist generator, capacitor design equations, tone plot, layout picture, weight limits and their spread, and what the preset start leaves in the window |
+| tools/ | netlist generators of the weight array and the biquad's capacitors, capacitor design equations, tone plot, layout picture, weight limits and their spread, and the P/N balancing of the extracted array for a recorded run |
 | doc/ | datasheet, block notes, design review table, design failures |

@@ -75,77 +75,155 @@ doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/bl
 
 ## Performance
 
-| Figure | Run | typ | slow | fast | hot_low |
+Every figure below comes from the generator bench on the transistors, with the drawn weight array extracted by signoff (capacitance only) and every other block from its schematic, in ngspice 45 with the kit's models. The CI figures are those of the clean-clone run of .ci/run named in the README, and the recorded runs (`make records`) use the same setting. THD and the harmonics are read from the periodic part of the window (Start, below), with the plain DFT beside them.
+
+| Figure | Row | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
-| THD (dBc) | generator, extracted array, CI | −80.6 | −80.9 | −78.4 | −81.6 |
-| H2 (dBc) | generator, extracted array, CI | −87.0 | −87.2 | −83.4 | −88.0 |
-| H3 (dBc) | generator, extracted array, CI | −89.6 | −89.6 | −86.7 | −92.7 |
-| H4 (dBc) | generator, extracted array, CI | −90.8 | −91.4 | −88.1 | −92.5 |
-| H5 (dBc) | generator, extracted array, CI | −84.0 | −84.4 | −83.2 | −84.5 |
-| H7 (dBc) | generator, extracted array, CI | −96.9 | −97.4 | −96.2 | −96.6 |
-| fundamental (Vpp) | generator, extracted array, CI | 0.5127 | 0.5117 | 0.5133 | 0.5097 |
-| supply current (mA) | generator, extracted array, CI | 0.756 | 0.574 | 1.090 | 0.936 |
-| THD (dBc), 5 mismatch seeds | generator, extracted array, CI | −77.2, −81.6, −79.3, −81.1, −82.9 | | | |
-| THD (dBc), 20 MHz (stretch) | generator, extracted array, CI | | −69.3 | | |
-| THD (dBc) | start from reset (records start230), extracted array | −86.6 | −86.8 | −86.0 | −86.5 |
-| H2 / H3 / H5 / H7 (dBc) | start from reset (records start230), extracted array | −96.5 / −100.9 / −88.7 / −93.7 | −102.9 / −96.5 / −89.0 / −93.7 | −92.1 / −100.8 / −89.0 / −93.8 | −99.9 / −96.0 / −88.8 / −93.4 |
-| fundamental (Vpp) | start from reset (records start230), extracted array | 0.5129 | 0.5118 | 0.5135 | 0.5097 |
-| THD (dBc) | generator, array's schematic (records generator_schematic) | −86.0 | −85.8 | not run | not run |
-| fundamental (Vpp) | generator, array's schematic (records generator_schematic) | 0.4990 | 0.4990 | not run | not run |
+| THD (dBc) | ≤ −60 | −84.65 | −85.62 | −83.57 | −85.77 |
+| H2 (dBc) | | −90.7 | −93.3 | −87.4 | −96.5 |
+| H3 (dBc) | | −102.2 | −111.2 | −99.8 | −105.7 |
+| H4 (dBc) | | −114.2 | −110.6 | −109.9 | −112.7 |
+| H5 (dBc) | | −87.2 | −87.7 | −87.4 | −87.4 |
+| H6 (dBc) | | −109.2 | −122.5 | −105.7 | −126.6 |
+| H7 (dBc) | | −92.1 | −92.7 | −92.3 | −92.4 |
+| H8 (dBc) | | −116.1 | −121.1 | −111.9 | −122.4 |
+| fundamental (Vpp) | 0.475 to 0.525 | 0.51296 | 0.51180 | 0.51366 | 0.50977 |
+| plain DFT of the window, THD (dBc) | | −59.4 | −61.2 | −53.2 | −61.3 |
+| supply current (mA) | ≤ 1.7 at typ | 0.756 | 0.574 | 1.090 | 0.936 |
 
-The CI rows are the figures of the clean-clone run of .ci/run on commit aeace51, with the drawn weight array extracted by signoff and gear at reltol 1e-3 with a 2 ns maximum step (Simulation settings). The other rows are recorded runs of `make records` at the same setting, made once each on the present circuit. start230 at slow ran before its deck gained the start values of the nodes with no DC path (list of design failures); those nodes are driven through the 20 reset clocks in either case. No generator figure is shown converged yet: the one reference run at reltol 1e-4 (slow) agrees with CI in THD and amplitude, but not in H3 and H5. doc/tone_typ.png is the output at typ from the CI run.
+| Figure | Row | Result |
+|---|---|---|
+| THD with mismatch, samples 1 to 5 at typ (dBc) | ≤ −60 each | −82.87, −83.75, −84.77, −84.13, −83.31 |
+| fundamental with mismatch, samples 1 to 5 at typ (Vpp) | 0.475 to 0.525 | 0.51422, 0.51254, 0.51308, 0.51327, 0.51337 |
+| THD at 20 MHz, slow (dBc, stretch) | ≤ −60 | −73.31 (H3 −75.2, H5 −78.7, H2 −86.7) |
 
-**The CI bench's harmonics are mostly its own start.** The CI bench presets both integrators to the steady state of the ideal charge equations and starts its 36-sample window 100 clocks after the first step. The starts from reset (records start230: 20 clocks in reset, the window 230 clocks after it) read 4.9 to 7.6 dB lower THD at every corner, with the same amplitude within 0.04 percent, so the CI bench misses the start rule (1 dB and 0.2 percent) at every corner, and its THD is pessimistic. The thd, thd_typical, thd_mismatch and thd_20mhz rows are still judged on it, and each is met by more than 9 dB. The cause is that the drawn array's weights deliver 2.6 percent more charge than the schematic's (0.34 fF of wiring a unit, doc/blocks/weight_array.md), against biquad capacitors that are still simulated from the schematic, so the circuit's steady state is 2.2 percent larger than the preset (0.5127 against 0.5018 Vpp at typ). The difference dies out through the biquad's own poles, whose decay takes 28.6 clocks, and what is left of it in the window is a decaying tone near the fundamental that leaks into every harmonic bin. Three runs show it:
+The array's schematic in place of the extraction (records generator_schematic, same bench) reads:
 
-| Run | Corner | THD (dBc) | H2 | H5 | Fundamental (Vpp) |
-|---|---|---|---|---|---|
-| CI bench, ideal preset, extracted array | typ | −80.6 | −87.0 | −84.0 | 0.5127 |
-| records preset_scaled: the same with the preset 2.2 percent larger | typ | −84.8 | −94.0 | −86.4 | 0.5129 |
-| records start230: from reset | typ | −86.6 | −96.5 | −88.7 | 0.5129 |
-| CI bench, ideal preset, extracted array | fast | −78.4 | −83.4 | −83.2 | 0.5133 |
-| records preset_scaled | fast | −82.2 | −87.4 | −85.5 | 0.5134 |
-| records start230 | fast | −86.0 | −92.1 | −89.0 | 0.5135 |
-| records generator_schematic: CI bench, array's schematic, whose steady state is 0.6 percent under the preset | typ | −86.0 | −103.4 | −87.0 | 0.4990 |
+| Figure | typ | slow | fast | hot_low |
+|---|---|---|---|---|
+| THD (dBc) | −86.22 | −86.03 | −86.23 | −86.12 |
+| H2 (dBc) | −115.4 | −115.1 | −130.7 | −124.3 |
+| fundamental (Vpp) | 0.49901 | 0.49892 | 0.49836 | 0.49721 |
 
-Scaling the preset to the circuit's amplitude takes away most of the difference but not all of it. In the window, the fundamental of the scaled preset matches that of the start from reset within 0.001° and 0.004 percent at typ (0.009° and 0.02 percent at fast, DFT of the two sample files), so what remains is not left at the fundamental, and its source is not known yet. tools/start_residual.py gives the size of the effect from the ideal charge equations alone: with a steady state 2.2 percent larger than the preset and the window at 100 clocks, the leakage is H2 −86.3, H3 −91.1, H4 −93.7 and H5 −95.4 dBc with −0.034 percent of amplitude, and at 150 clocks H2 −106.1 dBc. The bench has to start later, from a preset that matches the circuit in amplitude and phase, or from reset; each costs clocks, and signoff/pending holds it (generator_start).
+### Start
 
-The same start is consistent with what the clock and the reference did not move. Records clock5mhz and vref125 ran the CI bench at slow and fast (extracted array, once each):
+The bench presets both integrators to the steady state of the ideal charge equations, releases reset, lets the sequencer idle for two clocks and plays step 1, and samples 36 clocks from 5 clocks after the first step. The drawn array's steady state is 2.2 percent larger than the ideal's (Amplitude, below), so the window still holds the decaying difference. Whatever the start, what is left of it is the biquad's own free response, one damped pole pair (radius 0.9657 a clock and angle 0.3471 rad at the design's capacitors, a decay of 28.6 clocks), because the bias and common-mode loops settle within a few clocks. measure.fit therefore fits DC, harmonics 1 to 8 and that pole pair to the 36 samples, and the harmonic terms are the periodic part that THD is defined on (doc/blocks/measure.md). A plain DFT of the same window reads the start mode in every harmonic bin, 24 to 30 dB above the circuit's THD.
 
-| Run | Corner | THD (dBc) | H2 | H3 | H5 | Fundamental (Vpp) | Supply (mA) |
+The settle of 5 clocks was chosen by comparing the same bench at 10 and 100 clocks at every corner, and the start from reset at typ and fast. The rule is that THD moves by less than 1 dB, every harmonic within 10 dB of the largest by less than 1 dB, every other harmonic stays at least 10 dB under the THD, and the fundamental moves by less than 0.2 percent.
+
+| Run | Window after the first step | Corner | Plain THD (dBc) | Fitted THD (dBc) | Fitted H2 / H5 / H7 (dBc) | Fitted fundamental (Vpp) | Largest harmonic move against CI |
 |---|---|---|---|---|---|---|---|
-| CI, 10 MHz, vref 0.25 V | slow | −80.9 | −87.2 | −89.6 | −84.4 | 0.5117 | 0.574 |
-| 5 MHz | slow | −81.1 | −87.5 | −91.4 | −84.1 | 0.5117 | 0.532 |
-| vref 0.125 V | slow | −80.4 | −87.9 | −87.9 | −84.1 | 0.2564 | 0.574 |
-| CI, 10 MHz, vref 0.25 V | fast | −78.4 | −83.4 | −86.7 | −83.2 | 0.5133 | 1.090 |
-| 5 MHz | fast | −78.4 | −83.4 | −86.7 | −83.2 | 0.5133 | 1.037 |
-| vref 0.125 V | fast | −78.1 | −82.5 | −86.0 | −83.7 | 0.2571 | 1.090 |
+| CI bench | 5 clocks | typ | −59.42 | −84.65 | −90.7 / −87.2 / −92.1 | 0.51296 | |
+| records settle10 | 10 clocks | typ | −54.06 | −84.63 | −90.3 / −87.4 / −92.1 | 0.51290 | 0.40 dB (H2) |
+| records settle100 | 100 clocks | typ | −80.52 | −84.67 | −90.2 / −87.4 / −92.4 | 0.51292 | 0.45 dB (H2) |
+| records window300, from reset, plain DFT | 300 clocks after reset | typ | −84.75 | | −90.4 / −87.4 / −92.6 (plain) | 0.51294 (plain) | 0.46 dB (H7) |
+| CI bench | 5 clocks | slow | −61.21 | −85.62 | −93.3 / −87.7 / −92.7 | 0.51180 | |
+| records settle10 | 10 clocks | slow | −54.71 | −85.42 | −93.2 / −87.4 / −92.6 | 0.51184 | 0.29 dB (H5) |
+| records settle100 | 100 clocks | slow | −80.89 | −85.42 | −93.4 / −87.4 / −92.3 | 0.51185 | 0.36 dB (H7) |
+| CI bench | 5 clocks | fast | −53.22 | −83.57 | −87.4 / −87.4 / −92.3 | 0.51366 | |
+| records settle10 | 10 clocks | fast | −52.09 | −83.61 | −87.2 / −87.6 / −92.3 | 0.51361 | 0.20 dB (H5) |
+| records settle100 | 100 clocks | fast | −78.37 | −83.62 | −87.3 / −87.5 / −92.6 | 0.51361 | 0.26 dB (H7) |
+| records start230, from reset | 230 clocks after reset | fast | −85.88 | −83.48 | −87.0 / −87.6 / −92.4 | 0.51362 | 0.37 dB (H2) |
+| CI bench | 5 clocks | hot_low | −61.35 | −85.77 | −96.5 / −87.4 / −92.4 | 0.50977 | |
+| records settle10 | 10 clocks | hot_low | −55.33 | −85.61 | −96.4 / −87.3 / −92.3 | 0.50979 | 0.18 dB (H7) |
+| records settle100 | 100 clocks | hot_low | −81.66 | −85.72 | −97.1 / −87.4 / −92.2 | 0.50979 | 0.53 dB (H2) |
 
-Each run gives a figure. Halving the reference halves the tone, and the harmonics in dBc stay within 1 dB except H3 at slow (1.7 dB); halving the clock doubles every settling time, and they stay within 2 dB. A harmonic of the OTA's gain against output swing would fall by 6 dB (second order) or 12 dB (third order) and more with the tone, and one of incomplete settling with the clock. What these runs print is linear in the tone and counts clocks, as the start's leakage does. The 5 MHz and vref = 0.125 V runs carry the same start error as the CI bench, so their figures are pessimistic in the same way.
+Every comparison meets the rule: THD within 0.20 dB and the fundamental within 0.012 percent. The settle10 figures come from the bench as it stood with a 10-clock settle, which is what records settle10 builds. Settles under 5 clocks were not tried, because the common-mode loops take about 2.5 clocks to settle and the fit does not model them.
+
+The start from reset is no steady state either. 230 clocks after reset its start mode is still about −70 dBc, and a plain DFT of that window reads H5 −88.9 and H7 −93.7 dBc at typ, which this datasheet had taken as the circuit's own and as a sign that shared ratio errors lower H5. Read with the fit, start230 gives H5 −87.6 and H7 −92.4 dBc at fast, the ideal's figures. At typ the fit refuses start230: the mode stands about 38 dB above the residual's floor, and the fitted pole lands 17 percent off the design's damping and 3.4 percent off its angle, past the fit's bounds, because a slow drift of about 1 µV across the window (the residual steps between the two periods) is not in the fit's terms. With the pole held at the design's it reads −84.71 dBc. records window300 takes the window 300 clocks after reset, where the mode is near −91 dBc, and reads it with a plain DFT, as the plan allows (−84.75 dBc).
+
+### Convergence
+
+A figure counts only from a setting shown converged at its corner: a reference run at reltol 1e-4, ten times tighter, of the same bench must move THD, and every harmonic within 10 dB of the largest, by less than 1 dB, and every other harmonic must stay at least 10 dB under the THD in both runs. records tight is the CI bench with reltol 1e-4 and nothing else changed.
+
+| Corner | CI THD (dBc) | Reference THD (dBc) | Harmonics within 10 dB of the largest, largest move | Fundamental move | Result |
+|---|---|---|---|---|---|
+| typ | −84.65 | −84.57 | H2, H5, H7: 0.71 dB (H2) | 0.002 % | met |
+| slow | −85.62 | −85.70 | H2, H5, H7: 0.86 dB (H2) | 0.009 % | met |
+| fast | −83.57 | −83.37 | H2, H5, H7: 0.51 dB (H2) | 0.008 % | met |
+| hot_low | −85.77 | −85.80 | H2, H5, H7: 0.71 dB (H2) | 0.004 % | met |
+| slow, 20 MHz | −73.31 | −73.33 | H3, H5: 0.995 dB (H5) | 0.007 % | met, with H5 at the edge |
+| typ, mismatch samples 1 to 5 | −82.87 to −84.77 | −82.98 to −84.77 | H2, H5, H7 and on samples 2, 4 and 5 H3: 0.63 dB (sample 4, H2) | 0.011 % | met on every sample |
+
+The harmonics more than 10 dB under the largest move by up to 3.3 dB between the two settings at typ, slow and fast, by up to 8.7 dB on the mismatch samples and by 14.8 dB at hot_low (H8, −122.4 and −137.2 dBc), so those figures are partly the integrator's error, but every one of them stays more than 10 dB under the THD in both runs. The reference runs cost about twice the Newton iterations of the CI setting (151,000 to 159,000 against 69,000 to 75,000).
 
 ### What the circuit adds to the ideal charge equations
 
-The ideal charge equations of the integer weights and the biquad of spice/biquad.sp give −86.1 dBc (H5 −87.3, H7 −92.6 dBc, every other harmonic zero) and 0.5018 Vpp (tools/biquad_design.py). From reset, the circuit with the extracted array reads −86.0 to −86.8 dBc at the four corners, within 0.7 dB of the ideal, with H5 −88.7 to −89.0 and H7 −93.4 to −93.8 dBc, and every other harmonic at least 92 dBc down (H2 −92.1 dBc at fast). These are single runs at the CI setting and not yet shown converged. What is known of the differences, and what shows it:
+The ideal charge equations of the integer weights and the biquad of spice/biquad.sp give −86.15 dBc, with H5 at −87.3 dBc and H7 at −92.6 dBc from the rounding of the weights, and every other harmonic zero (tools/biquad_design.py). The circuit adds to them harmonic by harmonic as follows.
 
-| Effect | Run that shows it | Size |
+| Harmonic | CI figure, typ / fast | Ideal | Cause | Run that shows it |
+|---|---|---|---|---|
+| H5, H7 | −87.2 / −87.4, −92.1 / −92.3 dBc | −87.3, −92.6 dBc | weight rounding; the circuit adds nothing measurable | every corner, within 0.5 dB of the ideal |
+| H2 | −90.7 / −87.4 dBc | zero | P/N asymmetry of the drawn array's bottom plates, against the virtual grounds' offset from VCMI (below) | records balanced: −123.3 dBc at typ with the two sides made equal; records generator_schematic: −115 dBc and below |
+| H3 | −102.2 / −99.8 dBc | zero | not named; it moves by up to 1.8 dB with the reference and stays 15 dB or more under the THD | |
+| H4, H6, H8 | −105.7 dBc and lower | zero | not named; partly the integrator's error (Convergence) | |
+| H3, H5 at 20 MHz (slow) | −75.2, −78.7 dBc | zero, −87.3 dBc | incomplete settling of integrator 1, which grows with the square of the step | records integrator_settle (below) |
+
+So at 10 MHz the THD is the ideal's −86.15 dBc plus the second harmonic of the drawn array, which costs 1.5 dB at typ and 2.6 dB at fast. With the array's schematic, or with the extracted array made symmetric, the THD is within 0.4 dB of the ideal at every corner run.
+
+**Second harmonic.** OTA1's inputs sit a few millivolts under VCMI, 4.8 mV at the end of p2 and 3.2 mV at the end of p1 at typ (8.6 and 4.9 mV at fast). Each bottom plate is charged to VCMI in p1 and joins a virtual ground in p2, so it carries its own parasitic capacitance times that offset into the virtual ground it joins. A pair moves that charge with one sign when it is idle or plays a positive step and with the other sign when it crosses for a negative step, so where the P and N bottom plates of a pair carry different parasitics, the error follows |sin| and lands on the even harmonics. Two asymmetries of the drawn array do this, and each alone leaves H2 between −90 and −99 dBc:
+
+| Asymmetry, P minus N | Size | H2 with only this one left, typ / fast |
 |---|---|---|
-| The weights grow against the biquad's capacitors. The extracted unit carries 0.34 fF of wiring, while the biquad's capacitors are still simulated from the schematic. | weight_ratio, extracted, CI (unit 14.351 fF at typ against 13.98 fF of the kit's model); records generator_schematic | +2.6 percent of charge, which would give 0.5148 Vpp; the transistors give 0.5129 Vpp from reset, 0.4 percent less, and 0.4990 Vpp with the array's schematic, 0.6 percent under the ideal |
-| Ratio errors that the three sets share (w1 up to −0.34 percent, w4 up to +0.10 percent) | weight_ratio, extracted, CI; tools/weight_limits.py | −101 dBc or less on its own (0.5 percent on any weight), which can move H5 by about 1.5 dB either way where it adds to the ideal H5; from reset H5 reads 1.4 to 1.7 dB under the ideal |
-| Differences between the sets (at most 0.012 percent) | weight_ratio, extracted, CI; tools/weight_limits.py | far under −100 dBc at H3 |
-| A sign that moves charge differently. A negative sign crosses the bottom plates to the other virtual ground, through other switches and wires than a positive one. | records weight_ratio_crossed against weight_ratio, extracted, at the four corners | the differential charge of every pair differs by at most 0.0012 percent between the two paths; even 0.03 percent would give H2 of only −107 dBc through the biquad (charge equations) |
-| OTA gain against output swing, incomplete settling | records vref125 and clock5mhz (above) | not seen at the level of the CI bench's start error; not yet measured below it |
+| bottom-plate capacitance to nets that hold still (vss, vdd, vcmi, vgp, vgn), mostly vss under the Metal3 tracks | −5.0 fF (b4) to +7.2 fF (c1) a pair | −94.0 / −90.0 dBc |
+| coupling of the switch-row gate lines (bot, str, crs) into the bottom plates and virtual grounds | about 0.025 fF a line and pair | −98.8 / −97.6 dBc |
 
-The even harmonics from reset (−92.1 to −102.9 dBc) and H3 (−96.0 to −100.9 dBc) stand where the ideal is zero, and whether they are the circuit's (the extracted P and N sides differ by about 0.09 fF a pair) or the simulator's is not yet known; the CI setting is not shown converged there (Simulation settings). The thd_mechanisms row of signoff/pending holds what is not named.
+Within each pair the P and N bottom-plate tracks differ in length by 14 to 160 µm, because the layout matched only their totals over all pairs (list of design failures), and b4's N track runs beside the vgp track (6.97 fF against 2.02 fF on the P side). The gate lines swing the whole supply, so their small imbalance moves as much charge as the tracks' larger one. records balanced runs the CI bench on the extracted array with both asymmetries set to the mean of the P and N sides (tools/mirror_caps.py), and reads H2 −123.3 dBc and THD −85.78 dBc at typ, and −117.6 and −85.84 dBc at fast. The couplings from the bottom plates to the virtual grounds, which were the first suspects, do not make it: made symmetric alone they left H2 at −90.7 dBc. The crossed-path ratio record holds the virtual grounds at VCMI with sources, so it could not see this. A charge model of the extracted capacitors with the simulated virtual-ground voltages gives −91.4 dBc at typ and −88.2 dBc at fast, within 1.1 dB of the runs. Balancing each pair's two tracks in layout/weight_array.tcl would remove it, and comes after the specification stands, because no row needs it.
 
-| Recorded run (schematic, typ) | Result |
+**20 MHz.** records integrator_settle steps integrator 1 at slow in its own load and prints the error left when a 20 MHz transfer phase ends (half a clock less the 3.3 ns clear gap). It is 1.10 percent for a 31 mV step and grows to 1.11, 1.14 and 1.17 percent at 62, 125 and 188 mV, as the square of the step, which is a third-order term of the settling and lands on the odd harmonics. At 10 MHz the same bench leaves 0.003 percent. The linear part of the error moves the biquad's pole, and the fit finds the pole's angle 1.8 percent under the design's at 20 MHz, against 0.1 percent at 10 MHz.
+
+### Amplitude
+
+The extracted unit is 14.351 fF at typ against the 13.98 fF of the kit's model, because Magic extracts about 0.34 fF of wiring between each unit's own top-plate metal and its Metal5 plate (doc/blocks/weight_array.md). The weights therefore deliver 2.6 percent more charge than the schematic's against the biquad's capacitors, which are still simulated from the schematic, and the tone is 2.0 to 2.7 percent over 0.5 Vpp where the array's schematic gives 0.4990 Vpp.
+
+| Corner | Fundamental (Vpp) | Over 0.5 Vpp | Margin to 0.525 Vpp |
+|---|---|---|---|
+| typ | 0.51296 | 2.59 % | 2.41 % of 0.5 Vpp |
+| slow | 0.51180 | 2.36 % | 2.64 % |
+| fast | 0.51366 | 2.73 % | 2.27 % |
+| hot_low | 0.50977 | 1.95 % | 3.05 % |
+| typ, mismatch samples 1 to 5 | 0.51254 to 0.51422 | 2.51 to 2.84 % | 2.16 % at the least |
+
+Over the five samples the fundamental spreads by 0.33 percent, from 0.08 percent under the nominal run to 0.25 percent over it. Drawing the biquad's capacitors from the same unit would restore the ratio, and comes after the specification stands.
+
+### Capacitor mismatch of the biquad
+
+The biquad's capacitors are one cap_cmim instance a unit (spice/biquad_caps.sp, written by tools/biquad_caps.py), so every unit draws its own mismatch. With one instance and m= a capacitor's units share one draw, which gave each biquad capacitor the 0.33 percent of a single unit. records generator_m runs the same mismatch samples with the m= form:
+
+| Mismatch sample (typ) | THD, one instance a unit (CI) | THD, m= | Fundamental, one instance a unit | Fundamental, m= |
+|---|---|---|---|---|
+| 1 | −82.87 dBc | −83.15 dBc | 0.51422 Vpp | 0.51543 Vpp |
+| 2 | −83.75 dBc | −83.78 dBc | 0.51254 Vpp | 0.51301 Vpp |
+
+The seed is the same, but the two netlists draw their random numbers in a different order (the repeated units draw 1,076 more), so the transistors' mismatch differs too, and the comparison shows the size of the change, not its cause alone. The repeated instances add 1,066 circuit equations (6,385 in all) and changed the Newton iterations by +2.0 and −0.1 percent and the analysis time by +2.3 percent on samples 1 and 2 (the four runs shared the machine), well under a tenth of a run, so the biquad keeps one instance a unit. On these two samples the m= form reads THD 0.3 dB better or the same and the fundamental up to 0.24 percent higher, so m= was neither clearly pessimistic nor optimistic here.
+
+### Other recorded runs
+
+records clock5mhz and vref125 ran the CI bench at slow and fast, once each:
+
+| Run | Corner | THD (dBc) | H2 | H3 | H5 | Fundamental (Vpp) | Supply (mA) |
+|---|---|---|---|---|---|---|---|
+| CI, 10 MHz, vref 0.25 V | slow | −85.62 | −93.3 | −111.2 | −87.7 | 0.51180 | 0.574 |
+| 5 MHz | slow | −85.36 | −92.6 | −106.8 | −87.5 | 0.51181 | 0.532 |
+| vref 0.125 V | slow | −84.24 | −87.9 | −104.3 | −88.0 | 0.25646 | 0.574 |
+| CI, 10 MHz, vref 0.25 V | fast | −83.57 | −87.4 | −99.8 | −87.4 | 0.51366 | 1.090 |
+| 5 MHz | fast | −83.50 | −87.2 | −99.9 | −87.4 | 0.51364 | 1.037 |
+| vref 0.125 V | fast | −79.91 | −81.4 | −94.1 | −87.6 | 0.25730 | 1.090 |
+
+| Recorded run | Result |
 |---|---|
-| reset_midtone: RST_N asserted at a tone peak | output 227 mV before, 0.07 mV two clocks after |
-| integrator_settle at slow, stage 1 / 2 | 34.6 / 19.2 ns to 0.05 percent (38.9 / 20.4 ns with the earlier switch estimates) |
-| offset10mv: 10 mV at OTA1's input | h2 −80.4 dBc (−107 dBc without it), THD −75.5 dBc |
-| window300: window at 300 clocks | not run yet |
+| offset10mv: 10 mV at OTA1's input, typ | THD −85.53 dBc, H2 −98.8 dBc, H3 −94.2 dBc, 0.51402 Vpp |
+| reset_midtone: RST_N asserted at a tone peak, schematic, typ | output 227 mV before, 0.07 mV two clocks after (made with the biquad's m= capacitors, not rerun) |
+| integrator_settle at slow, stage 1 / 2, 10 MHz | 34.6 / 19.3 ns to 0.05 percent, 0.0027 / 0.0000003 percent left at the end of the phase |
+| integrator_settle at slow, stage 1 / 2, 20 MHz | 1.14 / 0.017 percent left at the end of the phase |
+
+Each run gives a figure. Halving the clock moves no harmonic within 10 dB of the largest by more than 0.7 dB, so nothing at 10 MHz is incomplete settling. Halving the reference raises H2 by 5.3 dB at slow and 6.0 dB at fast and leaves H5 and H7 within 0.6 dB. The second harmonic's error charge is the bottom plates' parasitics times the virtual grounds' offset, which does not scale with the reference, so against a tone half as large it stands 6 dB higher, as these runs show. A static nonlinearity of the OTA's gain against output swing would instead fall with the tone. The 10 mV offset at OTA1's input lowers H2 to −98.8 dBc and raises H3 and H4 to −94.2 and −97.9 dBc, and why it moves them was not traced. Every pair switches at every clock, so the offset itself gives a DC term, and H2 stays far under the plan's −80 dBc bound for this case.
 
 ## Simulation settings
 
-Every generator figure in CI comes from ngspice 45 with gear integration at reltol 1e-3, a maximum step of a fiftieth of the clock (2 ns at 10 MHz) and the standard truncation factor (`xtrtol=7`, which ngspice would otherwise lower to 1 because the sequencer's bridges are XSPICE devices). The operating point is a 1 µs transient from rest at the starting inputs (`optran 0 0 0 2n 1u 0`), with the integrators' state preset, so the bias starts as it does on power-up and no node set is needed. Newton, gmin and source stepping all failed at slow with the drawn array.
+Every generator figure in CI comes from ngspice 45 with gear integration at reltol 1e-3, a maximum step of a fiftieth of the clock (2 ns at 10 MHz) and the standard truncation factor (`xtrtol=7`, which ngspice would otherwise lower to 1 because the sequencer's bridges are XSPICE devices). The operating point is a 1 µs transient from rest at the starting inputs (`optran 0 0 0 2n 1u 0`), with the integrators' state preset, so the bias starts as it does on power-up and no node set is needed. Newton, gmin and source stepping all failed at slow with the drawn array. The reference runs at reltol 1e-4 show this setting converged at every corner, on every mismatch sample and at 20 MHz (Performance, Convergence), so CI keeps it.
+
+A run is 43.5 clocks: the 5-clock settle, the two idle clocks and the reset pulse, and the 36-clock window. At 10 MHz it costs 69,000 to 75,000 Newton iterations, 1,590 to 1,720 a clock with the operating point's transient counted in, and the printed `rusage` of each run gives its own count. One iteration over the 1,370 PSP transistors and 6,385 circuit equations took 8.8 ms on an idle core of this machine (the 7.5-clock profile below, made on the present circuit: 11,735 iterations in 102 s of transient analysis), so a run is about 11 CPU-minutes there, and more when the cores are shared.
 
 The setting was chosen on full generator runs with the drawn array. In the first set below the circuit is the one before the clock generator's MIM loads and the four widened switch families, and the "slow" deck has the slow models, 0 °C and wcs passives but a supply of 1.2 V, because the run scripts kept the typical supply (the runs compare settings on one circuit, not corners).
 
@@ -159,11 +237,7 @@ The setting was chosen on full generator runs with the drawn array. In the first
 
 Gear with the 10 ns maximum step made a third harmonic of its own near −70 dBc (−68.4 dBc at slow on the array's schematic with second order, −71.0 dBc here with third order), and a 2 ns maximum step removed it, so the error came from the long steps through the settled part of each phase and not from the edges. Gear at T/50 and damped trapezoidal steps then agree within 0.03 dB in THD and 0.4 dB in H5, two different integration methods on the same deck. Damped trapezoidal steps would cost less (below), but on the present circuit they stopped with a too-small time step at slow at 6.95 µs (xmu 0.3), always on the edge that ends the non-overlap gap. A truncation factor of 20, which halves the timepoints, stopped trapezoidal steps at xmu 0.3 and 0.2 within the first 2.4 µs and gear on mismatch sample 2 at 1.00 µs. The saved waveforms of one such stop show why: with the looser factor the step grew to 0.59 ns in the quiet end of the gap and crossed the whole 150 ps edge of p1b in one step, and the steps that followed shrank below 1e-20 s. CI therefore keeps the standard factor, with gear.
 
-| Reference run (present circuit) | THD | H5 | fundamental |
-|---|---|---|---|
-| slow, trapezoidal xmu 0.3, reltol 1e-4, xtrtol 20 | −80.78 dBc | −85.6 dBc (H3 −86.0, H2 −88.7) | 0.5117 Vpp |
-
-This reference run tightens reltol tenfold and so the Newton tolerance tenfold, but its truncation tolerance (reltol times xtrtol) only 3.5-fold, because it was started before the truncation factor was settled. It uses the other integration method, so it checks the CI figure at slow against both a tighter tolerance and another method. A reference with gear at reltol 1e-4 at typ was stopped after two hours, unfinished, to give the clean-clone CI run the machine. No reference run was made at typ, fast or hot_low or on the mismatch samples, and signoff/pending lists them.
+Before the fitted short start, the only reference run of the earlier bench (slow, trapezoidal steps at xmu 0.3, reltol 1e-4, xtrtol 20) agreed with CI in THD (−80.78 against −80.9 dBc) but moved H3 by 3.6 dB and H5 by 1.2 dB. Those harmonics were the 100-clock bench's start leaking into a plain DFT, which a small change of the trajectory moves, and the fitted references of the present bench no longer show it.
 
 The cost of a run was measured on a 7.5-clock profile at typ (the generator bench with `nrun=3`, `rusage all` after the transient), on the extracted array of the earlier circuit.
 
@@ -232,4 +306,4 @@ generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The se
 
 ## What is not built yet
 
-The real-number model, the logic bench and the digital flow do not exist yet. The generator's figures are not shown converged at every corner and sample, the CI bench's preset start misses the start from reset by 4.9 to 7.6 dB, window300 has not been run on the present circuit, and the array's schematic has been run only at typ and slow. signoff/pending lists each of these with its reason.
+The real-number model, the logic bench and the digital flow do not exist yet. H3 at 10 MHz and H4, H6 and H8 are not named, and the start from reset at typ 230 clocks after reset is refused by the fit (Start). signoff/pending lists what is open with its reason.

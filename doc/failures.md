@@ -12,7 +12,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Trapezoidal integration stopped the mismatch samples.** All five mismatch samples at typ stopped with a time step too small near 15 µs, and the nominal start from reset at typ ran past the bench's 30 minutes. Fix at the time: gear integration at reltol 1e-3, and a preset start with the window 100 clocks after the first step (within 0.13 dB of the start from reset at typ). The cause was found later in the clock generator (below), and gear was dropped.
 
-**The preset start put its own harmonics into the CI figures.** The generator bench presets the integrators to the ideal steady state, but with the drawn array the weights deliver 2.6 percent more charge than the schematic's against the biquad's schematic capacitors, so the circuit's steady state is 2.2 percent larger. After 100 clocks the difference still leaked into every harmonic bin: the CI bench read −80.6 dBc at typ and −78.4 dBc at fast, where the starts from reset read −86.6 and −86.0 dBc with the same amplitude. A preset 2.2 percent larger gave −84.8 and −82.2 dBc. Fix: not made yet; the bench needs a later window or a preset matched in amplitude and phase (signoff/pending, generator_start).
+**The preset start put its own harmonics into the CI figures.** The generator bench presets the integrators to the ideal steady state, but with the drawn array the weights deliver 2.6 percent more charge than the schematic's against the biquad's schematic capacitors, so the circuit's steady state is 2.2 percent larger. After 100 clocks the difference still leaked into every harmonic bin of a plain DFT: the CI bench read −80.6 dBc at typ and −78.4 dBc at fast. A preset 2.2 percent larger took typ only to −84.8 dBc. Fix: what is left of any start is the biquad's own decaying pole pair, so measure.fit fits it out together with the harmonics, and the window starts 5 clocks after the first step. The fitted figures agree with the 100-clock settle within 0.2 dB at every corner (datasheet, Start).
+
+**The datasheet read the start from reset's own start mode as the circuit's.** records start230 takes its window 230 clocks after reset, where the biquad's start mode is still about −70 dBc. A plain DFT of that window read −86.6 dBc at typ with H5 1.4 dB under the ideal's, and the datasheet took both as the circuit's. Read with the fit, the same samples give −84.7 dBc with H5 at −87.5 dBc, as the ideal charge equations do. Fix: every generator window is read with the fit, and the datasheet's start-from-reset figures and its explanation of H5 were corrected.
+
+**The start from reset at typ is refused by the fit.** At 230 clocks after reset the fitted pole of records start230 lands 17 percent off the design's damping and 3.4 percent off its angle, past the fit's bounds, while the mode still stands about 40 dB above the residual. With the pole held at the design's it reads −84.71 dBc, and with the free pole −84.73 dBc. Not changed: the bounds stay, the record is listed as refused, and the comparison at typ uses records window300, 300 clocks after reset.
 
 **The start from reset failed its operating point at typ.** The recorded start from reset (records start230) had no start values at all, and at typ the transient operating point finished once and then failed with a time step too small on its second pass, while slow ran. The CMFB control nodes and the weights' top plates have no DC path there, only the 1e12 Ω leak. Fix: start230 gives those nodes the same start values as the generator bench (0.32 V and VCM), and only the integrators are left to RST_N. The slow run of that record was made before the fix.
 
@@ -24,7 +28,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The damped trapezoidal runs stopped with a too-small time step.** Samples 3 and 4 at typ stopped at 2.4029 µs and 10.8525 µs, each 2.9 ns after a CLK edge, where the gap chain releases the next phase, and sample 2 later stopped at 3.20 µs on the same edge. Restoring inverters after the gap chains, MIM loads in place of their long channels and xmu 0.3 each let the failing sample through, but the present circuit then stopped at slow at 6.95 µs on the same kind of edge. With a truncation factor of 20 trapezoidal steps at xmu 0.3 and 0.2 stopped within 2.4 µs, and so did gear on mismatch sample 2. The saved waveforms of one of these stops show the step growing to 0.59 ns in the quiet end of the gap and crossing the whole 150 ps edge of p1b in one step, after which the steps shrank below 1e-20 s. Fix: CI uses gear, which did not stop with the standard truncation factor, and the failing cases are listed in the datasheet (Simulation settings).
 
-**A generator run with the drawn array costs about 60 CPU-minutes.** The extracted array has 528 single-finger MOSFETs (240 in the schematic), 1,533 coupling capacitors and a third more circuit equations, and the chosen gear setting takes about twice the timepoints of damped trapezoidal steps. The cost is the Newton iterations times 1,370 PSP transistors. Merging the array's parallel fingers saved 13 percent and grounding its couplings 2 percent on the profile, and the large saving of a looser truncation tolerance made the steps collapse. Not fixed: CI runs its ten generator runs in one wave and keeps the crossings out, but it does not meet its budget of 200 CPU-minutes.
+**A generator run with the drawn array cost about 60 CPU-minutes.** The extracted array has 528 single-finger MOSFETs (240 in the schematic), 1,533 coupling capacitors and a third more circuit equations, and the chosen gear setting takes about twice the timepoints of damped trapezoidal steps. The cost is the Newton iterations times 1,370 PSP transistors, and a run spent 100 of its 139.5 clocks waiting for its own start to die out. Merging the array's parallel fingers saved 13 percent and grounding its couplings 2 percent on the profile, and the large saving of a looser truncation tolerance made the steps collapse. Fix: the fitted short start. A run is now 43.5 clocks and about 75,000 Newton iterations (datasheet, Simulation settings).
+
+**The biquad's capacitors shared one mismatch draw each.** Each biquad capacitor was one cap_cmim with m = 305, 117, 83, 27 or 6, and the kit draws one mismatch for an instance, so D carried the 0.33 percent of one unit instead of 0.02 percent for 305 units. Fix: tools/biquad_caps.py writes spice/biquad_caps.sp with one instance a unit, and tools/biquad_design.py reads either form. Mismatch samples 1 and 2 compared both ways in the datasheet (Capacitor mismatch of the biquad).
+
+**`make run` printed the 20 MHz row from the 10 MHz run.** signoff forces an `--at` on every row of the bench, so the pinned clock judged thd_20mhz on the 10 MHz run. Fix: `make run` runs the bench tone of the records configuration, whose two rows are the project's own and sit at the corner's clock.
 
 ## Analog core
 
@@ -97,3 +105,5 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Dropping the TopMetal1 strips between units made the sets differ more.** Taking each unit's top plate straight to the TopMetal2 strip, without the TopMetal1 strip across the gaps, lowered the unit by only 0.4 percent but let the TopMetal2 strips couple 16.5 aF into the plates of the block beyond each separator, and the sets then differed by 0.069 percent in w1. Fix: the TopMetal1 strips stay, and the TopMetal2 strip starts at the top unit.
 
 **Every long bottom-plate track was on the P side.** The first order of the switch rows put each pair's switches on the side of its N block, so the P tracks came to 1,796 µm in all against 752 µm for N (from block centres to the centres of the switch groups), and the P virtual ground carried 48 fF more wiring in p2. Fix: the pairs are ordered so that both sides have 1,274 µm of track, counted the same way. 34 fF of imbalance is left, 13 fF of it from the riser order in the bot switches.
+
+**Each pair's P and N bottom-plate tracks differ in length.** The switch rows were ordered so that the P and N tracks have the same total length over all pairs, but within a pair they differ by 14 to 160 µm, and b4's N track runs beside the vgp track. Together with the gate lines' small P/N imbalance, this gives the second harmonic of the drawn array (−90.7 dBc at typ, −87.4 dBc at fast), because the bottom plates carry their parasitics times the virtual grounds' offset from VCMI and a negative step crosses them. Not fixed yet: records balanced shows H2 at −123.3 dBc with the two sides made equal, and balancing each pair's tracks comes after the specification stands (datasheet, What the circuit adds).

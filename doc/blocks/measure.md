@@ -1,6 +1,22 @@
 # THD measurement
 
-The generator bench samples OUTP−OUTN once a clock at the end of the output's valid phase, over whole tone periods, and the measure package turns those samples into the figures of the generator rows. Because the tone is exactly fclk/18 and the window holds whole periods, a DFT evaluated at the tone's own bins needs no window and has no leakage. With P periods in N samples, harmonic h sits at bin h·P, and its peak amplitude is 2|X(h·P)|/N. THD is the power sum of harmonics 2 to 8 relative to the fundamental. The clock images at 17 and 19 times the tone fold onto the fundamental at 18 samples a period, so they stay out of the sum.
+The generator bench samples OUTP−OUTN once a clock at the end of the output's valid phase, over whole tone periods, and the measure package turns those samples into the figures of the generator rows. The tone is exactly fclk/18, so a window of whole periods needs no window function and a DFT at the tone's own bins has no leakage. With P periods in N samples, harmonic h sits at bin h·P, and its peak amplitude is 2|X(h·P)|/N. THD is the power sum of harmonics 2 to 8 relative to the fundamental. The clock images at 17 and 19 times the tone fold onto the fundamental at 18 samples a period, so they stay out of the sum.
+
+## Periodic part of a short window
+
+The bench starts from a preset state and takes its window a few clocks later, before the biquad has settled. What is left of the start is the biquad's own free response, one damped pole pair, r^n·(u·cos θn + v·sin θn). A plain DFT of such a window reads that decaying tone in every harmonic bin (about −54 dBc at typ five clocks in, against −84.6 dBc settled). So measure.fit fits DC, harmonics 1 to 8 and the pole pair to the window by least squares, and the figures come from the harmonic terms alone, which are the steady state that THD is defined on. The plain DFT is printed beside them.
+
+The fit first holds the pole at the design's, the eigenvalues of one clock of the charge equations with the netlist's capacitors (tools/biquad_design.py, radius 0.965704 and angle 0.347124 rad). From the residual it computes the noise floor that the residual implies in harmonics 2 to 8, using the covariance of the fit. If the start mode stands at least 20 dB above that floor, the pole is fitted too (Levenberg-Marquardt on radius and angle, with the linear terms solved at every step), because settling, gain and mismatch move the real pole by up to a few percent. A weak mode keeps the design pole, since a free pole with nothing to fit wanders (radius 0.78 to 1.42 was seen on settled windows) while the harmonics stay right.
+
+The fit refuses a window and exits with status 1 when:
+
+| Case | Why |
+| --- | --- |
+| fewer than two periods, or not whole periods | one period (18 samples) is too few for 19 terms |
+| a noise floor within 10 dB of the fitted THD | the figure would be the residual's, not the circuit's |
+| a strong mode whose fitted damping (1 − r) is more than 15 percent, or angle more than 3 percent, from the design's | the fit has found something that is not the biquad's pole |
+
+The residual is compared with a noise floor and never with the smallest harmonic, since five of the seven harmonics are ideally zero. On the ten CI runs of the 100-clock bench the fitted damping lay within 7.3 percent of the design's and the angle within 1.0 percent, so tighter bounds would refuse real runs. The same function, measure.fit.fit_window, reads the model's samples, so both are read alike.
 
 ## Command
 
@@ -8,15 +24,20 @@ signoff runs the command from the project root after each generator run:
 
     post = "python3 -m measure.generator"
 
-It reads $SIGNOFF_DIR/samples.txt, or the file given as its argument. `--count N` sets the number of samples expected (36 by default, two periods) and `--period N` the samples a period (18 by default). It prints exactly these lines, in this order:
+It reads $SIGNOFF_DIR/samples.txt, or the file given as its argument. `--count N` sets the number of samples expected (36 by default, two periods), `--period N` the samples a period (18 by default) and `--netlist` the biquad netlist that gives the design pole (spice/biquad.sp). It prints exactly these lines, in this order:
 
 | Figure | Unit | Meaning |
 | --- | --- | --- |
-| thd_dbc | dBc | power sum of harmonics 2 to 8 |
-| fund_vpp | Vpp | twice the peak of the fundamental |
-| h2_dbc to h8_dbc | dBc | each harmonic relative to the fundamental |
+| thd_dbc | dBc | power sum of the fitted harmonics 2 to 8 |
+| fund_vpp | Vpp | twice the peak of the fitted fundamental |
+| h2_dbc to h8_dbc | dBc | each fitted harmonic relative to the fitted fundamental |
+| plain_thd_dbc, plain_fund_vpp | dBc, Vpp | the same from a plain DFT of the window |
+| pole_radius, pole_angle_rad | | the pole used, fitted or the design's |
+| pole_fitted | | 1 when the pole was fitted, 0 when held at the design's |
+| mode_dbc | dBc | the start mode's amplitude at the first sample |
+| floor_dbc | dBc | noise floor implied by the residual in harmonics 2 to 8 |
 
-The sample file has one value in volts a line. Lines that start with `#` and blank lines are skipped. A missing or unreadable file, a line that is not a number, a value that is not finite, a count other than the expected one, a count that is not a whole number of periods and a fundamental of zero each stop the command with a message on stderr and exit status 1. No figure is printed unless every figure could be computed.
+The sample file has one value in volts a line. Lines that start with `#` and blank lines are skipped. A missing or unreadable file, a line that is not a number, a value that is not finite, a count other than the expected one, a count that is not a whole number of periods, a fundamental of zero, a netlist that gives no design pole and each refusal of the fit stop the command with a message on stderr and exit status 1. No figure is printed unless every figure could be computed.
 
 ## Library
 
@@ -24,7 +45,7 @@ measure.spectrum.analyse(samples, period=18) returns the fundamental's peak, fun
 
 ## Tests
 
-tests/test_measure.py runs with `python3 -m pytest tests/test_measure.py` and needs only numpy and pytest. Its sample files in tests/cases are written by tests/cases/make_cases.py.
+tests/test_measure.py and tests/test_fit.py run with `python3 -m pytest tests` and need only numpy and pytest. Its sample files in tests/cases are written by tests/cases/make_cases.py.
 
 | Test | What it shows |
 | --- | --- |
@@ -38,3 +59,18 @@ tests/test_measure.py runs with `python3 -m pytest tests/test_measure.py` and ne
 | command | prints the nine figures in order, reads $SIGNOFF_DIR/samples.txt, and fails with no figure on a missing, empty, comment-only, garbled or short file |
 
 Each of these altered measurements fails at least one test: real part instead of magnitude, a Hann window, the first period alone, fund_vpp as the peak, a reversed DFT sign, harmonics summed in amplitude, a missing whole-period check and a phase measured from cosine.
+
+tests/test_fit.py holds the fit to windows with known answers:
+
+| Test | What it shows |
+| --- | --- |
+| harmonics through a start mode | H2 to H8 at chosen levels (−80 to −100 dBc) under a 2 percent start mode at the design pole, at a damping 8 percent off and at an angle 1.5 percent off, read back within 0.1 dB with their phases, the fitted pole and the mode's level |
+| no start mode | the design pole is held and THD is exact |
+| a harmonic at zero | THD is the sum of the others |
+| four periods | a longer window reads the same |
+| swapped outputs | every phase moves as the harmonic's order says |
+| charge equations from a preset two percent low | the ideal biquad of spice/biquad.sp, five and ten clocks after the first step, reads the settled −86.15 dBc where a plain DFT reads about −60 dBc |
+| refused windows | a pole 30 percent off in damping or 6 percent off in angle, noise whose floor comes within 10 dB of the THD, 35 and 18 samples, and a design pole that does not decay |
+| weak mode | a tiny mode with a pole of its own far away keeps the design pole and the right THD |
+
+Each of these altered fits fails at least one test: a harmonic doubled, the sign of one phase term swapped, the pole's angle moved by 1 percent in the basis, the first sample dropped, a pole that is never fitted and a missing noise-floor check.

@@ -109,7 +109,7 @@ Extracted wiring capacitance (capacitance only, typ, to every other net) of the 
 | vcm | 443 fF | 80 fF |
 | vcmi | 76.3 fF | 80 fF |
 
-In p2 every pair's bottom plates join a virtual ground, so the virtual ground also carries the bottom-plate wiring of the twelve pairs on its side. With every pair straight that is 363 fF on vgp and 329 fF on vgn, not counting the coupling from each pair's own top plate, which is part of its weight. The P side carries 34 fF more. About 13 fF of it comes from the switch row, where the bottom-plate riser of each P-side bot switch stands beside the vcmi riser of its N twin, and the rest has not been traced. The switch junctions come on top of this in the device models, as in the schematic. vcm carries the 24 largest switches and their risers.
+In p2 every pair's bottom plates join a virtual ground, so the virtual ground also carries the bottom-plate wiring of the twelve pairs on its side. With every pair straight that is 363 fF on vgp and 329 fF on vgn, not counting the coupling from each pair's own top plate, which is part of its weight. The P side carries 34 fF more. About 13 fF of it comes from the switch row, where the bottom-plate riser of each P-side bot switch stands beside the vcmi riser of its N twin, and the rest has not been traced. The switch junctions come on top of this in the device models, as in the schematic. vcm carries the 24 largest switches and their risers. Within each pair the two bottom-plate tracks still differ by 14 to 160 µm, and together with a small P/N imbalance of the gate lines' couplings this is what makes the drawn array's second harmonic (datasheet, What the circuit adds).
 
 ## Planted fault
 

@@ -67,7 +67,7 @@ RUN_DIR := build/run/spec/tone/typ
 
 run: deps all
 	@echo "make run: one generator run at typ, 10 MHz, on the extracted weight array;"
-	@echo "about 12 CPU-minutes on an idle core, up to 20 with the other cores busy"
+	@echo "about 10 minutes on a free core, longer with the other cores busy"
 	$(SIGNOFF) sim $(RECORDS) tone --corner typ --out build/run
 	$(PYTHON) tools/plot_tone.py $(RUN_DIR)/samples.txt doc/tone_typ.png \
 	  "generator bench (make run), typ, 10 MHz, extracted weight array"

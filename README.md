@@ -18,7 +18,7 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit CICOMMIT (`signoff run signoff/cobwave.toml`). The generator bench presets both integrators to the ideal steady state, starts its 36-sample window 5 clocks after the first step, and reads THD, the harmonics and the fundamental from the periodic part of the window, a least-squares fit of the harmonics and the biquad's own decaying pole pair (doc/blocks/measure.md). The plain DFT of the same window, which still holds the start, is printed beside them. The fitted figures agree with a 100-clock settle within 0.2 dB at every corner and with the start from reset within 0.1 dB at typ and fast, and reference runs at reltol 1e-4 move THD by at most 0.23 dB and every harmonic within 10 dB of the largest by less than 1 dB at every corner, on every mismatch sample and at 20 MHz (doc/datasheet.md, Performance).
+The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit 2312d35 (`signoff run signoff/cobwave.toml`). The generator bench presets both integrators to the ideal steady state, starts its 36-sample window 5 clocks after the first step, and reads THD, the harmonics and the fundamental from the periodic part of the window, a least-squares fit of the harmonics and the biquad's own decaying pole pair (doc/blocks/measure.md). The plain DFT of the same window, which still holds the start, is printed beside them. The fitted figures agree with a 100-clock settle within 0.2 dB at every corner and with the start from reset within 0.1 dB at typ and fast, and reference runs at reltol 1e-4 move THD by at most 0.23 dB and every harmonic within 10 dB of the largest by less than 1 dB at every corner, on every mismatch sample and at 20 MHz (doc/datasheet.md, Performance).
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
@@ -26,8 +26,8 @@ The generator figures below come from the drawn weight array, extracted by signo
 | Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.5130 | 0.5118 | 0.5137 | 0.5098 |
 | THD with mismatch, 5 fixed seeds, worst | ≤ −60 dBc | −82.87 | | | |
 | Supply current, generator.idd_ma | ≤ 1.7 mA at typ | 0.756 | 0.574 | 1.090 | 0.936 |
-| Clear phase gap, clockgen.clear_min_ns | ≥ 1.5 ns | CLEAR_TYP | CLEAR_SLOW | CLEAR_FAST | CLEAR_HOT |
-| Switch Ron·C with the corner's unit, tgate_ron | ≤ 1 | RC_TYP | RC_SLOW | RC_FAST | RC_HOT |
+| Clear phase gap, clockgen.clear_min_ns | ≥ 1.5 ns | 2.33 | 3.16 | 1.92 | 3.59 |
+| Switch Ron·C with the corner's unit, tgate_ron | ≤ 1 | 0.533 | 0.993 | 0.368 | 0.914 |
 | THD at 20 MHz (stretch), generator.thd_dbc | ≤ −60 dBc | | −73.31 | | |
 | plain DFT of the same window, THD (not a row) | | −59.4 | −61.2 | −53.2 | −61.3 |
 | THD on the array's schematic (records generator_schematic, not a row) | | −86.22 | −86.03 | −86.23 | −86.12 |
@@ -40,19 +40,30 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the sequencer, runs the generator once at typ and 10 MHz on the extracted array (about 12 CPU-minutes on an idle core), prints the fitted and plain THD and amplitude and writes doc/tone_typ.png |
+| `make run` | builds the sequencer, runs the generator once at typ and 10 MHz on the extracted array (about 10 minutes on a free core), prints the fitted and plain THD and amplitude and writes doc/tone_typ.png |
 | `make test` | what CI runs: builds everything from source, runs the unit tests and `signoff run` whole on signoff/cobwave.toml and signoff/weight_array.toml |
 | `make layout` | draws the weight array with Magic (build/layout/weight_array.gds) and renders doc/weight_array_layout.png with KLayout |
 | `make ratio-spread` | runs the weight array's ratio bench on the extracted layout for 30 mismatch seeds at typ and prints the spread (2 to 5 minutes) |
 | `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, not in CI) and again at slow, about 20 minutes on two cores |
-| `make records` | the recorded runs outside CI: the generator at reltol 1e-4 at every corner and sample, settles of 10 and 100 clocks, starts from reset, the biquad with m= capacitors, the array's schematic, the array with balanced P and N wiring, 5 MHz and vref = 0.125 V, a 10 mV offset, the ratio bench through the crossed path, reset in mid-tone and the integrators' settling; about 15 CPU-hours |
+| `make records` | the recorded runs outside CI: the generator at reltol 1e-4 at every corner and sample, settles of 10 and 100 clocks, starts from reset, the biquad with m= capacitors, the array's schematic, the array with balanced P and N wiring, 5 MHz and vref = 0.125 V, a 10 mV offset, the ratio bench through the crossed path, reset in mid-tone and the integrators' settling; about 18 CPU-hours |
 | `make ota-spread` | OTA gain and offset over 30 fixed mismatch seeds at typ, about 23 minutes, not in CI |
 
 Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog, Magic, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `make layout` also needs KLayout for the picture.
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit aeace51 passed in 7,341 s (122 minutes) of wall time and 50,434 s (841 CPU-minutes) on this machine (8 cores), while one reference run of the records shared the machine for its first 62 minutes and another for 98 minutes, with two short block runs. Nearly all of it is the ten generator runs, which go in one wave. This is over CI's budget of 200 CPU-minutes and 60 minutes of wall time: a generator run on the extracted array costs about 12,000 Newton iterations for each 7.5 clocks over 1,370 PSP transistors, and the one setting that halved it made the steps collapse (doc/datasheet.md, Simulation settings). The previous landing's CI took 89 minutes, and the project's CI passed commit 01f09c4 in 6,155 s. A clean-clone run of 01f09c4 on this machine was started later and stopped after 15 minutes, to give the recorded runs the machine; since aeace51 no file that CI runs has changed except the records' targets of the Makefile, the pending list and benches/generator.sp, whose start values for the nodes with no DC path moved into benches/no_dc_path.inc (the netlist that signoff writes from it was compared at fast and is the same but for comments), so its figures above still stand. A clean clone of 994d111 was checked with `make all record-decks`, the unit tests (40 passed) and `signoff run signoff/weight_array.toml` (SIGNOFF PASS, 47 s of wall time); `signoff run signoff/cobwave.toml` was not rerun. The 200 CPU-minute budget is out of reach with every generator row on transistors at this setting: even the 36 window clocks of the ten runs would cost about 210 CPU-minutes (signoff/pending, ci_budget).
+CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit 2312d35, beside a copy of ../shared with an empty HOME and nothing else on this 8-core machine, passed in 1,379 s (23 minutes) of wall time and 9,719 s (162 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes. Later commits change only the README and the message that `make run` prints. On a 2-core machine the same work comes to about 81 minutes. Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Ten short generator profiles cost 2,111 CPU-seconds at 10 jobs and 2,168 at 8 jobs on this machine, with the same Newton iterations, so the Makefile keeps 10.
+
+| Generator run (CI, commit 2312d35) | Clocks | Newton iterations | Analysis time, 10 runs on 8 cores (s) | CPU, estimated (min) |
+|---|---|---|---|---|
+| typ | 43.5 | 71,933 | 991 | 13.5 |
+| slow | 43.5 | 69,438 | 982 | 13.1 |
+| fast | 43.5 | 73,390 | 1,065 | 13.8 |
+| hot_low | 43.5 | 75,006 | 1,044 | 14.1 |
+| typ, mismatch samples 1 to 5 | 43.5 each | 73,037, 74,400, 72,331, 74,607, 74,110 | 1,043, 1,007, 1,028, 1,057, 1,066 | 13.8, 14.0, 13.6, 14.1, 14.0 |
+| slow, 20 MHz | 43.5 | 68,675 | 980 | 12.9 |
+
+Each run prints its Newton iterations (`rusage` in benches/generator.sp), 731,927 in all. ngspice's analysis time is elapsed time, so the CPU column is estimated from the iterations at 11.3 ms of CPU an iteration, the figure of the ten profiles at 10 jobs with their parsing and operating points included, and the ten runs come to about 138 of the 162 CPU-minutes. `make run` on a clean clone took 616 s of wall time and 614 s of CPU, with one other simulation on the machine.
 
 ## Layout of the repository
 

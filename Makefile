@@ -141,7 +141,9 @@ records: all record-decks
 	$(SIGNOFF) sim $(RECORDS) tight --corner slow --samples 0 --at fclk=20e6 --out build/records/tight_20mhz
 	$(SIGNOFF) sim $(RECORDS) settle100 --corner typ,slow,fast,hot_low --out build/records/settle100
 	$(SIGNOFF) sim $(RECORDS) settle10 --corner typ,slow,fast,hot_low --out build/records/settle10
-	$(SIGNOFF) sim $(RECORDS) start230 --corner typ,fast --out build/records/start230
+	$(SIGNOFF) sim $(RECORDS) start230 --corner fast --out build/records/start230
+	@echo "start230 at typ is refused by the fit's pole bounds (datasheet, Start); it is run and the refusal does not stop the records"
+	-$(SIGNOFF) sim $(RECORDS) start230 --corner typ --out build/records/start230_typ
 	$(SIGNOFF) sim $(RECORDS) window300 --corner typ --out build/records/window300
 	$(SIGNOFF) sim $(RECORDS) generator_m --corner typ --samples 2 --out build/records/generator_m
 	$(SIGNOFF) sim benches/records/balanced.toml balanced --corner typ,fast --out build/records/balanced

@@ -52,7 +52,7 @@ Both commands install the Python packages they use (numpy, pytest, matplotlib) w
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit 2312d35, beside a copy of ../shared with an empty HOME and nothing else on this 8-core machine, passed in 1,379 s (23 minutes) of wall time and 9,719 s (162 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes. Later commits change only the README and the message that `make run` prints. On a 2-core machine the same work comes to about 81 minutes. Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Ten short generator profiles cost 2,111 CPU-seconds at 10 jobs and 2,168 at 8 jobs on this machine, with the same Newton iterations, so the Makefile keeps 10.
+CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit 2312d35, beside a copy of ../shared with an empty HOME and nothing else on this 8-core machine, passed in 1,379 s (23 minutes) of wall time and 9,719 s (162 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes. Later commits change only the README and the `run` and `records` targets of the Makefile, which CI does not run. On a 2-core machine the same work comes to about 81 minutes. Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Ten short generator profiles cost 2,111 CPU-seconds at 10 jobs and 2,168 at 8 jobs on this machine, with the same Newton iterations, so the Makefile keeps 10.
 
 | Generator run (CI, commit 2312d35) | Clocks | Newton iterations | Analysis time, 10 runs on 8 cores (s) | CPU, estimated (min) |
 |---|---|---|---|---|

@@ -101,7 +101,7 @@ build/records/settle%.sp: benches/generator.sp
 # the biquad with each capacitor as one cap_cmim with m=, whose units share one mismatch draw
 build/records/biquad_m.sp: spice/biquad.sp tools/biquad_caps.py
 	mkdir -p $(@D)
-	sed '/^.include .*biquad_caps.sp$$/d; s/ biquad_cap_a$$/ cap_cmim w=3u l=3u m=117/; s/ biquad_cap_b$$/ cap_cmim w=3u l=3u m=83/; s/ biquad_cap_c$$/ cap_cmim w=3u l=3u m=27/; s/ biquad_cap_d$$/ cap_cmim w=3u l=3u m=305/; s/ biquad_cap_f$$/ cap_cmim w=3u l=3u m=6/' $< > $@
+	$(PYTHON) tools/biquad_caps.py --m-form $< $@
 	test $$(grep -c 'cap_cmim w=3u l=3u m=' $@) -eq 10
 
 build/records/generator_m.sp: benches/generator.sp build/records/biquad_m.sp

@@ -53,10 +53,7 @@ def _solve(values, period, radius, angle):
 
 def _free_pole(values, period, radius, angle, iterations=60):
     """Levenberg-Marquardt on the pole, the linear terms solved at every step."""
-    damping = 1.0 - radius
-    if damping <= 0.0:
-        raise MeasurementError("the design pole does not decay")
-    point = np.array([np.log(damping), angle])
+    point = np.array([np.log(1.0 - radius), angle])
 
     def residual(p):
         return _solve(values, period, 1.0 - np.exp(p[0]), p[1])[2]

@@ -11,21 +11,23 @@ from .samples import read_samples
 from .spectrum import HARMONICS, MeasurementError, analyse
 
 
-def plain_figures(path, count, period):
-    """The plain DFT alone, for a window long after any start."""
+def read_window(path, count):
     samples = read_samples(path)
     if len(samples) != count:
         raise MeasurementError(f"{path} holds {len(samples)} samples, expected {count}")
-    spectrum = analyse(samples, period)
+    return samples
+
+
+def plain_figures(path, count, period):
+    """The plain DFT alone, for a window long after any start."""
+    spectrum = analyse(read_window(path, count), period)
     lines = [f"plain_thd_dbc = {spectrum.thd_dbc:.3f}", f"plain_fund_vpp = {spectrum.fund_vpp:.6f}"]
     lines += [f"plain_h{h}_dbc = {spectrum.harmonic_dbc[h]:.3f}" for h in HARMONICS]
     return lines
 
 
 def figures(path, count, period, netlist):
-    samples = read_samples(path)
-    if len(samples) != count:
-        raise MeasurementError(f"{path} holds {len(samples)} samples, expected {count}")
+    samples = read_window(path, count)
     try:
         pole = design_pole(netlist_caps(netlist))
     except (OSError, ValueError) as error:

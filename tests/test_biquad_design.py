@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tools import biquad_caps
 from tools import biquad_design as design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,12 +73,8 @@ def test_generator_preset_matches_the_charge_equations():
 
 def write_m_form(folder):
     """spice/biquad.sp with each capacitor as one cap_cmim with m=, the earlier form."""
-    text = (ROOT / "spice/biquad.sp").read_text()
-    text = text.replace(".include $ROOT/spice/biquad_caps.sp\n", "")
-    for name, units in {"a": 117, "b": 83, "c": 27, "d": 305, "f": 6}.items():
-        text = re.sub(rf" biquad_cap_{name}$", f" cap_cmim w=3u l=3u m={units}", text, flags=re.MULTILINE)
     path = folder / "biquad.sp"
-    path.write_text(text)
+    path.write_text(biquad_caps.m_form((ROOT / "spice/biquad.sp").read_text()))
     return path
 
 

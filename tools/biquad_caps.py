@@ -2,7 +2,10 @@
 """Write spice/biquad_caps.sp, the biquad's capacitors as repeated unit instances.
 
 Copies made with m= share one mismatch draw, so every unit is its own cap_cmim.
+With --m-form IN OUT it writes the biquad in the earlier m= form instead, for a
+recorded comparison.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +25,17 @@ def netlist():
     return "\n".join(out)
 
 
+def m_form(biquad):
+    """The biquad netlist with each capacitor as one cap_cmim with m=, whose units share one draw."""
+    lines = [line for line in biquad.splitlines() if not line.endswith("/biquad_caps.sp")]
+    for name, units in UNITS.items():
+        lines = [re.sub(rf" biquad_cap_{name}$", f" cap_cmim w=3u l=3u m={units}", line) for line in lines]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("spice/biquad_caps.sp")
-    target.write_text(netlist())
+    if sys.argv[1:2] == ["--m-form"]:
+        Path(sys.argv[3]).write_text(m_form(Path(sys.argv[2]).read_text()))
+    else:
+        target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("spice/biquad_caps.sp")
+        target.write_text(netlist())

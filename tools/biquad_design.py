@@ -81,8 +81,12 @@ def preset(caps, idle_clocks=2, vref=1.0):
     for n in range(STEPS * 200):
         v1, vo = clock(caps, v1, vo, x[(n + 1) % STEPS] * vref)
     # free response over the idle clocks, inverted
-    free = np.column_stack([clock(caps, *np.eye(2)[k], 0.0) for k in range(2)])
-    return np.linalg.solve(np.linalg.matrix_power(free, idle_clocks), np.array([v1, vo]))
+    return np.linalg.solve(np.linalg.matrix_power(free_step(caps), idle_clocks), np.array([v1, vo]))
+
+
+def free_step(caps):
+    """Matrix of one clock of the charge equations with no input, on the state (V1, Vo)."""
+    return np.column_stack([clock(caps, *np.eye(2)[k], 0.0) for k in range(2)])
 
 
 def amplitude(samples):
@@ -134,8 +138,7 @@ def netlist_caps(path="spice/biquad.sp"):
 
 def design_pole(caps):
     """Radius a clock and angle in radians of the charge equations' pole pair."""
-    step = np.column_stack([clock(caps, *np.eye(2)[k], 0.0) for k in range(2)])
-    pole = np.linalg.eigvals(step)
+    pole = np.linalg.eigvals(free_step(caps))
     pole = pole[np.argmax(pole.imag)]
     return float(abs(pole)), float(np.angle(pole))
 

@@ -18,7 +18,7 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit 2312d35 (`signoff run signoff/cobwave.toml`). The generator bench presets both integrators to the ideal steady state, starts its 36-sample window 5 clocks after the first step, and reads THD, the harmonics and the fundamental from the periodic part of the window, a least-squares fit of the harmonics and the biquad's own decaying pole pair (doc/blocks/measure.md). The plain DFT of the same window, which still holds the start, is printed beside them. The fitted figures agree with a 100-clock settle within 0.2 dB at every corner and with the start from reset within 0.1 dB at typ and fast, and reference runs at reltol 1e-4 move THD by at most 0.23 dB and every harmonic within 10 dB of the largest by less than 1 dB at every corner, on every mismatch sample and at 20 MHz (doc/datasheet.md, Performance).
+The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic. They are the figures of the clean-clone run of .ci/run on commit 4899a61 (`signoff run signoff/cobwave.toml`). The generator bench presets both integrators to the ideal steady state, starts its 36-sample window 5 clocks after the first step, and reads THD, the harmonics and the fundamental from the periodic part of the window, a least-squares fit of the harmonics and the biquad's own decaying pole pair (doc/blocks/measure.md). The plain DFT of the same window, which still holds the start, is printed beside them. The fitted figures agree with a 100-clock settle within 0.2 dB at every corner and with the start from reset within 0.1 dB at typ and fast, and reference runs at reltol 1e-4 move THD by at most 0.23 dB and every harmonic within 10 dB of the largest by less than 1 dB at every corner, on every mismatch sample and at 20 MHz (doc/datasheet.md, Performance).
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
@@ -52,18 +52,18 @@ Both commands install the Python packages they use (numpy, pytest, matplotlib) w
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit 2312d35, beside a copy of ../shared with an empty HOME and nothing else on this 8-core machine, passed in 1,379 s (23 minutes) of wall time and 9,719 s (162 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes. Later commits change only the README and the `run` and `records` targets of the Makefile, which CI does not run. On a 2-core machine the same work comes to about 81 minutes. Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Ten short generator profiles cost 2,111 CPU-seconds at 10 jobs and 2,168 at 8 jobs on this machine, with the same Newton iterations, so the Makefile keeps 10.
+CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit 4899a61, beside a copy of ../shared with an empty HOME and nothing else on this 8-core machine, passed in 1,407 s (23 minutes) of wall time and 10,304 s (172 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes. The run of commit 2312d35 before it gave the same figures and Newton iterations in 1,379 s and 162 CPU-minutes. Later commits change only the README. On a 2-core machine the same work comes to about 86 minutes. Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Ten short generator profiles cost 2,111 CPU-seconds at 10 jobs and 2,168 at 8 jobs on this machine, with the same Newton iterations, so the Makefile keeps 10.
 
-| Generator run (CI, commit 2312d35) | Clocks | Newton iterations | Analysis time, 10 runs on 8 cores (s) | CPU, estimated (min) |
+| Generator run (CI, commit 4899a61) | Clocks | Newton iterations | Analysis time, 10 runs on 8 cores (s) | CPU, estimated (min) |
 |---|---|---|---|---|
-| typ | 43.5 | 71,933 | 991 | 13.5 |
-| slow | 43.5 | 69,438 | 982 | 13.1 |
-| fast | 43.5 | 73,390 | 1,065 | 13.8 |
-| hot_low | 43.5 | 75,006 | 1,044 | 14.1 |
-| typ, mismatch samples 1 to 5 | 43.5 each | 73,037, 74,400, 72,331, 74,607, 74,110 | 1,043, 1,007, 1,028, 1,057, 1,066 | 13.8, 14.0, 13.6, 14.1, 14.0 |
-| slow, 20 MHz | 43.5 | 68,675 | 980 | 12.9 |
+| typ | 43.5 | 71,933 | 1,119 | 13.5 |
+| slow | 43.5 | 69,438 | 1,026 | 13.1 |
+| fast | 43.5 | 73,390 | 1,145 | 13.8 |
+| hot_low | 43.5 | 75,006 | 1,107 | 14.1 |
+| typ, mismatch samples 1 to 5 | 43.5 each | 73,037, 74,400, 72,331, 74,607, 74,110 | 1,119, 1,125, 1,134, 1,108, 1,102 | 13.8, 14.0, 13.6, 14.1, 14.0 |
+| slow, 20 MHz | 43.5 | 68,675 | 998 | 12.9 |
 
-Each run prints its Newton iterations (`rusage` in benches/generator.sp), 731,927 in all. ngspice's analysis time is elapsed time, so the CPU column is estimated from the iterations at 11.3 ms of CPU an iteration, the figure of the ten profiles at 10 jobs with their parsing and operating points included, and the ten runs come to about 138 of the 162 CPU-minutes. `make run` on a clean clone took 616 s of wall time and 614 s of CPU, with one other simulation on the machine.
+Each run prints its Newton iterations (`rusage` in benches/generator.sp), 731,927 in all. ngspice's analysis time is elapsed time, so the CPU column is estimated from the iterations at 11.3 ms of CPU an iteration, the figure of the ten profiles at 10 jobs with their parsing and operating points included, and the ten runs come to about 138 of the 172 CPU-minutes. `make run` on a clean clone took 616 s of wall time and 614 s of CPU, with one other simulation on the machine.
 
 ## Layout of the repository
 

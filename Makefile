@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 # CI's configurations; signoff/crossings.toml runs with `make crossings`
 CONFIGS := signoff/cobwave.toml signoff/weight_array.toml
 
-.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run records record-decks crossings ota-spread clean
+.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run logic flow model-plots records record-decks crossings ota-spread clean
 
 all: rtl netlists build/layout/weight_array.gds
 
@@ -71,6 +71,21 @@ run: deps all
 	$(SIGNOFF) sim $(RECORDS) tone --corner typ --out build/run
 	$(PYTHON) tools/plot_tone.py $(RUN_DIR)/samples.txt doc/tone_typ.png \
 	  "generator bench (make run), typ, 10 MHz, extracted weight array"
+
+# testbench and reset test of the sequencer inside the model (signoff bench logic)
+logic:
+	bash tb/run.sh
+
+# the sequencer through the kit's OpenROAD flow at 20 MHz, slow and fast corners, in
+# build/flow (about 100 CPU-seconds)
+flow:
+	bash flow/run.sh
+
+# the model bench at typ and slow, then the model's datasheet plots (about 2 minutes)
+model-plots: deps
+	$(SIGNOFF) sim signoff/cobwave.toml model --corner typ --out build/model-plots/typ
+	$(SIGNOFF) sim signoff/cobwave.toml model --corner slow --out build/model-plots/slow
+	$(PYTHON) tools/plot_model.py build/model-plots/typ/spec/model/typ build/model-plots/slow/spec/model/slow
 
 clean:
 	rm -rf build
@@ -155,6 +170,8 @@ records: all record-decks
 	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ --out build/records/reset_midtone
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1,2 --at fclk=10e6,20e6 --out build/records/integrator_settle
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1 --at fclk=20e6 --at vref=0.0625,0.125,0.25,0.375 --out build/records/integrator_settle_steps
+	$(SIGNOFF) sim $(RECORDS) model_tight --corner typ,slow,fast,hot_low --out build/records/model_tight
+	$(SIGNOFF) sim signoff/cobwave.toml model --corner slow --at fclk=20e6 --out build/records/model_20mhz
 
 # Short block benches at the crossing corners, and again at slow, the slow and cold crossing
 SHORT_BENCHES := ota_loop startup clockgen tgate_ron weight_driver

@@ -26,7 +26,9 @@ xcmfb outp outn cmc vcm vbn p1 p1b p2 p2b vddo 0 cmfb
 * Step sources: the weight top plates of stage 1 fall by vref/2 a side, the sampled
 * plate of stage 2 falls by 0.15 V a side. Edges are 200 ps at 10 ns.
 .param vreference={vref}
-.param step = {stage == 2 ? 0.15 : vreference/2}
+* step_scale enlarges the step for the model's slew estimate (measure.model).
+.param step_scale = 1
+.param step = {step_scale*(stage == 2 ? 0.15 : vreference/2)}
 vstepp stepp vcm pwl(0 {-step} 10n {-step} 10.2n 0)
 vstepn stepn vcm pwl(0 {step} 10n {step} 10.2n 0)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on, and the review of the drawn array numbered its cases from 23, which the rows below keep. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
+The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on, and the review of the drawn array numbered its cases from 23, which the rows below keep. Cases 33 to 35 come from the second reading of the plan and bear on the model. Before the model landed, one reviewer who had no part in it read the model, its bench and its documents against the plan and the locked rows, by hand calculation and by runs of the model in Icarus and Verilator, and added cases 36 to 40. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +161,49 @@ The plan was reviewed before design by reviewers who had only the specification,
      - The model, started from the bench's preset, carries the same start error, and read with a plain DFT it would miss the agreement goal.
      - serious
      - measure.fit.fit_window is one function that reads the model's samples as it reads the transistors'.
-     - model bench, once the model exists (signoff/pending, model).
+     - model bench: the window from the preset, read with fit_window (datasheet, Model).
    * - 32
      - Repeating the biquad's capacitors leaves no m= for tools/biquad_design.py to read, so every generator measurement and three tests would fail.
      - minor
      - tools/biquad_design.netlist_caps reads both forms, and the design pole of the fit comes from it.
      - tests/test_biquad_design.py (both forms, a changed unit count, a missing subcircuit, a missing m=, a missing include).
-
+   * - 33
+     - A ratio limit derived from THD alone (about 1.2 percent on w4) passes an array whose set A carries 0.5 percent more w4 from routing. THD hardly moves, but h3_cancel falls to 19.7 dB in dBc once the model reads the extracted capacitances.
+     - serious
+     - The drawn array is held to the difference of each weight between sets (0.15 percent) as well as to its ratio. h3_cancel is read in dBc, each case against its own fundamental, and the model bench prints the drop in absolute H3 beside it.
+     - weight_array rows set_difference, set_mismatch_a and set_mismatch_b; model bench, h3_cancel_db and h3_drop_db on the extracted capacitances.
+   * - 34
+     - No model row could see the block parameters. Finite gain is a linear leak that moves the amplitude, not the THD, an ideal model already agrees with the transistors' THD, and a gain slip to 45 dB leaves the model's THD near −68 dBc, inside −60.
+     - serious
+     - A row of the project's own on the model's fundamental at every corner (model_fundamental, 0.475 to 0.525 Vpp), a goal holding it within 1 percent of the transistors' fundamental at typ, and the model's circuit fault aimed at that row.
+     - model bench; fault booster_load_diode (OTA gain 42 dB, model fundamental 0.455 Vpp, THD moves 1.8 dB).
+   * - 35
+     - model_thd_5mhz has no ``at``, so a model bench run at the corner's 10 MHz cannot give it.
+     - minor
+     - The model bench runs the clock generator's phase bench at 5 MHz as well, and runs the model at 5 MHz from reset for 20 tone periods, which gives thd_5mhz_dbc.
+     - model bench, thd_5mhz_dbc at every corner.
+   * - 36
+     - The model set its default weights in an initial block, and a parameter file loaded from another initial block at time zero raced with it. Icarus ran them in the order that works. Verilator ran them the other way and kept the default weights, which gave 0.455 Vpp at slow and 0.550 Vpp at fast with the same file.
+     - serious
+     - Every default of the model is a declaration initializer, so a file read at time zero always wins.
+     - tests/test_model.py runs the same parameter file in Icarus and Verilator and asks for the same samples.
+   * - 37
+     - The model's V1 is the negative of the circuit's, but integrator 1 applied the OTA's input error G(v) to it as measured on the circuit, which is right only for the odd terms. With k2 = 1e-4 the model would read H2 4.8 dB too high, and an offset would give a DC output of the wrong sign.
+     - minor
+     - Integrator 1 uses −G(−v). Today's benches give offset and k2 under 1 nV, so no figure moved.
+     - model/cobwave.sv, integrate_first; the model bench's figures before and after the change.
+   * - 38
+     - The model with an ideal OTA and no settling meets every model row and the 1 percent goal (+0.44 percent at typ), so those alone do not show that the model uses the OTA's parameters, and settling moves nothing at 10 MHz.
+     - minor
+     - The bench prints the fundamental with an ideal OTA (fund_ideal_ota_vpp), and a goal of the project's own asks that the full model be closer to the transistors' fundamental at typ. The datasheet says what each parameter moves.
+     - goal model_ota_effect_pct; datasheet, Model against the transistors.
+   * - 39
+     - The settling fit accepted a step response cut short: stopped at 40 ns, the typ wave gave τ = 2.38 ns and a kick of 9.8 instead of 2.91 ns and 2.24.
+     - minor
+     - The fit refuses a wave that stops before the bench's 110 ns.
+     - tests/test_model.py (a truncated response).
+   * - 40
+     - The THD-against-clock plot read 20 periods from reset with the fit, which at 20 MHz biased THD by 0.45 dB, and the datasheet gave the −64.1 dBc of CANCEL low at zero error to the rounding of the weights, which has no H3 in one set.
+     - minor
+     - The plot reads two periods 600 clocks after reset. The −64.1 dBc is the extracted wiring (w1 + w2 against w4) with the units' mismatch.
+     - make model-plots; datasheet, Model against the transistors.

@@ -26,6 +26,12 @@ def plain_figures(path, count, period):
     return lines
 
 
+def spectrum_lines(spectrum):
+    """THD, fundamental and harmonics of a fitted spectrum, as printed figures."""
+    lines = [f"thd_dbc = {spectrum.thd_dbc:.3f}", f"fund_vpp = {spectrum.fund_vpp:.6f}"]
+    return lines + [f"h{h}_dbc = {spectrum.harmonic_dbc[h]:.3f}" for h in HARMONICS]
+
+
 def figures(path, count, period, netlist):
     samples = read_window(path, count)
     try:
@@ -33,10 +39,7 @@ def figures(path, count, period, netlist):
     except (OSError, ValueError) as error:
         raise MeasurementError(f"no design pole from {netlist}: {error}") from None
     fit = fit_window(samples, pole, period)
-    spectrum = fit.spectrum
-    lines = [f"thd_dbc = {spectrum.thd_dbc:.3f}", f"fund_vpp = {spectrum.fund_vpp:.6f}"]
-    lines += [f"h{h}_dbc = {spectrum.harmonic_dbc[h]:.3f}" for h in HARMONICS]
-    lines += [
+    lines = spectrum_lines(fit.spectrum) + [
         f"plain_thd_dbc = {fit.plain.thd_dbc:.3f}",
         f"plain_fund_vpp = {fit.plain.fund_vpp:.6f}",
         f"pole_radius = {fit.pole_radius:.6f}",

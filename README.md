@@ -36,7 +36,7 @@ The ideal charge equations give −86.15 dBc. What the circuit adds at 10 MHz is
 
 ## Using it
 
-The circuit is hand-written SPICE under spice/, one block a file, and the sequencer is rtl/sequencer.sv. doc/datasheet.md describes the design, its ports and its capacitor table, and doc/blocks/ holds each block's sizing notes.
+The circuit is hand-written SPICE under spice/, one block a file, and the sequencer is rtl/sequencer.sv. model/cobwave.sv is the real-number SystemVerilog model for chip simulations, with the ports of the top level and its parameters from block simulations at each corner. doc/datasheet.md describes the design, its ports, timing and capacitor table, the model and its parameters, and doc/blocks/ holds each block's sizing notes, the logic testbenches and the digital flow.
 
 | Command | What it does |
 |---|---|
@@ -45,10 +45,13 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 | `make layout` | draws the weight array with Magic (build/layout/weight_array.gds) and renders doc/weight_array_layout.png with KLayout |
 | `make ratio-spread` | runs the weight array's ratio bench on the extracted layout for 30 mismatch seeds at typ and prints the spread (2 to 5 minutes) |
 | `make crossings` | the short block benches at the three crossing corners (signoff/crossings.toml, not in CI) and again at slow, about 20 minutes on two cores |
-| `make records` | the recorded runs outside CI: the generator at reltol 1e-4 at every corner and sample, settles of 10 and 100 clocks, starts from reset, the biquad with m= capacitors, the array's schematic, the array with balanced P and N wiring, 5 MHz and vref = 0.125 V, a 10 mV offset, the ratio bench through the crossed path, reset in mid-tone and the integrators' settling; about 18 CPU-hours |
+| `make records` | the recorded runs outside CI: the generator at reltol 1e-4 at every corner and sample, settles of 10 and 100 clocks, starts from reset, the biquad with m= capacitors, the array's schematic, the array with balanced P and N wiring, 5 MHz and vref = 0.125 V, a 10 mV offset, the ratio bench through the crossed path, reset in mid-tone, the integrators' settling, and the model bench with tenfold tighter transient block benches and at 20 MHz; about 18 CPU-hours |
 | `make ota-spread` | OTA gain and offset over 30 fixed mismatch seeds at typ, about 23 minutes, not in CI |
+| `make logic` | the sequencer's self-checking testbench and reset test inside the model, in Icarus (build/logic), a second |
+| `make flow` | the sequencer through the kit's OpenROAD flow at 20 MHz and its timing at the slow and fast corners (build/flow), about 100 CPU-seconds |
+| `make model-plots` | the model bench at typ and slow, then doc/model_thd_clock.png and doc/model_h3_cancel.png, about 2 minutes |
 
-Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog, Magic, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `make layout` also needs KLayout for the picture.
+Both commands install the Python packages they use (numpy, pytest, matplotlib) with pip. They need these tools on the path: ngspice 45 with the XSPICE d_cosim code model and Icarus Verilog (ivlng), iverilog and vvp, Magic, openroad and yosys, OpenROAD-flow-scripts in $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`. `make layout` also needs KLayout for the picture.
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
@@ -72,8 +75,11 @@ Each run prints its Newton iterations (`rusage` in benches/generator.sp), 731,92
 | spice/ | block netlists; weight_array.sp and biquad_caps.sp are written by tools/weight_array.py and tools/biquad_caps.py |
 | layout/ | Magic script that draws the weight array from the kit's generators |
 | rtl/ | the step sequencer |
-| benches/ | ngspice decks, one a bench, and in benches/records/ the configurations of the recorded runs and the mismatch spread |
-| measure/ | THD measurement of the generator bench (the fit of the window's periodic part), ratio measurement of the weight array |
+| model/ | the real-number model of the generator |
+| tb/ | the sequencer's self-checking testbench and reset test around the model |
+| flow/ | the sequencer's OpenROAD flow settings, constraints and timing script |
+| benches/ | ngspice decks, one a bench, in benches/model/ the model bench's block decks and testbenches, and in benches/records/ the configurations of the recorded runs and the mismatch spread |
+| measure/ | THD measurement of the generator bench (the fit of the window's periodic part), ratio measurement of the weight array, and the model bench (measure/model.py) |
 | signoff/ | configurations (cobwave.toml for the generator, weight_array.toml for the drawn array, crossings.toml for the short benches at the crossing corners, outside CI), the copied limits and the pending list |
 | tests/ | unit tests of the measurements and of the capacitor table, their inputs in tests/cases/, planted faults in tests/faults/ |
 | tools/ | netlist generators of the weight array and the biquad's capacitors, capacitor design equations, tone plot, layout picture, weight limits and their spread, and the P/N balancing of the extracted array for a recorded run |

@@ -25,6 +25,18 @@ Step q plays sin(q·20°). Its magnitude picks the weight (20, 40, 60 and 80 deg
 
 While RST_N is low, reset switches tie both virtual grounds of each integrator to VCMI and short its outputs together. The integrators therefore start from rest, the operating point has a DC path at every input, and a reset in mid-tone clears the filter.
 
+### Timing
+
+| Event | When |
+|---|---|
+| OUTP−OUTN valid | at the end of p2 (CLK low), one new value a clock; integrator 2 moves it during p1 |
+| reset | RST_N low clears both integrators within about 30 ns and holds the sequencer at step 0 with nothing selected |
+| first step | on the third rise of CLK after RST_N rises (two synchronizer stages), so step 1 is integrated in the p2 that follows |
+| settled tone | the start decays with the biquad's pole pair (radius 0.9657 a clock): within 1 percent of the steady state about 130 clocks after the first step, within 0.01 percent after about 265 |
+| CANCEL change | on the third rise of CLK after CANCEL changes; the amplitude then moves to its new value with the same decay |
+
+A chip simulation that samples the tone should therefore take OUTP−OUTN just before CLK rises and start its window at least 265 clocks after RST_N rises, or fit the start out as measure.fit does.
+
 ## Biquad design equations
 
 Integrator 1 (feedback capacitor D) integrates in p2, integrator 2 (feedback B) in p1. The C branch samples V1 at the end of p2 and delivers it to integrator 2 in p1. The A branch connects the held output Vo to integrator 1's virtual ground in p2. The damping capacitor F sits across integrator 2 in p1 and is cleared in p2. With every capacitor in units and x[n] the signed units of the weights at step n,
@@ -52,7 +64,7 @@ The DC gain is x·Vref/A, and the peak gain near f0 is about Q times that, so A 
 | B | 83 | 1.16 pF | integrator 2 feedback |
 | F | 6 | 84 fF | damping, sets Q |
 
-The unit is a 3 × 3 µm cap_cmim, 13.98 fF. F/B = 0.07229 and AC/(DB) = 0.12479 against the targets above. The charge equations with these values give 0.5018 Vpp at Vref = 0.25 V and integrator 1 at 0.142 V a side (tools/biquad_design.py, model of the charge equations, ideal OTAs). Every weight and biquad capacitor is a whole number of units, so the ratios hold across the ±10 percent capacitor corners, where the 40 aF/µm edge term does not scale. The weight array gives every unit its own instance. The biquad's capacitors use m= on the kit's cap_cmim, which shares one mismatch draw among the units of one capacitor and so overstates their mismatch.
+The unit is a 3 × 3 µm cap_cmim, 13.98 fF. F/B = 0.07229 and AC/(DB) = 0.12479 against the targets above. The charge equations with these values give 0.5018 Vpp at Vref = 0.25 V and integrator 1 at 0.142 V a side (tools/biquad_design.py, model of the charge equations, ideal OTAs). Every weight and biquad capacitor is a whole number of units, so the ratios hold across the ±10 percent capacitor corners, where the 40 aF/µm edge term does not scale. The weight array gives every unit its own instance. The biquad's capacitors are one cap_cmim instance a unit too (spice/biquad_caps.sp), so every unit draws its own mismatch.
 
 The capacitance switched onto integrator 1 in p2 is 78 + 117 = 195 units a side, against D = 305. In p1 it sees only D, so its feedback factor rises from about 0.6 to near 1 and most of its load disappears. The ota_loop bench therefore checks each stage in both phases.
 
@@ -104,6 +116,70 @@ The array's schematic in place of the extraction (records generator_schematic, s
 | THD (dBc) | −86.22 | −86.03 | −86.23 | −86.12 |
 | H2 (dBc) | −115.4 | −115.1 | −130.7 | −124.3 |
 | fundamental (Vpp) | 0.49901 | 0.49892 | 0.49836 | 0.49721 |
+
+### Model against the transistors
+
+The real-number model (below) gives these figures in the model bench, which simulates its blocks at each corner and runs the model in Icarus. The THD and the fundamental come from the same preset, window and fit as the generator bench, so the two columns compare the same thing. The transistor figures are those of the table above.
+
+| Figure | typ | slow | fast | hot_low |
+|---|---|---|---|---|
+| THD, model (dBc) | −85.90 | −85.93 | −85.72 | −85.68 |
+| THD, extracted transistors (dBc) | −84.65 | −85.62 | −83.57 | −85.77 |
+| fundamental, model (Vpp) | 0.51173 | 0.51095 | 0.51221 | 0.50907 |
+| fundamental, extracted transistors (Vpp) | 0.51296 | 0.51180 | 0.51366 | 0.50977 |
+| model against transistors, fundamental | −0.24 % | −0.17 % | −0.28 % | −0.14 % |
+| THD at 5 MHz, model, 20 periods from reset (dBc) | −85.90 | −85.92 | −85.70 | −85.68 |
+| h3_cancel, median of 101 draws (dB, dBc against dBc) | 31.12 | 31.06 | 31.12 | 31.10 |
+| h3_cancel, least of the draws (dB) | 22.58 | 22.54 | 22.67 | 22.52 |
+| drop of the absolute H3, median (dB) | 23.05 | 22.99 | 23.05 | 23.03 |
+
+The model's THD sits 1.25 dB under the transistors' at typ (the goal allows 3 dB), because it leaves out the drawn array's second harmonic (What the circuit adds, below). Its fundamental follows the transistors' within 0.3 percent at every corner. Two block parameters set it: with the ideal OTA and the design's capacitors the model gives 0.50182 Vpp, the extracted weights raise that to 0.51523 Vpp (+2.7 percent, printed as fund_ideal_ota_vpp), and the OTA's finite gain takes 0.68 percent off (0.51173 Vpp at typ). Settling moves the fundamental by less than 1e-5 at 10 MHz. The model with an ideal OTA would also meet every model row and the 1 percent goal (+0.44 percent at typ), so a second goal of the project's own asks that the OTA's parameters bring the model closer to the transistors than that (model_ota_effect_pct, −0.20 percentage points at typ). The model's fundamental falls under the row's 0.475 Vpp once the OTA's gain drops below about 46 dB, which the planted booster fault (42 dB) shows, and THD alone would not see it.
+
+records model_tight runs the same bench with its transient block benches ten times tighter (integrator_settle at reltol 1e-5 and a 5 ps step, the phase bench at a 2 ps step). At every corner it gives the same THD, fundamental, THD at 5 MHz and h3_cancel to the printed digits, and moves integrator 1's time constants by at most 0.02 percent, its kicks by at most 0.04 percent, the phase losses by at most 0.04 percent and integrator 2's time constants and kicks, whose settling reaches no sample, by at most 0.11 and 0.83 percent. The model's own figures are arithmetic on those parameters, and its window from the preset and its long record from reset agree within 0.01 dB at typ (−85.903 and −85.896 dBc), so the start does not move them either.
+
+At 20 MHz, slow (records model_20mhz) the model reads −85.08 dBc with H3 at −90.3 dBc, where the transistors read −73.31 dBc with H3 at −75.2 dBc. The model carries integrator 1's linear settling error, which moves the pole, but not the error that makes the transistors' 20 MHz third harmonic, so the model is not a substitute for the transistors above about 15 MHz.
+
+![Model THD against clock](model_thd_clock.png)
+
+![H3 of the weighted input against the w4 error](model_h3_cancel.png)
+
+The plots come from `make model-plots`, the model with the parameters of its bench at typ and slow, each point two tone periods read 600 clocks after reset, where the start has died away. From 5 to 17.5 MHz the model's THD stays between −85.98 and −85.90 dBc at both corners, and at 20 MHz it reads −85.93 dBc at typ and −85.03 dBc at slow, where the transistors read −73.31 dBc. With CANCEL low, H3 of the weighted input rises from −64.1 dBc to −41.8 dBc at a 2 percent w4 error. The integer weights alone give no H3 in one set (3 + 6 = 9), so the −64.1 dBc at zero error is the extracted wiring, which makes w1 + w2 = 129.14 fF against w4 = 129.29 fF, together with the units' mismatch. With CANCEL high it stays at −73.1 dBc, which is the units' mismatch, at every error up to 4 percent.
+
+## Real-number model
+
+model/cobwave.sv is a real-number SystemVerilog model of the generator for chip simulations. It has the ports of the transistor top level, with OUTP, OUTN, VDD, VSS, VREFP and VREFN as `real`, and it instantiates rtl/sequencer.sv on the inverted clock, as the circuit does on p2. Each clock it applies the charge equations of the biquad (Biquad design equations) with
+
+- every weight pair's own charge per volt, P and N side (a pair with shorted top plates delivers 2·Cp·Cn/(Cp+Cn) times the reference step),
+- the biquad's capacitors,
+- the OTA's input against its output, G(v) = offset + v/A0 + k2·v² + k3·v³, in the charge balance of both integrators (finite gain, its variation with output swing, and offset),
+- the settling of each integrator: the part of a step still missing at the end of its transfer is kick·exp(−t/τ), with kick and τ taken between a small and a large step response by the step's size, and the transfer lasting half a clock less the clock generator's loss.
+
+C samples integrator 1 with its settling error, and OUTP−OUTN shows integrator 2's settling error at the end of p1 and its settled value from five time constants into p2.
+
+The parameters are read at time zero from a file of `name value` lines with the task `load`, for example `dut.load("params_10mhz.txt")`. Without a file the model is the ideal charge equations with the design's capacitors. The model bench writes the file of its corner into its run folder (build/signoff/cobwave/spec/model/CORNER/params_10mhz.txt after a CI run, and params_5mhz.txt beside it).
+
+| Parameter | Unit | typ | slow | fast | hot_low | Block simulation |
+|---|---|---|---|---|---|---|
+| weight_c1_p, weight_c1_n | fF | 43.00, 42.90 | 47.04, 46.94 | 38.96, 38.85 | 47.07, 46.95 | weight_ratio on the extracted array |
+| weight_c4_p, weight_c4_n | fF | 129.29, 129.20 | 141.43, 141.33 | 117.17, 117.07 | 141.48, 141.37 | weight_ratio on the extracted array |
+| cap_d (305 units) | fF | 4,263.9 | 4,675.2 | 3,853.0 | 4,676.7 | model/unit_cap, the kit's unit at the corner |
+| A0 = 1/ota_inverse_gain | dB | 67.63 | 68.54 | 66.03 | 65.03 | model/ota_dc, OTA DC transfer over ±0.4 V |
+| ota_k3 | V/V³ | 1.21e-4 | 0.88e-4 | 6.42e-4 | 7.69e-4 | model/ota_dc |
+| tau1_small_ns, kick1_small | ns, 1 | 2.911, 2.242 | 4.135, 2.111 | 2.174, 2.412 | 3.203, 2.109 | integrator_settle, stage 1, 64 mV output step |
+| tau1_large_ns, kick1_large | ns, 1 | 2.906, 2.378 | 4.113, 2.245 | 2.172, 2.514 | 3.197, 2.200 | integrator_settle, stage 1, 96 mV output step |
+| loss1_ns | ns | 3.82 | 4.88 | 3.34 | 5.62 | model/phases, p2d rising to p2 falling against half a clock |
+
+The offsets and k2 print under 1 nV, because the benches have no mismatch. The other weight pairs, the remaining capacitors and integrator 2's settling are in the same files. The OTA's DC transfer does not depend on the capacitive load, so one bench serves both integrators. The switches' resistance reaches the model through the step responses, which the integrator_settle bench takes with the biquad's and the lumped array's own switches.
+
+The model has no term for the drawn array's second harmonic. That comes from the P/N asymmetry of the bottom plates against the virtual grounds' offset from VCMI, and the offset is set by the charge injection of the array's own switches and drivers, which no block bench short enough for CI reproduced (list of design failures).
+
+## Sequencer logic and layout
+
+tb/logic_tb.sv checks the sequencer inside the model for 665 clocks against its own step table and its own charge equations, with CANCEL changes in both directions and two resets in mid-tone, and tb/reset_tb.sv starts every input unknown and looks for unknown outputs after reset (doc/blocks/logic.md). Both pass with no failure and no unknown output in CI. flow/run.sh takes rtl/sequencer.sv through the kit's stock OpenROAD flow at 20 MHz and times the routed block at the slow and fast standard-cell corners with a 5 percent derate (doc/blocks/flow.md). It has 192 cells after synthesis and 245 after routing, in a die of 134 × 134 µm, with no violation left after detailed routing. The worst setup slack is 1.64 ns and the worst hold slack 0.12 ns, against an output delay that asks every select and sign to settle 3.0 ns after the falling edge of p2, before the weight drivers' gated p1d rises. The kit's Liberty corners (1.08 V at 125 °C, 1.32 V at −40 °C) lie outside the specification's slow and fast corners, and no Liberty at those points is on this machine.
+
+## Verification of the figures
+
+The sections below show how the generator figures were made and why they can be trusted: the start of the bench, its convergence, the harmonics that the circuit adds to the ideal charge equations, the amplitude, the biquad's mismatch and the other recorded runs.
 
 ### Start
 
@@ -300,10 +376,16 @@ Every block works at every crossing and meets every row that the main corners ho
 
 With the corner's own unit capacitor the switches come closest to their limit at slow (0.993, the CMFB switch at VCM), after four families were widened for it (doc/blocks/switches.md).
 
-## Supply current
+## Supply current and area
 
-generator.idd_ma is the mean current from VDD over the 36 sampled clocks. The sequencer runs in d_cosim and draws none of it. Its share has not been estimated yet, because the logic has not been through the digital flow.
+generator.idd_ma is the mean current from VDD over the 36 sampled clocks of the generator bench (Performance). The sequencer runs in d_cosim and draws none of it. The flow's power report gives the routed sequencer 71 µW at 20 MHz at the slow Liberty corner (1.08 V) and 109 µW at the fast one (1.32 V), with ORFS' default switching activity, so at 10 MHz it adds about 33 to 41 µA to the generator's current. That share is an estimate, because the default activity is not the sequencer's own.
 
-## What is not built yet
+| Block | Size | Source |
+|---|---|---|
+| weight_array, drawn | 639 × 114 µm (0.073 mm²) | build/layout/weight_array.gds (make layout) |
+| sequencer, placed and routed | 134 × 134 µm die, 3,168 µm² of cells | flow/run.sh |
+| the other blocks | not drawn | |
 
-The real-number model, the logic bench and the digital flow do not exist yet. H3 at 10 MHz and H4, H6 and H8 are not named, and the start from reset at typ 230 clocks after reset is refused by the fit (Start). signoff/pending lists what is open with its reason.
+## Open items
+
+H3 at 10 MHz and H4, H6 and H8 are not named. The model has no term for the drawn array's second harmonic and does not carry the transistors' 20 MHz third harmonic (Model against the transistors). The start from reset at typ 230 clocks after reset is refused by the fit (Start). signoff/pending lists what is open with its reason.

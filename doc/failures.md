@@ -72,6 +72,22 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The stage 1 OTA has 60.8 dB of gain at fast_low,** below the 62 dB design target, though 5.8 dB above the 55 dB row. Hot with low resistors, the constant-gm bias lifts vbnc to 0.30 V, while VCM falls with the supply to 0.57 V. At the low end of the swing (0.42 V) the folding node sits at 0.28 V, so the NMOS cascode keeps only about 0.14 V. Not changed, because the row holds and a new OTA would move every generator figure.
 
+## Model
+
+**Icarus 13 mishandles a `case` on a string inside an automatic task.** vvp printed "%cmp/u operand width mismatch" for every name of the model's parameter file, kept the default of each parameter and still exited with status 0, so the first model run read the ideal OTA and biquad with the extracted weights. Fix: the parameter names are matched with an `if` chain, and the model bench fails on any ERROR or FATAL line of vvp.
+
+**The model's defaults raced with its parameter file.** The default weights were set in an initial block, and the testbench loads the file from another initial block at time zero. Icarus happened to run the default first. Verilator ran the load first, so the defaults overwrote the extracted weights and the fundamental read 0.455 Vpp at slow and 0.550 Vpp at fast. Fix: every default is a declaration initializer, and a test runs the same file in both simulators.
+
+**The model's sequencer never left its unknown state.** A testbench that declared `rst_n = 1'b0` gave the sequencer no falling edge at time zero, so every sign stayed unknown and the weighted input stayed zero. Fix: the testbenches leave RST_N unknown and then drive it low, as the generator bench gives its d_cosim sequencer a second reset pulse.
+
+**The first settling fit took the larger step's slewing for its tail.** Fitted where the missing part of the step lay between 0.3 and 1e-4, the 3x step of integrator 1 at typ gave a time constant of 0.79 ns and a kick of 7,444, because that step slews for about 7 ns, overshoots by 2.5 percent and only then decays. Fix: the fit takes the last stretch of one sign, from its largest value down, under 1e-2 and over 1e-5, so an overshoot gives a negative kick (tests/test_model.py).
+
+**A 3x step in the settling bench put the model at −65.6 dBc at 20 MHz, slow.** Its 192 mV output step slews and overshoots, and the model interpolates the kick between the two steps, so the kick swung from +2.1 to −2.9 across steps that integrator 1 never takes (its steps in the tone stay near 0.1 V). The transistors read −73.3 dBc there. Fix: the large step is 1.5x (96 mV). The model then reads −85.1 dBc at 20 MHz, slow, so it does not carry the transistors' 20 MHz third harmonic (datasheet, Model).
+
+**The phase bench stopped before p2d rose at slow.** It measured the first clock and stopped 5 ns after the half clock, and at slow p2d rises 4.9 ns after p2 falls plus the half clock. The failed measure left the loss at minus half a clock, which the bench's range check refused. Fix: the bench stops 15 ns after the half clock.
+
+**No block bench gave the virtual grounds' offset that makes H2.** Integrator 1 and 2 from the biquad's netlist with the twelve idle pairs lumped as in integrator_settle, under the real clock generator, read the inputs 16.3 mV under VCMI at the end of p2 after 12 clocks, still moving 1 mV a clock, where the generator reads 4.8 mV at typ, and the run took 36 s. The offset comes from the charge injection of the drawn array's own switches and drivers, which the lumped switches do not have. Not fixed: the model has no H2 term (signoff/pending, model_h2).
+
 ## Logic
 
 **Icarus rejected `unique case`** with "sorry: qualities are ignored". Fix: plain `case`.

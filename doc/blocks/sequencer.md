@@ -78,4 +78,4 @@ The same deck was run against altered images and outputs to make sure it can fai
 
 The 50 clocks take 2.9 s of transient analysis at typ (3.3 s for the whole ngspice run with the checks).
 
-Yosys (`read_slang`, `synth -top sequencer`, `check -assert`) maps the module to 24 flip-flops with asynchronous reset and 126 generic gates, with no warning. Icarus compiles it with `-Wall` and no warning. It has not been through the kit's place-and-route flow yet, so there is no timing or power figure for it.
+Yosys (`read_slang`, `synth -top sequencer`, `check -assert`) maps the module to 24 flip-flops with asynchronous reset and 126 generic gates, with no warning. Icarus compiles it with `-Wall` and no warning. flow/run.sh takes it through the kit's OpenROAD flow at 20 MHz (doc/blocks/flow.md): 192 cells after synthesis, no routing violation, and 1.64 ns of setup and 0.12 ns of hold slack over the slow and fast corners with a 5 percent derate.

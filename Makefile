@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 # CI's configurations; signoff/crossings.toml runs with `make crossings`
 CONFIGS := signoff/cobwave.toml signoff/weight_array.toml
 
-.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run logic flow model-plots records record-decks crossings ota-spread clean
+.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run logic flow model-plots corner-plot records record-decks crossings ota-spread clean
 
 all: rtl netlists build/layout/weight_array.gds
 
@@ -60,6 +60,8 @@ signoff: all
 	  echo "== signoff run $$config -j $(JOBS)"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 test: deps all pytest signoff
 
@@ -75,6 +77,10 @@ run: deps all
 # testbench and reset test of the sequencer inside the model (signoff bench logic)
 logic:
 	bash tb/run.sh
+
+# THD by corner, transistors and model, from the last `make test` (doc/thd_corners.png)
+corner-plot:
+	$(PYTHON) tools/plot_corners.py --run build/signoff/cobwave
 
 # the sequencer through the kit's OpenROAD flow at 20 MHz, slow and fast corners, in
 # build/flow (about 100 CPU-seconds)

@@ -31,17 +31,10 @@ module logic_tb;
     real outp;
     real outn;
 
-    cobwave dut (
-        .vdd   (vdd),
-        .vss   (vss),
-        .clk   (clk),
-        .rst_n (rst_n),
-        .cancel(cancel),
-        .vrefp (0.6 + 0.5 * VREF),
-        .vrefn (0.6 - 0.5 * VREF),
-        .outp  (outp),
-        .outn  (outn)
-    );
+    real vrefp = 0.6 + 0.5 * VREF;
+    real vrefn = 0.6 - 0.5 * VREF;
+
+    cobwave dut (.*);
 
     int failures = 0;
 

@@ -15,17 +15,10 @@ module reset_tb;
     real outp;
     real outn;
 
-    cobwave dut (
-        .vdd   (vdd),
-        .vss   (vss),
-        .clk   (clk),
-        .rst_n (rst_n),
-        .cancel(cancel),
-        .vrefp (0.6 + 0.5 * VREF),
-        .vrefn (0.6 - 0.5 * VREF),
-        .outp  (outp),
-        .outn  (outn)
-    );
+    real vrefp = 0.6 + 0.5 * VREF;
+    real vrefn = 0.6 - 0.5 * VREF;
+
+    cobwave dut (.*);
 
     // Unknown outputs, 15 drive bits then OUTP and OUTN, each counted once
     logic [16:0] unknown_seen = '0;

@@ -109,6 +109,14 @@ Every figure below comes from the generator bench on the transistors, with the d
 | fundamental with mismatch, samples 1 to 5 at typ (Vpp) | 0.475 to 0.525 | 0.51422, 0.51254, 0.51308, 0.51327, 0.51337 |
 | THD at 20 MHz, slow (dBc, stretch) | ≤ −60 | −73.31 (H3 −75.2, H5 −78.7, H2 −86.7) |
 
+![Output and spectrum at typ](tone_typ.png)
+
+The tone at typ on the extracted array, from `make run` (the generator bench, 10 MHz): the 36 samples of the window with the fitted fundamental, and the harmonics of the fit beside those of a plain DFT of the same window, which still holds the start.
+
+![THD by corner](thd_corners.png)
+
+THD at 10 MHz at the four corners, on the extracted array and on the model (`make corner-plot` after `make test`, from the CI run named in the README).
+
 The array's schematic in place of the extraction (records generator_schematic, same bench) reads:
 
 | Figure | typ | slow | fast | hot_low |
@@ -385,6 +393,8 @@ generator.idd_ma is the mean current from VDD over the 36 sampled clocks of the 
 | weight_array, drawn | 639 × 114 µm (0.073 mm²) | build/layout/weight_array.gds (make layout) |
 | sequencer, placed and routed | 134 × 134 µm die, 3,168 µm² of cells | flow/run.sh |
 | the other blocks | not drawn | |
+
+![Weight array layout](weight_array_layout.png)
 
 ## Open items
 

@@ -141,7 +141,7 @@ The real-number model (below) gives these figures in the model bench, which simu
 | h3_cancel, least of the draws (dB) | 22.58 | 22.54 | 22.67 | 22.52 |
 | drop of the absolute H3, median (dB) | 23.05 | 22.99 | 23.05 | 23.03 |
 
-The model's THD sits 1.25 dB under the transistors' at typ (the goal allows 3 dB), because it leaves out the drawn array's second harmonic (What the circuit adds, below). Its fundamental follows the transistors' within 0.3 percent at every corner. Two block parameters set it: with the ideal OTA and the design's capacitors the model gives 0.50182 Vpp, the extracted weights raise that to 0.51523 Vpp (+2.7 percent, printed as fund_ideal_ota_vpp), and the OTA's finite gain takes 0.68 percent off (0.51173 Vpp at typ). Settling moves the fundamental by less than 1e-5 at 10 MHz. The model with an ideal OTA would also meet every model row and the 1 percent goal (+0.44 percent at typ), so a second goal of the project's own asks that the OTA's parameters bring the model closer to the transistors than that (model_ota_effect_pct, −0.20 percentage points at typ). The model's fundamental falls under the row's 0.475 Vpp once the OTA's gain drops below about 46 dB, which the planted booster fault (42 dB) shows, and THD alone would not see it.
+The model's THD sits 1.26 dB under the transistors' at typ (the goal allows 3 dB), because it leaves out the drawn array's second harmonic (What the circuit adds, below). Its fundamental follows the transistors' within 0.3 percent at every corner. Two block parameters set it: with the ideal OTA and the design's capacitors the model gives 0.50182 Vpp, the extracted weights raise that to 0.51523 Vpp (+2.7 percent, printed as fund_ideal_ota_vpp), and the OTA's finite gain takes 0.68 percent off (0.51173 Vpp at typ). Settling moves the fundamental by less than 1e-5 at 10 MHz. The model with an ideal OTA would also meet every model row and the 1 percent goal (+0.44 percent at typ), so a second goal of the project's own asks that the OTA's parameters bring the model closer to the transistors than that (model_ota_effect_pct, −0.20 percentage points at typ). The model's fundamental falls under the row's 0.475 Vpp once the OTA's gain drops below about 46 dB, which the planted booster fault (42 dB) shows, and THD alone would not see it.
 
 records model_tight runs the same bench with its transient block benches ten times tighter (integrator_settle at reltol 1e-5 and a 5 ps step, the phase bench at a 2 ps step). At every corner it gives the same THD, fundamental, THD at 5 MHz and h3_cancel to the printed digits, and moves integrator 1's time constants by at most 0.02 percent, its kicks by at most 0.04 percent, the phase losses by at most 0.04 percent and integrator 2's time constants and kicks, whose settling reaches no sample, by at most 0.11 and 0.83 percent. The model's own figures are arithmetic on those parameters, and its window from the preset and its long record from reset agree within 0.01 dB at typ (−85.903 and −85.896 dBc), so the start does not move them either.
 

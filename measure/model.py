@@ -18,7 +18,7 @@ import numpy as np
 from tools.biquad_design import STEPS, design_pole, netlist_caps, preset
 
 from .fit import fit_window
-from .generator import spectrum_lines
+from .generator import read_window, spectrum_lines
 from .spectrum import MeasurementError
 from .weight_ratio import SETS, UNITS, RatioError, read_pairs
 
@@ -57,13 +57,15 @@ class BenchError(Exception):
     """A simulation that failed or gave output that cannot be read."""
 
 
-def read_table(path, columns):
+def read_table(path, columns, header=True):
+    """Rows of COLUMNS finite numbers, after a first line of names when HEADER is set."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
         raise BenchError(f"{path}: {error.strerror}") from None
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    first = 1 if header else 0
+    for number, line in enumerate(lines[first:], start=first + 1):
         if not line.strip():
             continue
         try:
@@ -186,7 +188,7 @@ def settling_tail(path, step_time=10.1e-9):
     exponential's value at the step, so a step that slewed and overshot has a kick of the
     other sign.
     """
-    wave = read_table(path, 2)
+    wave = read_table(path, 2, header=False)
     time, vod = wave[:, 0], wave[:, 1]
     if not len(time) or time[-1] < SETTLE_STOP:
         raise BenchError(f"{path}: the step response stops before {SETTLE_STOP * 1e9:g} ns")
@@ -217,7 +219,7 @@ def settling_tail(path, step_time=10.1e-9):
 
 def peak_slope(path):
     """Steepest slope (V/us) of a step response after its first nanosecond."""
-    wave = read_table(path, 2)
+    wave = read_table(path, 2, header=False)
     time, vod = wave[:, 0], wave[:, 1]
     later = time > 11.1e-9
     return float(np.max(np.abs(np.gradient(vod, time)[later]))) * 1e-6
@@ -303,28 +305,25 @@ def model_bench(run, fclk, vref, tight=False, clock_5mhz=5e6):
     # tone records
     tone = run.compile("tone.sv", "tone")
     v1, vo = preset(caps, vref=vref)
-    run.simulate(tone, "window", [f"params={files[fclk]}", f"fclk_mhz={fclk / 1e6:g}",
-                                  f"vref={vref:g}", f"preset_v1={v1:.9g}", f"preset_vo={vo:.9g}",
-                                  f"first={WINDOW_FIRST}", f"count={WINDOW_COUNT}",
-                                  "out=window.txt"])
-    window = read_table(run.folder / "window.txt", 1)[:, 0]
+
+    def record(name, params_file, clock, first, count, start=()):
+        run.simulate(tone, name, [f"params={params_file}", f"fclk_mhz={clock / 1e6:g}",
+                                  f"vref={vref:g}", *start, f"first={first}", f"count={count}",
+                                  f"out={name}.txt"])
+        return read_window(run.folder / f"{name}.txt", count)
+
+    from_preset = [f"preset_v1={v1:.9g}", f"preset_vo={vo:.9g}"]
+    window = record("window", files[fclk], fclk, WINDOW_FIRST, WINDOW_COUNT, from_preset)
 
     # the same window with an ideal OTA, to show what the OTA's parameters move
     ideal = {name: value for name, value in params.items()
              if not name.startswith(("ota_", "tau", "kick", "step"))}
     ideal_file = run.folder / "params_ideal_ota.txt"
     write_params(ideal_file, ideal)
-    run.simulate(tone, "window_ideal_ota", [f"params={ideal_file}", f"fclk_mhz={fclk / 1e6:g}",
-                                            f"vref={vref:g}", f"preset_v1={v1:.9g}",
-                                            f"preset_vo={vo:.9g}", f"first={WINDOW_FIRST}",
-                                            f"count={WINDOW_COUNT}", "out=window_ideal_ota.txt"])
-    window_ideal = read_table(run.folder / "window_ideal_ota.txt", 1)[:, 0]
-    count = STEPS * LONG_PERIODS
-    run.simulate(tone, "long_5mhz", [f"params={files[clock_5mhz]}",
-                                     f"fclk_mhz={clock_5mhz / 1e6:g}", f"vref={vref:g}",
-                                     f"first={LONG_FIRST}", f"count={count}",
-                                     "out=long_5mhz.txt"])
-    long_5mhz = read_table(run.folder / "long_5mhz.txt", 1)[:, 0]
+    window_ideal = record("window_ideal_ota", ideal_file, fclk, WINDOW_FIRST, WINDOW_COUNT,
+                          from_preset)
+    long_5mhz = record("long_5mhz", files[clock_5mhz], clock_5mhz, LONG_FIRST,
+                       STEPS * LONG_PERIODS)
 
     # weighted input over the draws
     draws = run.folder / "draws"

@@ -18,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.fit import fit_window
+from measure.generator import read_window
 from measure.model import DRAWS, Run, draw_weights, read_table, third_harmonic, write_params
 from measure.weight_ratio import SETS, UNITS
 from tools.biquad_design import STEPS, design_pole, netlist_caps
@@ -45,7 +46,7 @@ def thd_against_clock(run, params_file, caps):
         run.simulate(tone, name, [f"params={params_file}", f"fclk_mhz={clock:g}",
                                   f"first={SETTLED_CLOCKS - 2 * STEPS}", f"count={2 * STEPS}",
                                   f"out={name}.txt"])
-        samples = read_table(run.folder / f"{name}.txt", 1)[:, 0]
+        samples = read_window(run.folder / f"{name}.txt", 2 * STEPS)
         thd.append(fit_window(samples, design_pole(caps), STEPS).spectrum.thd_dbc)
     return thd
 

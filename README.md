@@ -18,7 +18,7 @@ VREFP, VREFN ──────────────────────�
 
 ## Results
 
-The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic, the model figures from the real-number model with its parameters simulated at the same corner, and the logic and flow figures from Icarus and the kit's OpenROAD flow. They are the figures of the clean-clone runs of .ci/run on commits 2b52e64 and ee3dccc, which gave the same figures (`signoff run signoff/cobwave.toml` and `signoff run signoff/weight_array.toml`) and ended in SIGNOFF PASS on both. The generator bench presets both integrators to the ideal steady state, starts its 36-sample window 5 clocks after the first step, and reads THD, the harmonics and the fundamental from the periodic part of the window, a least-squares fit of the harmonics and the biquad's own decaying pole pair (doc/blocks/measure.md). The plain DFT of the same window, which still holds the start, is printed beside them. The fitted figures agree with a 100-clock settle within 0.2 dB at every corner and with the start from reset within 0.1 dB at typ and fast, and reference runs at reltol 1e-4 move THD by at most 0.23 dB and every harmonic within 10 dB of the largest by less than 1 dB at every corner, on every mismatch sample and at 20 MHz (doc/datasheet.md, Verification of the figures).
+The generator figures below come from the drawn weight array, extracted by signoff, with the rest of the circuit simulated from its schematic in ngspice 45 with the kit's models. The block figures come from the schematic, the model figures from the real-number model with its parameters simulated at the same corner, and the logic and flow figures from Icarus and the kit's OpenROAD flow. They are the figures of the clean-clone runs of .ci/run on commits 2b52e64, ee3dccc and c2941e7, which gave the same figures (`signoff run signoff/cobwave.toml` and `signoff run signoff/weight_array.toml`) and ended in SIGNOFF PASS on both. The generator bench presets both integrators to the ideal steady state, starts its 36-sample window 5 clocks after the first step, and reads THD, the harmonics and the fundamental from the periodic part of the window, a least-squares fit of the harmonics and the biquad's own decaying pole pair (doc/blocks/measure.md). The plain DFT of the same window, which still holds the start, is printed beside them. The fitted figures agree with a 100-clock settle within 0.2 dB at every corner and with the start from reset within 0.1 dB at typ and fast, and reference runs at reltol 1e-4 move THD by at most 0.23 dB and every harmonic within 10 dB of the largest by less than 1 dB at every corner, on every mismatch sample and at 20 MHz (doc/datasheet.md, Verification of the figures).
 
 | Row | Limit | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Both commands install the Python packages they use (numpy, pytest, matplotlib) w
 
 `signoff` is a required tool. It is the project's sign-off command and judges every figure against the specification's limits, which are copied unchanged into signoff/cobwave.limits.toml. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and the design is not signed off.
 
-CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit ee3dccc, beside a copy of ../shared with an empty HOME and nothing else on this 8-core machine, passed in 1,735 s (29 minutes) of wall time and 10,841 s (181 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF PASS on both configurations and the same figures as the run of commit 2b52e64 before it (1,802 s and 188 CPU-minutes). Later commits change only the README. On a 2-core machine the same work comes to about 90 minutes. Nearly all of it is still the ten generator runs, which go in one wave with two jobs more than cores, with the same Newton iterations as in the run of commit 4899a61 (1,407 s and 172 CPU-minutes). Ten short generator profiles cost 2,111 CPU-seconds at 10 jobs and 2,168 at 8 jobs on this machine, with the same Newton iterations, so the Makefile keeps 10. The work added since is small and counted from its runs: the model bench is about 45 CPU-seconds a corner, run at four corners and again at four for its planted fault (about 6 CPU-minutes), the OpenROAD flow about 100 CPU-seconds, the logic testbenches a second, and the unit tests 13 s with the Verilator build of the model.
+CI runs .ci/run, which installs what it uses and calls `make test`, and prints its wall time and CPU time at the end. The clean-clone run of commit c2941e7, beside a copy of ../shared with an empty HOME and nothing else on this 8-core machine, passed in 1,648 s (27 minutes) of wall time and 10,236 s (171 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF PASS on both configurations and the same figures as the runs of commits 2b52e64 and ee3dccc before it (1,802 s and 188 CPU-minutes, 1,735 s and 181 CPU-minutes). Later commits change only the README. On a 2-core machine the same work comes to about 85 to 94 minutes. Nearly all of it is still the ten generator runs, which go in one wave with two jobs more than cores, with the same Newton iterations as in the run of commit 4899a61 (1,407 s and 172 CPU-minutes). Ten short generator profiles cost 2,111 CPU-seconds at 10 jobs and 2,168 at 8 jobs on this machine, with the same Newton iterations, so the Makefile keeps 10. The work added since is small and counted from its runs: the model bench is about 45 CPU-seconds a corner, run at four corners and again at four for its planted fault (about 6 CPU-minutes), the OpenROAD flow about 100 CPU-seconds, the logic testbenches a second, and the unit tests 13 s with the Verilator build of the model.
 
 | Generator run (CI, commit 2b52e64) | Clocks | Newton iterations | Analysis time, 10 runs on 8 cores (s) | CPU, estimated (min) |
 |---|---|---|---|---|
@@ -88,7 +88,7 @@ CI runs .ci/run, which installs what it uses and calls `make test`, and prints i
 | typ, mismatch samples 1 to 5 | 43.5 each | 73,037, 74,400, 72,331, 74,607, 74,110 | 1,137, 1,172, 1,135, 1,170, 1,184 | 13.8, 14.0, 13.6, 14.1, 14.0 |
 | slow, 20 MHz | 43.5 | 68,675 | 963 | 12.9 |
 
-Each run prints its Newton iterations (`rusage` in benches/generator.sp), 731,927 in all. ngspice's analysis time is elapsed time, so the CPU column is estimated from the iterations at 11.3 ms of CPU an iteration, the figure of the ten profiles at 10 jobs with their parsing and operating points included, and the ten runs come to about 138 of the 181 to 188 CPU-minutes. `make run` on a clean clone took 616 s of wall time and 614 s of CPU, with one other simulation on the machine.
+Each run prints its Newton iterations (`rusage` in benches/generator.sp), 731,927 in all. ngspice's analysis time is elapsed time, so the CPU column is estimated from the iterations at 11.3 ms of CPU an iteration, the figure of the ten profiles at 10 jobs with their parsing and operating points included, and the ten runs come to about 138 of the 171 to 188 CPU-minutes. `make run` on a clean clone took 616 s of wall time and 614 s of CPU, with one other simulation on the machine.
 
 ## Layout of the repository
 

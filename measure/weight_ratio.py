@@ -4,9 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
+from tools.units import WEIGHTS
+
 from .run_folder import input_path, report
 
-UNITS = {1: 3, 2: 6, 3: 8, 4: 9}
+UNITS = WEIGHTS
 SETS = "cab"
 SIDES = "pn"
 

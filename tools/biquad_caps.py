@@ -9,8 +9,10 @@ import re
 import sys
 from pathlib import Path
 
-# units a side, from the design equations (doc/datasheet.md, Biquad design equations)
-UNITS = {"a": 117, "b": 83, "c": 27, "d": 305, "f": 6}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.units import BIQUAD, UNIT_UM  # noqa: E402
+
+UNITS = BIQUAD
 
 
 def netlist():
@@ -19,7 +21,7 @@ def netlist():
            "* PLUS is the virtual-ground side."]
     for name, units in UNITS.items():
         out += ["", f".subckt biquad_cap_{name} plus minus"]
-        out += [f"xu{unit} plus minus cap_cmim w=3u l=3u" for unit in range(units)]
+        out += [f"xu{unit} plus minus cap_cmim w={UNIT_UM}u l={UNIT_UM}u" for unit in range(units)]
         out.append(f".ends biquad_cap_{name}")
     out.append("")
     return "\n".join(out)
@@ -29,7 +31,7 @@ def m_form(biquad):
     """The biquad netlist with each capacitor as one cap_cmim with m=, whose units share one draw."""
     lines = [line for line in biquad.splitlines() if not line.endswith("/biquad_caps.sp")]
     for name, units in UNITS.items():
-        lines = [re.sub(rf" biquad_cap_{name}$", f" cap_cmim w=3u l=3u m={units}", line) for line in lines]
+        lines = [re.sub(rf" biquad_cap_{name}$", f" cap_cmim w={UNIT_UM}u l={UNIT_UM}u m={units}", line) for line in lines]
     return "\n".join(lines) + "\n"
 
 

@@ -11,8 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.units import WEIGHTS  # noqa: E402
+
 STEPS = 18
-WEIGHTS = {1: 3, 2: 6, 3: 8, 4: 9}
 Q_TARGET = 5.0
 W0T = 2 * math.pi / STEPS
 
@@ -21,7 +23,8 @@ def set_weight(step):
     """Signed units of one weight set at a step of the tone."""
     angle = (step % STEPS) * 20
     folded = angle if angle <= 180 else angle - 180
-    magnitude = {0: 0, 20: 3, 40: 6, 60: 8, 80: 9, 100: 9, 120: 8, 140: 6, 160: 3, 180: 0}[folded]
+    weight = min(folded, 180 - folded) // 20
+    magnitude = WEIGHTS[weight] if weight else 0
     return magnitude if angle < 180 else -magnitude
 
 

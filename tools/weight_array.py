@@ -6,7 +6,10 @@ Every unit capacitor is its own cap_cmim instance, so the netlist is generated.
 import sys
 from pathlib import Path
 
-UNITS = {1: 3, 2: 6, 3: 8, 4: 9}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.units import UNIT_UM, WEIGHTS  # noqa: E402
+
+UNITS = WEIGHTS
 SETS = "cab"
 SIGNALS = ["bot", "botb", "ref", "refb", "cm", "cmb", "sht", "shtb",
            "str", "strb", "crs", "crsb"]
@@ -51,7 +54,7 @@ def pair_lines(set_name, weight):
     lines = [f"* pair {pair}, {UNITS[weight]} units a side"]
     for side, top, bottom in (("p", tp, bp), ("n", tn, bn)):
         for unit in range(UNITS[weight]):
-            lines.append(f"xc_{pair}{side}{unit} {bottom} {top} cap_cmim w=3u l=3u")
+            lines.append(f"xc_{pair}{side}{unit} {bottom} {top} cap_cmim w={UNIT_UM}u l={UNIT_UM}u")
     lines += [
         tgate(f"ref_{pair}p", "vrefp", tp, *phase("ref").split(), "refp"),
         tgate(f"ref_{pair}n", "vrefn", tn, *phase("ref").split(), "refn"),

@@ -13,10 +13,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from tools.units import WEIGHTS as UNITS  # noqa: E402
 from tools.biquad_design import STEPS, clock, netlist_caps  # noqa: E402
 from tools.ratio_spread import h3_dbc, weighted_input  # noqa: E402
 
-UNITS = {1: 3, 2: 6, 3: 8, 4: 9}
 UNIT_SIGMA = 0.01 / 3  # 1 percent over the square root of 9 um^2
 DRAWS = 2001
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on, and the review of the drawn array numbered its cases from 23, which the rows below keep. Cases 33 to 35 come from the second reading of the plan and bear on the model. Before the model landed, one reviewer who had no part in it read the model, its bench and its documents against the plan and the locked rows, by hand calculation and by runs of the model in Icarus and Verilator, and added cases 36 to 40. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
+The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on, and the review of the drawn array numbered its cases from 23, which the rows below keep. Cases 33 to 35 come from the second reading of the plan and bear on the model. Before the model landed, one reviewer who had no part in it read the model, its bench and its documents against the plan and the locked rows, by hand calculation and by runs of the model in Icarus and Verilator, and added cases 36 to 40. A review of the whole specification, once every row had landed, added cases 41 to 53, and a reading of the plan's later steps added cases 54 to 58; the interface work and later steps carry the cases marked so. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,93 @@ The plan was reviewed before design by reviewers who had only the specification,
      - minor
      - The plot reads two periods 600 clocks after reset. The −64.1 dBc is the extracted wiring (w1 + w2 against w4) with the units' mismatch.
      - make model-plots; datasheet, Model against the transistors.
+   * - 41
+     - In the model a reset that falls within about 6.6 ns after CLK falls brings the old output back for the whole reset (OUTP−OUTN 0.2329 V five clocks into reset, Icarus and Verilator).
+     - serious
+     - A reset cancels any pending output update.
+     - Carried by the interface work that follows the drawn capacitor core (logic bench with a reset 2 ns after CLK falls); not run yet.
+   * - 42
+     - The model turns unknown inputs into plausible tones: CANCEL at X plays the CANCEL-low tone, RST_N at X holds the outputs at 0.6 V, a CLK glitch to X steps the sequencer, an open VREFP plays a large inverted tone.
+     - serious
+     - Unknown CLK, RST_N, CANCEL or a non-finite reference warns and drives both outputs to NaN until the next reset.
+     - Carried by the interface work; not run yet.
+   * - 43
+     - The model has no limits: VREFP at 1.5 V gives 3.06 Vpp above the supply, VDD at 0 still plays, the OTA cubic is extrapolated and large steps never slew.
+     - serious
+     - Warn outside the specified ranges, clip to the OTA bench's swing, limit steps by the measured slope.
+     - Carried by the interface work; not run yet.
+   * - 44
+     - The logic bench and the reset test run the model with ideal parameters, and the expected peak is the ideal model's own figure.
+     - serious
+     - A second run with a corner's parameter file, and the expected amplitude from the specification with a stated tolerance.
+     - Carried by the interface work; not run yet.
+   * - 45
+     - The model's THD is the ideal floor at every clock (−85.90 dBc at 20 MHz, slow, where the transistors read −73.3 dBc).
+     - serious
+     - Carry the unsettled charge into the state, or state the model's validated clock range.
+     - Carried by the interface work; not run yet.
+   * - 46
+     - The model bench cannot play CANCEL low. Checked by hand: model −77.29 dBc and 0.2021 Vpp against the transistors' −76.29 dBc and 0.2026 Vpp at typ.
+     - minor
+     - The model bench takes CANCEL as it takes the clock and the reference, and a record compares the mode.
+     - Carried by the interface work; not run yet.
+   * - 47
+     - VREFP and VREFN have no interface specification, every amplitude figure rests on the bench's 100 Ω sources, and the reference switches were checked only in narrow bands (VREFN's switch at 60 to 68 kΩ at slow, 0.63 to 0.65 V).
+     - serious
+     - The reference's common-mode window and differential range are fixed first, and the array's reference, VCM and top-plate switches are sized over the whole window. The source impedance, the charge per clock and the CI bench at the interface limit follow in the interface work.
+     - tgate_ron rows switch_rc and switch_rc_corner over the window's bands at every corner. The rest is carried by the interface work; not run yet.
+   * - 48
+     - The output, clock and supply are described by internal phases, and there is no power-down.
+     - serious
+     - Output, clock and supply in CLK terms with limits, and a power-down mode.
+     - Carried by the interface work; not run yet.
+   * - 49
+     - doc/blocks/analog.md and the spread records gave H2 = −80.4 dBc for the 10 mV offset run, the datasheet and this table −98.8 dBc.
+     - minor
+     - The stale −80.4 dBc is corrected, and the 10 mV bound is derived again from the offset10mv record.
+     - offset10mv record; doc/blocks/analog.md, Mismatch.
+   * - 50
+     - A subharmonic spur at f0/2 of −80 dBc is absorbed into the fit's free pole and moves THD by 0.8 dB with no refusal.
+     - minor
+     - FIT50_FIX
+     - FIT50_TEST
+   * - 51
+     - No whole-generator run starts without the .ic on the common-mode controls and the top plates.
+     - minor
+     - A power-up record of the whole generator from zero, with a supply ramp and no initial conditions, on the drawn leaves.
+     - records powerup at slow and hot_low (benches/records/powerup.sp).
+   * - 52
+     - A second cancellation pair at ±3 steps multiplies H3 by −2 and undoes the cancellation; the spare columns held for it cost 40 percent of the array.
+     - serious (plan)
+     - The spare columns are dropped and the array is redrawn compact, with P and N wired alike. Finer weights are the later route to a lower floor.
+     - weight_array.area_um2 and its goal in signoff/weight_array.toml.
+   * - 53
+     - make run: a wrong PDK_ROOT ends inside Magic without naming the path, twelve minutes pass with no output, an interrupted run deletes the last results and rewrites a tracked plot, and the result line does not say which THD is the circuit's.
+     - minor
+     - make run checks the kit and each tool first, reports progress, keeps its results in build/ until complete, and ends with a summary in words.
+     - make run on a clean clone.
+   * - 54
+     - Magic gives every finger its own MOSFET, so each drawn leaf would raise a generator run's cost (the core's switches from 60 devices to about 710).
+     - serious
+     - Each drawn leaf is simulated from an extracted netlist of the project's own with parallel fingers merged, which signoff accepts where it matches the schematic and keeps Magic's capacitance.
+     - signoff's extracted check on both leaves; one generator run on signoff's own extraction against the merged netlist.
+   * - 55
+     - Driving the reference through its datasheet limit breaks what reads it: the droop against the model's ideal reference, and a second decaying mode in the 5-clock window.
+     - serious
+     - The model carries the source, the preset includes the droop, and the limit is chosen with the fit's single mode in view. The capacitor core's 1 percent amplitude target is stated at the bench's 100 Ω.
+     - Carried by the interface work; not run yet.
+   * - 56
+     - A pole row with limits from cost cannot catch a planted unit moved in D (0.17 percent of f0 and Q).
+     - serious
+     - The planted fault takes a unit out of F, and the pole rows hold the extracted core to the design equations' targets.
+     - biquad_core fault (tests/faults/biquad_core_f_unit.patch).
+   * - 57
+     - The 12-bit grade's weights 11, 21, 28, 32 leave no margin at 3σ.
+     - serious (plan)
+     - Weights 12, 23, 32, 37 of 2 × 2 µm with a harmonic-by-harmonic budget.
+     - Carried by later work on the test grade; not run yet.
+   * - 58
+     - A macro of 0.06 mm² cannot close with 0.06 mm² of capacitors alone.
+     - serious (plan)
+     - The macro's target becomes 0.08 mm² from a floorplan sum, with the decouplers the first place to look.
+     - Carried by later work on the macro; not run yet.

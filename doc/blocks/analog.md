@@ -125,7 +125,7 @@ integrator_settle holds each integrator in its transfer phase with the ota_loop 
 
 offset_mv is the input-referred offset. The bench reads it in the operating point of the transfer phase at the centre of the swing, where the servo holds the output near zero through the virtual grounds, as the output over the gain less the differential input. Without mismatch it is below 1 nV. Both stages run the same OTA and bias cells, so a seed draws the same devices for both and their offsets agree within 1 µV. The offsets are therefore one set of 30 draws. Sigma is the sample standard deviation, and the worst gain is the lowest over the phases and the swing, as in the main rows.
 
-The records configuration holds every sample to the 55 dB of ota_gain, and the offset to 10 mV at three sigma about the mean. The offset reached −3.53 to +3.54 mV at three sigma. The 10 mV bound comes from the offset10mv record, where 10 mV at OTA1's input gave a second harmonic of −80.4 dBc.
+The records configuration holds every sample to the 55 dB of ota_gain, and the offset to 10 mV at three sigma about the mean. The offset reached −3.53 to +3.54 mV at three sigma. The 10 mV bound rests on the offset10mv record (generator bench at typ, extracted weight array, the rest schematic), where 10 mV at OTA1's input gave THD of −85.53 dBc, H2 of −98.8 dBc and H3 of −94.2 dBc. Every harmonic stays at least 16 dB under the THD budget's −78 dBc for imbalance and common mode (Cobwave architecture, Budgets) and THD does not rise, because every pair switches at every clock and the offset gives a DC term. An earlier version of this page gave −80.4 dBc for that H2, a figure no longer backed by any record.
 
 ## Not covered
 

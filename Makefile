@@ -41,6 +41,16 @@ build/layout/weight_array.gds: layout/weight_array.tcl
 doc/weight_array_layout.png: build/layout/weight_array.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ -rd width=1600
 
+# Flat extraction of a drawn leaf with its parallel fingers merged (generated, not committed)
+build/extracted_merged/%.spice: build/layout/%.gds layout/extract.tcl tools/merge_fingers.py spice/%.sp
+	rm -rf build/extracted_merged/$*
+	mkdir -p build/extracted_merged/$*
+	cd build/extracted_merged/$* && CELL=$* GDS=$(CURDIR)/$< magic -dnull -noconsole \
+	  -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc $(CURDIR)/layout/extract.tcl > magic.log 2>&1 \
+	  || { cat magic.log; exit 1; }
+	@test -s build/extracted_merged/$*/$*.raw.spice || { cat build/extracted_merged/$*/magic.log; echo "no netlist written"; exit 1; }
+	$(PYTHON) tools/merge_fingers.py $* build/extracted_merged/$*/$*.raw.spice spice/$*.sp $@
+
 # weight ratios over 30 fixed mismatch seeds at typ (not in CI)
 ratio-spread: build/layout/weight_array.gds
 	$(SIGNOFF) sim signoff/weight_array.toml weight_ratio --corner typ --samples 30 -j 2 \

@@ -1,0 +1,82 @@
+from pathlib import Path
+
+import pytest
+
+from tools.merge_fingers import NetlistError, main, merge, schematic_ports
+
+CASES = Path(__file__).resolve().parent / "cases"
+PORTS = ["a", "b", "on", "onb", "vdd", "vss"]
+
+
+def devices(netlist):
+    rows = {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[5].startswith("sg13_"):
+            rows[words[0]] = words[1:]
+    return rows
+
+
+def merged(case):
+    return merge((CASES / case).read_text(), "pair", PORTS)
+
+
+def test_ports_come_from_the_schematic():
+    assert schematic_ports(CASES / "merge_schematic.sp", "pair") == PORTS
+    with pytest.raises(NetlistError, match="no .subckt other"):
+        schematic_ports(CASES / "merge_schematic.sp", "other")
+
+
+def test_three_fingers_with_swapped_source_and_drain_merge():
+    netlist = merged("merge_three_fingers.spice")
+    rows = devices(netlist)
+    assert rows == {
+        "X0": ["a", "on", "b", "vss", "sg13_lv_nmos", "w=6u", "l=0.13u", "ng=3"],
+        "X2": ["a", "onb", "b", "vdd", "sg13_lv_pmos", "w=0.3u", "l=0.13u", "ng=1"],
+    }
+    assert ".subckt pair a b on onb vdd vss" in netlist.splitlines()
+
+    # capacitors and MIM units pass unchanged
+    assert "X4 b a cap_cmim l=3u w=3u" in netlist
+    assert "C0 a vss 1.5f" in netlist and "C1 b on 0.21427f" in netlist
+    assert "as=" not in netlist and "ad=" not in netlist
+
+
+def test_unlike_fingers_stay_apart():
+    rows = devices(merged("merge_unlike_fingers.spice"))
+    assert sorted(rows) == ["X0", "X1", "X2", "X3", "X4", "X5"]
+    assert all(row[-1] == "ng=1" for row in rows.values())
+    assert rows["X1"][5:7] == ["w=2u", "l=0.15u"]
+    assert rows["X2"][5:7] == ["w=1u", "l=0.13u"]
+
+
+def test_a_garbled_width_fails():
+    with pytest.raises(NetlistError, match="line 5: cannot read the number '2x'"):
+        merged("merge_garbled.spice")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X9 a on b vss sg13_lv_nmos w=2u", "has no l"),
+    ("X9 a on b sg13_lv_nmos w=2u l=0.13u", "four nets and a model"),
+    ("C9 a vss", "two nets and a value"),
+    ("R9 a b 10", "not one Magic writes"),
+    (".include other.lib", "not expected"),
+    ("X9 a on b vss sg13_lv_nmos w=2u l=0.13u m=2", "has m"),
+])
+def test_lines_that_cannot_be_kept_fail(line, message):
+    text = (CASES / "merge_three_fingers.spice").read_text().replace(".ends", line + "\n.ends")
+    with pytest.raises(NetlistError, match=message):
+        merge(text, "pair", PORTS)
+
+
+def test_ports_that_differ_from_the_schematic_fail():
+    with pytest.raises(NetlistError, match=r"missing \['gnd'\], not in the schematic \['vss'\]"):
+        merge((CASES / "merge_three_fingers.spice").read_text(), "pair", PORTS[:-1] + ["gnd"])
+
+
+def test_the_command_writes_the_merged_netlist(tmp_path):
+    output = tmp_path / "pair.spice"
+    main(["pair", str(CASES / "merge_three_fingers.spice"), str(CASES / "merge_schematic.sp"), str(output)])
+    assert output.read_text().splitlines()[0].startswith("* pair, extracted by Magic")
+    with pytest.raises(SystemExit, match="cannot read the number"):
+        main(["pair", str(CASES / "merge_garbled.spice"), str(CASES / "merge_schematic.sp"), str(output)])

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -30,22 +31,30 @@ def test_ports_come_from_the_schematic():
 def test_three_fingers_with_swapped_source_and_drain_merge():
     netlist = merged("merge_three_fingers.spice")
     rows = devices(netlist)
+    # X1's drain side is b, so its ad and pd count on the merged source
     assert rows == {
-        "X0": ["a", "on", "b", "vss", "sg13_lv_nmos", "w=6u", "l=0.13u", "ng=3"],
-        "X2": ["a", "onb", "b", "vdd", "sg13_lv_pmos", "w=0.3u", "l=0.13u", "ng=1"],
+        "X0": ["a", "on", "b", "vss", "sg13_lv_nmos", "w=6u", "l=0.13u", "ng=3",
+               "ad=2.04p", "as=1.74p", "pd=14.04u", "ps=11.74u"],
+        "X2": ["a", "onb", "b", "vdd", "sg13_lv_pmos", "w=0.3u", "l=0.13u", "ng=1",
+               "ad=0.102p", "as=0.102p", "pd=1.28u", "ps=1.28u"],
     }
     assert ".subckt pair a b on onb vdd vss" in netlist.splitlines()
 
     # capacitors and MIM units pass unchanged
     assert "X4 b a cap_cmim l=3u w=3u" in netlist
     assert "C0 a vss 1.5f" in netlist and "C1 b on 0.21427f" in netlist
-    assert "as=" not in netlist and "ad=" not in netlist
+
+
+def test_fingers_without_junctions_leave_them_to_the_kit():
+    text = re.sub(r" (ad|as|pd|ps)=[0-9.]+[pu]", "", (CASES / "merge_three_fingers.spice").read_text())
+    rows = devices(merge(text, "pair", PORTS))
+    assert rows["X0"] == ["a", "on", "b", "vss", "sg13_lv_nmos", "w=6u", "l=0.13u", "ng=3"]
 
 
 def test_unlike_fingers_stay_apart():
     rows = devices(merged("merge_unlike_fingers.spice"))
     assert sorted(rows) == ["X0", "X1", "X2", "X3", "X4", "X5"]
-    assert all(row[-1] == "ng=1" for row in rows.values())
+    assert all(row[7] == "ng=1" for row in rows.values())
     assert rows["X1"][5:7] == ["w=2u", "l=0.15u"]
     assert rows["X2"][5:7] == ["w=1u", "l=0.13u"]
 
@@ -61,6 +70,8 @@ def test_a_garbled_width_fails():
     ("C9 a vss", "two nets and a value"),
     ("R9 a b 10", "not one Magic writes"),
     (".include other.lib", "not expected"),
+    ("X9 a on b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p", "but not all of"),
+    ("X9 b on a vss sg13_lv_nmos w=2u l=0.13u", "differ in giving junctions"),
     ("X9 a on b vss sg13_lv_nmos w=2u l=0.13u m=2", "has m"),
 ])
 def test_lines_that_cannot_be_kept_fail(line, message):

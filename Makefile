@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 # CI's configurations; signoff/crossings.toml runs with `make crossings`
 CONFIGS := signoff/cobwave.toml signoff/weight_array.toml
 
-.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run logic flow model-plots corner-plot records record-decks crossings ota-spread clean
+.PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run tone-plot logic flow model-plots corner-plot records record-decks crossings ota-spread clean
 
 all: rtl netlists build/layout/weight_array.gds
 
@@ -75,14 +75,18 @@ signoff: all
 
 test: deps all pytest signoff
 
-RUN_DIR := build/run/spec/tone/typ
+# The kit and the tools are checked before anything is built. The run goes into
+# build/run.new and replaces build/run only once it is complete.
+run:
+	@PDK_ROOT=$(PDK_ROOT) SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash tools/run.sh check
+	@$(MAKE) --no-print-directory deps all
+	@PYTHON=$(PYTHON) bash tools/run.sh modules
+	@PDK_ROOT=$(PDK_ROOT) SIGNOFF=$(SIGNOFF) PYTHON=$(PYTHON) bash tools/run.sh
 
-run: deps all
-	@echo "make run: one generator run at typ, 10 MHz, on the extracted weight array;"
-	@echo "about 10 minutes on a free core, longer with the other cores busy"
-	$(SIGNOFF) sim $(RECORDS) tone --corner typ --out build/run
-	$(PYTHON) tools/plot_tone.py $(RUN_DIR)/samples.txt doc/tone_typ.png \
-	  "generator bench (make run), typ, 10 MHz, extracted weight array"
+# the datasheet's tone plot from the last complete `make run`
+tone-plot:
+	@test -s build/run/tone_typ.png || { echo "no complete run in build/run: run make run first"; exit 1; }
+	cp build/run/tone_typ.png doc/tone_typ.png
 
 # testbench and reset test of the sequencer inside the model (signoff bench logic)
 logic:

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Progress and result lines of `make run`, from its run folder and configuration."""
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+PARAMETER = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def deck_parameters(deck):
+    values = {}
+    for line in PARAMETER.findall(Path(deck).read_text()):
+        for name, text in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line):
+            values[name.lower()] = float(text)
+    return values
+
+
+def progress(folder, elapsed):
+    """Clocks simulated so far, from the last 'Reference value' of ngspice's log."""
+    folder = Path(folder)
+    deck = deck_parameters(folder / "run.sp")
+    fclk = deck.get("fclk")
+    try:
+        clocks = deck["nrun"] + 2.5 + deck["nsample"]
+    except KeyError:
+        clocks = None
+
+    # the log is written with carriage returns between progress reports
+    # and the operating-point transient (optran) comes before the one that counts
+    log = (folder / "run.log").read_text(errors="replace")
+    start = max(log.rfind("Transient op finished"), log.rfind("Initial Transient Solution"))
+    operating_point = "Transient op started" in log and start < 0
+    times = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", log[max(start, 0):])
+    if operating_point or not times or not fclk:
+        print(f"make run: {elapsed}, parsing the netlist and finding the operating point")
+        return
+    done = float(times[-1]) * fclk
+    if clocks:
+        print(f"make run: {elapsed}, {done:.1f} of {clocks:.1f} clocks ({100 * done / clocks:.0f} %)")
+    else:
+        print(f"make run: {elapsed}, {done:.1f} clocks")
+
+
+def figures(post_log):
+    values = {}
+    for line in Path(post_log).read_text().splitlines():
+        name, equals, text = line.partition(" = ")
+        if equals:
+            values[name.strip()] = float(text)
+    return values
+
+
+def load(config):
+    data = tomllib.loads(Path(config).read_text())
+    include = data.get("include")
+    if include:
+        data["_included"] = tomllib.loads(Path(include).read_text())
+    return data
+
+
+def drawn_cells(data):
+    """Cells simulated from a layout, each with where its netlist comes from."""
+    library = data.get("library", {})
+    cells = {name: dict(library, name=name) for name in library.get("cells", [])}
+    for cell in data.get("cell", []):
+        cells[cell["name"]] = {**library, **cells.get(cell["name"], {}), **cell}
+    drawn = {}
+    for name, cell in cells.items():
+        if cell.get("layout"):
+            layout = cell["layout"].replace("{cell}", name)
+            extracted = cell.get("extracted", "").replace("{cell}", name)
+            drawn[name] = (f"{extracted}, the project's own extraction of {layout}" if extracted
+                           else f"{layout}, extracted by signoff")
+    return drawn
+
+
+def corner_text(data, corner_name):
+    for corner in data.get("_included", {}).get("corner", []) + data.get("corner", []):
+        if corner.get("name") == corner_name:
+            return f"{corner_name} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C)"
+    return corner_name
+
+
+def summary(folder, config, corner_name):
+    folder = Path(folder)
+    values = figures(folder / "post.log")
+    fclk = deck_parameters(folder / "run.sp")["fclk"]
+    data = load(config)
+    drawn = drawn_cells(data)
+
+    print()
+    print(f"Corner {corner_text(data, corner_name)}, clock {fclk / 1e6:g} MHz, "
+          f"tone {fclk / 18e3:.0f} kHz.")
+    print(f"The circuit's steady-state THD is {values['thd_dbc']:.2f} dBc and its fundamental "
+          f"{values['fund_vpp']:.4f} Vpp, from the fit of the window's periodic part.")
+    print(f"The plain DFT of the same window reads {values['plain_thd_dbc']:.1f} dBc and "
+          f"{values['plain_fund_vpp']:.4f} Vpp. It still holds the start of the run, so it is not "
+          f"the circuit's figure.")
+    if drawn:
+        for name, source in drawn.items():
+            print(f"Drawn: {name}, simulated from {source}.")
+        print("Every other block is simulated from its schematic.")
+    else:
+        print("Every block is simulated from its schematic.")
+    print(f"Samples, deck and logs are in {folder}, the plot in {folder.parents[2]}/tone_typ.png "
+          f"(`make tone-plot` copies it to doc/tone_typ.png).")
+
+
+if __name__ == "__main__":
+    command, *arguments = sys.argv[1:]
+    {"progress": progress, "summary": summary}[command](*arguments)

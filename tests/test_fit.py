@@ -161,3 +161,22 @@ def test_short_windows_are_refused(count, message):
 def test_a_design_pole_that_does_not_decay_is_refused():
     with pytest.raises(MeasurementError, match="not a decaying pair"):
         fit_window(steady(), (1.01, POLE[1]))
+
+
+# A subharmonic spur at f0/2 of -80 dBc is absorbed by the free pole of a strong start
+# mode (radius near 0.963, inside the bounds) and moves THD by up to 0.85 dB. No check on
+# 36 samples was found that refuses it and passes healthy windows with noise at -95 dBc,
+# so the spur is left to a recorded late window, and this case stays as a listed miss.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="f0/2 spur absorbed by the start mode's free pole")
+def test_a_subharmonic_spur_is_refused():
+    index = np.arange(36)
+    spur = PEAK * 10 ** (-80 / 20) * np.sin(2 * np.pi * index / 36 + 0.3)
+    window = steady() + start_mode() + spur
+    try:
+        fit = fit_window(window, POLE)
+    except MeasurementError:
+        return
+    assert fit.pole_fitted and fit.pole_radius == pytest.approx(0.9682, abs=1e-3)
+    assert fit.spectrum.thd_dbc - thd(LEVELS) == pytest.approx(0.85, abs=0.05)
+    raise AssertionError(f"spur not refused: THD moved by {fit.spectrum.thd_dbc - thd(LEVELS):.2f} dB")

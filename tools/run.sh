@@ -51,16 +51,23 @@ check_modules() {
     fi
 }
 
-# progress from ngspice's "Reference value" lines in the run's own log
+# CPU seconds of the run's own ngspice, 0 while it has not started
+ngspice_cpu() {
+    local pid
+    pid=$(pgrep -f "ngspice -b $PWD/$NEW/spec/$BENCH/$CORNER/run.sp" | head -n 1)
+    [ -n "$pid" ] && [ -r "/proc/$pid/stat" ] || { echo 0; return; }
+    awk -v tick="$(getconf CLK_TCK)" '{ print int(($14 + $15) / tick) }' "/proc/$pid/stat"
+}
+
 progress() {
     local folder=$NEW/spec/$BENCH/$CORNER
-    local elapsed=$1
+    local elapsed=$1 cpu=$2
     local minutes="$((elapsed / 60)) min"
     if [ ! -f "$folder/run.log" ] || [ ! -f "$folder/run.sp" ]; then
         say "$minutes, preparing the run (no ngspice log yet in $folder)"
         return
     fi
-    "$PYTHON" tools/run_summary.py progress "$folder" "$minutes"
+    "$PYTHON" tools/run_summary.py progress "$folder" "$minutes" "$cpu" "$FINAL/cpu_seconds.txt"
 }
 
 simulate() {
@@ -73,11 +80,13 @@ simulate() {
     local job=$!
     trap 'kill $job 2> /dev/null; say "stopped; $FINAL is unchanged"; exit 130' INT TERM
 
-    local start=$SECONDS last=$SECONDS
+    local start=$SECONDS last=$SECONDS cpu=0 now
     while kill -0 $job 2> /dev/null; do
         sleep 5
+        now=$(ngspice_cpu)
+        [ "$now" -gt "$cpu" ] && cpu=$now
         if [ $((SECONDS - last)) -ge 60 ]; then
-            progress $((SECONDS - start))
+            progress $((SECONDS - start)) "$cpu"
             last=$SECONDS
         fi
     done
@@ -97,6 +106,7 @@ simulate() {
 
     # replace the last complete run only now
     mv "$LOG" "$NEW/signoff.log"
+    echo "$cpu" > "$NEW/cpu_seconds.txt"
     rm -rf build/run.old
     [ -d "$FINAL" ] && mv "$FINAL" build/run.old
     mv "$NEW" "$FINAL"

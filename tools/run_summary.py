@@ -16,30 +16,33 @@ def deck_parameters(deck):
     return values
 
 
-def progress(folder, elapsed):
-    """Clocks simulated so far, from the last 'Reference value' of ngspice's log."""
+def progress(folder, elapsed, cpu="0", last_run=""):
+    """Clocks simulated so far, or ngspice's CPU time against the last complete run."""
     folder = Path(folder)
     deck = deck_parameters(folder / "run.sp")
     fclk = deck.get("fclk")
-    try:
-        clocks = deck["nrun"] + 2.5 + deck["nsample"]
-    except KeyError:
-        clocks = None
+    clocks = deck["nrun"] + 2.5 + deck["nsample"] if {"nrun", "nsample"} <= deck.keys() else None
 
     # the log is written with carriage returns between progress reports
-    # and the operating-point transient (optran) comes before the one that counts
     log = (folder / "run.log").read_text(errors="replace")
-    start = max(log.rfind("Transient op finished"), log.rfind("Initial Transient Solution"))
-    operating_point = "Transient op started" in log and start < 0
+    start = log.rfind("Initial Transient Solution")
+    phase = "parsing the netlist and finding the operating point" if start < 0 else "in the transient"
     times = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", log[max(start, 0):])
-    if operating_point or not times or not fclk:
-        print(f"make run: {elapsed}, parsing the netlist and finding the operating point")
-        return
-    done = float(times[-1]) * fclk
-    if clocks:
+    if start >= 0 and times and fclk and clocks:
+        done = float(times[-1]) * fclk
         print(f"make run: {elapsed}, {done:.1f} of {clocks:.1f} clocks ({100 * done / clocks:.0f} %)")
+        return
+
+    # Under signoff ngspice prints no 'Reference value' lines, so the share of CPU time
+    # against the last complete run stands in for the clock count.
+    cpu = int(cpu)
+    reference = Path(last_run) if last_run else None
+    if reference and reference.is_file() and int(reference.read_text().split()[0]) > 0:
+        total = int(reference.read_text().split()[0])
+        share = f", about {min(99, round(100 * cpu / total))} % of the {total} s of the last complete run"
     else:
-        print(f"make run: {elapsed}, {done:.1f} clocks")
+        share = ", of about 750 s on a free core"
+    print(f"make run: {elapsed}, {phase}, ngspice at {cpu} s of CPU{share}")
 
 
 def figures(post_log):

@@ -102,7 +102,8 @@ simulate() {
     fi
 
     "$PYTHON" tools/plot_tone.py "$folder/samples.txt" "$NEW/tone_typ.png" \
-        "generator bench (make run), $CORNER, 10 MHz" || { say "the plot failed; $FINAL is unchanged"; return 1; }
+        "generator bench (make run), $CORNER, 10 MHz, $("$PYTHON" tools/run_summary.py view "$CONFIG")" \
+        || { say "the plot failed; $FINAL is unchanged"; return 1; }
 
     # replace the last complete run only now
     mv "$LOG" "$NEW/signoff.log"

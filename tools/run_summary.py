@@ -110,6 +110,11 @@ def summary(folder, config, corner_name):
           f"(`make tone-plot` copies it to doc/tone_typ.png).")
 
 
+def view(config):
+    drawn = drawn_cells(load(config))
+    print(f"extracted {', '.join(drawn)}, the rest schematic" if drawn else "schematic")
+
+
 if __name__ == "__main__":
     command, *arguments = sys.argv[1:]
-    {"progress": progress, "summary": summary}[command](*arguments)
+    {"progress": progress, "summary": summary, "view": view}[command](*arguments)

@@ -115,7 +115,7 @@ RECORDS := benches/records/records.toml
 RECORD_DECKS := build/records/window300.sp build/records/offset10mv.sp \
   build/records/tight.sp build/records/settle10.sp build/records/settle100.sp \
   build/records/generator_m.sp build/records/weight_array_balanced.sp \
-  build/records/weight_ratio_crossed.sp
+  build/records/weight_ratio_crossed.sp build/records/late72.sp
 
 build/records/window300.sp: benches/records/start230.sp
 	mkdir -p $(@D)
@@ -132,6 +132,12 @@ build/records/settle%.sp: benches/generator.sp
 	mkdir -p $(@D)
 	sed 's/^.param nrun=[0-9]* /.param nrun=$* /' $< > $@
 	grep -q '^.param nrun=$* ' $@
+
+# a late window of four periods, read by a plain DFT with the bins between the harmonics
+build/records/late72.sp: benches/generator.sp
+	mkdir -p $(@D)
+	sed 's/^.param nrun=[0-9]* nsample=36$$/.param nrun=200 nsample=72/' $< > $@
+	grep -q '^.param nrun=200 nsample=72$$' $@
 
 # the biquad with each capacitor as one cap_cmim with m=, whose units share one mismatch draw
 build/records/biquad_m.sp: spice/biquad.sp tools/biquad_caps.py
@@ -180,6 +186,8 @@ records: all record-decks
 	@echo "start230 at typ is refused by the fit's pole bounds (datasheet, Start); it is run and the refusal does not stop the records"
 	-$(SIGNOFF) sim $(RECORDS) start230 --corner typ --out build/records/start230_typ
 	$(SIGNOFF) sim $(RECORDS) window300 --corner typ --out build/records/window300
+	$(SIGNOFF) sim $(RECORDS) late72 --corner typ --out build/records/late72
+	$(SIGNOFF) sim $(RECORDS) powerup --corner slow,hot_low --out build/records/powerup
 	$(SIGNOFF) sim $(RECORDS) generator_m --corner typ --samples 2 --out build/records/generator_m
 	$(SIGNOFF) sim benches/records/balanced.toml balanced --corner typ,fast --out build/records/balanced
 	$(SIGNOFF) sim signoff/cobwave.toml generator --corner typ,slow,fast,hot_low --samples 0 --at fclk=10e6 --schematic --out build/records/generator_schematic

@@ -8,7 +8,7 @@ from tools.biquad_design import design_pole, netlist_caps
 from .fit import fit_window
 from .run_folder import input_path, report
 from .samples import read_samples
-from .spectrum import HARMONICS, MeasurementError, analyse
+from .spectrum import HARMONICS, MeasurementError, analyse, spur_dbc
 
 
 def read_window(path, count):
@@ -20,8 +20,11 @@ def read_window(path, count):
 
 def plain_figures(path, count, period):
     """The plain DFT alone, for a window long after any start."""
-    spectrum = analyse(read_window(path, count), period)
+    samples = read_window(path, count)
+    spectrum = analyse(samples, period)
     lines = [f"plain_thd_dbc = {spectrum.thd_dbc:.3f}", f"plain_fund_vpp = {spectrum.fund_vpp:.6f}"]
+    if count >= 2 * period:
+        lines.append(f"plain_spur_dbc = {spur_dbc(samples, period):.3f}")
     lines += [f"plain_h{h}_dbc = {spectrum.harmonic_dbc[h]:.3f}" for h in HARMONICS]
     return lines
 

@@ -66,6 +66,21 @@ def analyse(samples, period=18):
                         periods)
 
 
+def spur_dbc(samples, period=18):
+    """Largest bin between the tone's harmonics (a subharmonic or other spur), in dBc.
+
+    Only a window of two periods or more has such bins. DC and the harmonics'
+    own bins are left out.
+    """
+    values = np.asarray(samples, dtype=float)
+    periods = analyse(values, period).periods
+    if periods < 2:
+        raise MeasurementError("one period has no bins between the harmonics")
+    spectrum = np.abs(np.fft.rfft(values))
+    between = [k for k in range(1, spectrum.size) if k % periods]
+    return float(20.0 * np.log10(spectrum[between].max() / spectrum[periods]))
+
+
 def from_phasors(phasors, periods):
     """Spectrum from the peak phasors of sine terms, harmonic 1 to 8 (angle: the sine's phase)."""
     fundamental = phasors[1]

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.spectrum import MeasurementError, analyse
+from measure.spectrum import MeasurementError, analyse, spur_dbc
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -123,7 +123,7 @@ def test_command_plain_prints_the_dft_alone():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == \
-        ["plain_thd_dbc", "plain_fund_vpp"] + [f"plain_h{h}_dbc" for h in range(2, 9)]
+        ["plain_thd_dbc", "plain_fund_vpp", "plain_spur_dbc"] + [f"plain_h{h}_dbc" for h in range(2, 9)]
     assert float(dict(line.split(" = ") for line in lines)["plain_h3_dbc"]) == pytest.approx(-52.0, abs=0.1)
 
 
@@ -149,3 +149,23 @@ def test_command_fails_without_figures(tmp_path, name, message):
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+# spurs between the harmonics, in a late window of four periods
+
+def subharmonic(level_dbc, count=72, peak=0.25):
+    return peak * 10 ** (level_dbc / 20) * np.sin(np.pi * np.arange(count) / 18 + 0.3)
+
+
+def test_subharmonic_spur_read_back():
+    assert spur_dbc(tone(count=72) + subharmonic(-80.0)) == pytest.approx(-80.0, abs=0.1)
+    assert spur_dbc(tone(count=72) + subharmonic(-74.0)) == pytest.approx(-74.0, abs=0.1)
+
+
+def test_harmonics_are_not_spurs():
+    assert spur_dbc(tone(count=72, h3_dbc=-40.0)) < -200
+
+
+def test_one_period_has_no_spur_bins():
+    with pytest.raises(MeasurementError):
+        spur_dbc(tone(count=18))

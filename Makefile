@@ -6,7 +6,7 @@ CONFIGS := signoff/cobwave.toml signoff/weight_array.toml
 
 .PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run logic flow model-plots corner-plot records record-decks crossings ota-spread clean
 
-all: rtl netlists build/layout/weight_array.gds
+all: rtl netlists build/layout/weight_array.gds build/layout/biquad_core.gds
 
 deps:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
@@ -22,14 +22,14 @@ netlists:
 	mkdir -p build/netlists
 	$(PYTHON) tools/weight_array.py build/netlists/weight_array.sp
 	cmp build/netlists/weight_array.sp spice/weight_array.sp
-	$(PYTHON) tools/biquad_caps.py build/netlists/biquad_caps.sp
-	cmp build/netlists/biquad_caps.sp spice/biquad_caps.sp
+	$(PYTHON) tools/biquad_core.py build/netlists/biquad_core.sp
+	cmp build/netlists/biquad_core.sp spice/biquad_core.sp
 
 # weight array layout from the kit's generators
 PDK_ROOT ?= /opt/pdk
 KIT_MAGIC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 
-layout: build/layout/weight_array.gds doc/weight_array_layout.png
+layout: build/layout/weight_array.gds doc/weight_array_layout.png build/layout/biquad_core.gds doc/biquad_core_layout.png
 
 build/layout/weight_array.gds: layout/weight_array.tcl
 	mkdir -p $(@D)
@@ -39,6 +39,17 @@ build/layout/weight_array.gds: layout/weight_array.tcl
 	@test -s $@ || { cat $(@D)/magic.log; echo "no GDS written"; exit 1; }
 
 doc/weight_array_layout.png: build/layout/weight_array.gds tools/layout_png.py
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ -rd width=1600
+
+# biquad core layout, its unit counts and size read from the capacitor table
+build/layout/biquad_core.gds: layout/biquad_core.tcl spice/capacitor_units.txt
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/biquad_core.tcl > biquad_core.log 2>&1 || { cat biquad_core.log; exit 1; }
+	@test -s $@ || { cat $(@D)/biquad_core.log; echo "no GDS written"; exit 1; }
+
+doc/biquad_core_layout.png: build/layout/biquad_core.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ -rd width=1600
 
 # weight ratios over 30 fixed mismatch seeds at typ (not in CI)
@@ -120,9 +131,9 @@ build/records/settle%.sp: benches/generator.sp
 	grep -q '^.param nrun=$* ' $@
 
 # the biquad with each capacitor as one cap_cmim with m=, whose units share one mismatch draw
-build/records/biquad_m.sp: spice/biquad.sp tools/biquad_caps.py
+build/records/biquad_m.sp: spice/biquad.sp tools/biquad_core.py
 	mkdir -p $(@D)
-	$(PYTHON) tools/biquad_caps.py --m-form $< $@
+	$(PYTHON) tools/biquad_core.py --m-form $< $@
 	test $$(grep -c 'cap_cmim w=3u l=3u m=' $@) -eq 10
 
 build/records/generator_m.sp: benches/generator.sp build/records/biquad_m.sp

@@ -57,8 +57,8 @@ def main(argv=None):
                         help="sample file (default: $SIGNOFF_DIR/samples.txt)")
     parser.add_argument("--count", type=int, default=36, help="samples expected (default 36)")
     parser.add_argument("--period", type=int, default=18, help="samples a tone period (default 18)")
-    parser.add_argument("--netlist", default="spice/biquad.sp",
-                        help="biquad netlist that sets the design pole (default spice/biquad.sp)")
+    parser.add_argument("--netlist", default="spice/biquad_core.sp",
+                        help="biquad core netlist that sets the design pole (default spice/biquad_core.sp)")
     parser.add_argument("--plain", action="store_true",
                         help="print only the plain DFT's figures, named plain_*, with no fit")
     options = parser.parse_args(argv)

@@ -98,44 +98,54 @@ def amplitude(samples):
 
 
 CAPACITORS = (("A", "xa1p"), ("B", "xb2p"), ("C", "xc2p"), ("D", "xd1p"), ("F", "xf2p"))
+LEAF = "biquad_core"
+UNIT = r"cap_cmim w=3u l=3u"
 
 
 def _unit_count(instance, text, path):
-    """Units of one capacitor instance: m= on a cap_cmim, or the cap_cmim units of its subcircuit."""
-    match = re.search(rf"^{instance} \S+ \S+ (\S+)(.*)$", text, re.MULTILINE)
-    if not match:
-        raise ValueError(f"{path}: no capacitor {instance}")
-    model, rest = match.groups()
-    if model == "cap_cmim":
-        count = re.search(r"\bm=(\d+)", rest)
-        if not count:
-            raise ValueError(f"{path}: no m= on {instance}")
-        return int(count.group(1))
-    body = re.search(rf"^\.subckt {re.escape(model)} \S+ \S+\s*$(.*?)^\.ends", text,
-                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not body:
-        raise ValueError(f"{path}: {instance} is a {model}, whose subcircuit is not found")
-    units = re.findall(r"^x\S+ plus minus cap_cmim w=3u l=3u\s*$", body.group(1),
-                       re.MULTILINE | re.IGNORECASE)
-    if not units:
-        raise ValueError(f"{path}: {model} holds no unit capacitor")
-    return len(units)
+    """Units a side of one capacitor: its repeated unit instances, or one cap_cmim with m=.
+
+    The N side must hold as many units as the P side.
+    """
+    counts = []
+    for side in (instance, instance[:-1] + "n"):
+        units = re.findall(rf"^{side}_\d+ \S+ \S+ {UNIT}\s*$", text, re.MULTILINE | re.IGNORECASE)
+        single = re.findall(rf"^{side} \S+ \S+ {UNIT}(.*)$", text, re.MULTILINE | re.IGNORECASE)
+        if units and single:
+            raise ValueError(f"{path}: {side} is drawn both as units and as one instance")
+        if single:
+            count = re.search(r"\bm=(\d+)", single[0])
+            if not count:
+                raise ValueError(f"{path}: no m= on {side}")
+            counts.append(int(count.group(1)))
+        elif units:
+            counts.append(len(units))
+        else:
+            raise ValueError(f"{path}: no capacitor {side}")
+    if counts[0] != counts[1]:
+        raise ValueError(f"{path}: {instance} has {counts[0]} units on the P side and {counts[1]} on the N side")
+    return counts[0]
 
 
-def netlist_caps(path="spice/biquad.sp"):
-    """Units a side of A, B, C, D and F in the biquad netlist.
+def netlist_caps(path="spice/biquad_core.sp"):
+    """Units a side of A, B, C, D and F in the biquad core's netlist.
 
-    Either form is read: one cap_cmim with m=N, or an instance of a subcircuit
-    of N unit instances. Subcircuits are looked up in the file and in the files
-    it includes from spice/.
+    Either form is read: N unit instances a side (xa1p_0 ...), or one cap_cmim with
+    m=N a side. A biquad parent that instantiates the leaf biquad_core is read
+    through spice/biquad_core.sp beside it.
     """
     path = Path(path)
-    text = path.read_text()
-    for include in re.findall(r"^\.include \$ROOT/spice/(\S+)$", text, re.MULTILINE):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    defined = re.search(rf"^\.subckt {LEAF}\b", text, re.MULTILINE | re.IGNORECASE)
+    used = re.search(rf"^x\S*(\s+\S+)+\s+{LEAF}\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if used and not defined:
         try:
-            text += "\n" + (path.parent / include).read_text()
+            text += "\n" + (path.parent / f"{LEAF}.sp").read_text()
         except OSError as error:
-            raise ValueError(f"{path}: cannot read {include}: {error.strerror}") from None
+            raise ValueError(f"{path}: cannot read {LEAF}.sp: {error.strerror}") from None
     return {key: _unit_count(name, text, path) for key, name in CAPACITORS}
 
 
@@ -146,7 +156,7 @@ def design_pole(caps):
     return float(abs(pole)), float(np.angle(pole))
 
 
-def main(path="spice/biquad.sp"):
+def main(path="spice/biquad_core.sp"):
     caps = netlist_caps(path)
     f_over_b, ac_over_db = targets()
     radius, angle = pole_targets()

@@ -95,8 +95,10 @@ array set nets {
 }
 
 # Columns of a group's west half: {capacitor side units}, the minor capacitors spread evenly
-# among the major one and the sides alternating for each capacitor.
-proc half_group {major minors} {
+# among the major one and the sides alternating for each capacitor. A fenced capacitor gets
+# a dummy column on either side: F is only six units, and the top plates of the B columns
+# beside it added 0.7 percent to it, which moved Q by as much.
+proc half_group {major minors {fenced {}}} {
     global table height
     set spec {}
     foreach name [concat $major $minors] {
@@ -127,14 +129,18 @@ proc half_group {major minors} {
         set side [expr {$k % 2 ? "n" : "p"}]
         # the first column of each capacitor, outermost, is the partial one
         set units [expr {($k == 0 && $rests($name) > 0) ? $rests($name) : $height}]
-        lappend columns [list $name $side $units]
+        if {$name in $fenced} {
+            lappend columns dummy [list $name $side $units] dummy
+        } else {
+            lappend columns [list $name $side $units]
+        }
         incr seen($name)
     }
     return $columns
 }
 
 # west half from the west edge to the centre, which is a dummy column
-set west [concat {dummy} [half_group d {a}] {dummy} [half_group b {c f}]]
+set west [concat {dummy} [half_group d {a}] {dummy} [half_group b {c f} {f}]]
 set columns [expr {2 * [llength $west] + 1}]
 set centre [expr {[llength $west]}]
 array set column {}

@@ -243,12 +243,15 @@ proc partner {net} {
     return $net
 }
 
-# Tracks on Metal3, one net a track, P and N of a net side by side; controls outermost.
+# Tracks on Metal3, one net a track, controls outermost. The P tracks are nested about a
+# quiet middle track in the reverse order of the N tracks, so every P track has the mirror
+# image of the N track's neighbours. With v1p beside outp and v1n beside nothing of the
+# kind, v1p took 16 fF from outp and v1n 1.3 fF from outn.
 set track_pitch 1.2
 set south_bus -4.0
 set north_bus [expr {$top + 6.8}]
-set south_nets {ap_in an_in cn_in cp_in fp_in fn_in v1n v1p outp outn vcm p1d p1db p2d p2db rst rstb}
-set north_nets {ap_vg an_vg cn_vg cp_vg fp_vg fn_vg vgp vcmi vgn vg2p vg2n p1 p1b p2 p2b rst rstb}
+set south_nets {ap_in cp_in fp_in v1p outp vcm outn v1n fn_in cn_in an_in p1d p1db p2d p2db rst rstb}
+set north_nets {ap_vg cp_vg fp_vg vgp vg2p vcmi vg2n vgn fn_vg cn_vg an_vg p1 p1b p2 p2b rst rstb}
 array set track {}
 set t 0
 foreach net $south_nets {

@@ -100,7 +100,6 @@ array set nets {
 # beside it added 0.7 percent to it, which moved Q by as much.
 proc half_group {major minors {fenced {}}} {
     global table height
-    set spec {}
     foreach name [concat $major $minors] {
         set units $table($name)
         set full [expr {$units / $height}]
@@ -112,7 +111,6 @@ proc half_group {major minors {fenced {}}} {
     set total 0
     foreach name [array names count] { incr total $count($name) }
     set slots [lrepeat $total $major]
-    set position 0
     foreach name $minors {
         set n $count($name)
         for {set k 0} {$k < $n} {incr k} {
@@ -385,9 +383,6 @@ set row(south) [lmap v {-6.2 -9.1 -9.9  -1.7 -4.6 -5.4  -10.15  {-11.1 -10.3} {-
 set row(north) [lmap v {5.0 3.0 2.2  8.3 7.0 6.2  7.25  {0.6 1.4} {9.0 9.8} {5.5 10.3}} {
     lmap y $v {expr {$north_edge + $y}}
 }]
-
-set extent(south) {}
-set extent(north) {}
 
 # Centre of the south row: the output resets, which join P to N
 set span_centre 0.0

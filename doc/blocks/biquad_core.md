@@ -44,7 +44,7 @@ The switches are slices as in the weight array: Metal2 risers for the two termin
 
 ## Checks
 
-`signoff run signoff/biquad_core.toml -j 2` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the three rows at the four locked corners and the planted fault. The configuration lists weight_array too, with its own layout, because the A row needs the extracted weights' unit, so the run checks the array's DRC and LVS again. The run on commit 28503d5 passed every check in about 2 minutes: zero DRC errors, LVS matched (1,136 devices and 22 ports for the core), the extraction holds 4,308 fF of wiring capacitance, and the fault was caught. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, and 1,441 cap_cmim of which 365 are shorted dummies. The generator with the drawn core has not been run.
+`signoff run signoff/biquad_core.toml -j 2` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the three rows at the four locked corners and the planted fault. The configuration lists weight_array too, with its own layout, because the A row needs the extracted weights' unit, so the run checks the array's DRC and LVS again. The run on commit eaa8ec1 passed every check in about 2 minutes: zero DRC errors, LVS matched (1,136 devices and 22 ports for the core), the extraction holds 4,308 fF of wiring capacitance, and the fault was caught. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, and 1,441 cap_cmim of which 365 are shorted dummies. The generator with the drawn core has not been run.
 
 The planted fault (tests/faults/biquad_core_f_unit.patch) takes one unit of F out of the unit table and out of the netlist written from it. The layout follows the table, so LVS still matches, and the q_error row reads 19.2 to 19.3 percent at every corner.
 
@@ -77,7 +77,7 @@ Extracted layout, no mismatch, from the run above. The units are the capacitor's
 | Q error, % | −0.295 | −0.261 | −0.327 | −0.273 |
 | A against the weights, P / N, % | 0.003 / 0.103 | 0.001 / 0.096 | 0.004 / 0.115 | −0.006 / 0.104 |
 
-D and B read about 0.24 percent below the weights' unit because the P and N columns alternate, and the top plate of one side couples into the bottom plate of the other side's column beside it, which subtracts in the differential path. F and C read slightly above it. The two errors of the pole mostly cancel in the amplitude (−0.04 percent on the charge equations). The charge of every transfer path is the same on P and N to the six digits that the bench prints. A differs between the sides only through the weight array, whose N unit is 0.1 percent below its P unit.
+D and B read about 0.24 percent below the weights' unit because the P and N columns alternate, and the top plate of one side couples into the bottom plate of the other side's column beside it, which subtracts in the differential path. F and C read slightly above it. The two errors of the pole mostly cancel in the amplitude (−0.04 percent on the charge equations). A trial at fast with the columns of every capacitor in same-side pairs (P, P, N, N) brought f0 and Q to −0.06 and −0.15 percent but raised A to 0.24 percent against the weights, and pairs for D and B alone left Q at +0.51 percent, so the alternating order stays. The charge of every transfer path is the same on P and N to the six digits that the bench prints. A differs between the sides only through the weight array, whose N unit is 0.1 percent below its P unit.
 
 The total capacitance of each internal net is not yet the same on both sides, because the shared horizontal tracks see different neighbours and different numbers of crossing stubs. From the extracted netlist at typ (Magic's wiring capacitance only):
 

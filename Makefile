@@ -6,7 +6,7 @@ CONFIGS := signoff/cobwave.toml signoff/weight_array.toml
 
 .PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run tone-plot logic flow model-plots corner-plot records record-decks crossings ota-spread clean
 
-all: rtl netlists build/layout/weight_array.gds build/layout/biquad_core.gds
+all: rtl netlists build/extracted_merged/weight_array.spice build/extracted_merged/biquad_core.spice
 
 deps:
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib

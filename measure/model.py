@@ -20,6 +20,7 @@ from tools.biquad_design import STEPS, design_pole, netlist_caps, preset
 from .fit import fit_window
 from .generator import read_window, spectrum_lines
 from .spectrum import MeasurementError
+from .biquad_core import CoreError, capacitors, read_caps
 from .weight_ratio import SETS, UNITS, RatioError, read_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -265,6 +266,7 @@ def model_bench(run, fclk, vref, tight=False, clock_5mhz=5e6):
                       ["unit_ff"])["unit_ff"]
     ota = ota_transfer(run.deck("model/ota_dc.sp", "ota_dc", output="ota_dc.txt"))
     charge = read_pairs(run.deck("weight_ratio.sp", "weight_ratio", output="pairs.txt"))
+    core = capacitors(read_caps(run.deck("biquad_core_caps.sp", "biquad_core_caps", output="caps.txt")))
     settle = {}
     for stage in (1, 2):
         for scale in STEP_SCALES:
@@ -288,7 +290,8 @@ def model_bench(run, fclk, vref, tight=False, clock_5mhz=5e6):
                 raise BenchError(f"phases at {clock / 1e6:g} MHz: {name} = {value}")
 
     # model parameters
-    params = {f"cap_{name.lower()}": units * unit for name, units in caps.items()}
+    # the biquad's capacitors as extracted, the mean of the two sides
+    params = {f"cap_{name.lower()}": (core[name, "p"] + core[name, "n"]) / 2 for name in caps}
     params.update(ota)
     for stage in (1, 2):
         for size, scale in zip(("small", "large"), STEP_SCALES):
@@ -381,7 +384,7 @@ def main(argv=None):
         return 2
     try:
         lines = model_bench(Run(folder, header, netlist), fclk, vref, options.tight)
-    except (BenchError, RatioError, MeasurementError, OSError, ValueError) as error:
+    except (BenchError, RatioError, CoreError, MeasurementError, OSError, ValueError) as error:
         print(f"measure.model: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

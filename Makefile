@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 # CI's configurations; signoff/crossings.toml runs with `make crossings`
-CONFIGS := signoff/cobwave.toml signoff/weight_array.toml
+CONFIGS := signoff/cobwave.toml signoff/weight_array.toml signoff/biquad_core.toml
 
 .PHONY: all deps rtl netlists layout ratio-spread test pytest signoff run tone-plot logic flow model-plots corner-plot records record-decks crossings ota-spread clean
 

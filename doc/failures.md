@@ -123,3 +123,23 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Every long bottom-plate track was on the P side.** The first order of the switch rows put each pair's switches on the side of its N block, so the P tracks came to 1,796 µm in all against 752 µm for N (from block centres to the centres of the switch groups), and the P virtual ground carried 48 fF more wiring in p2. Fix: the pairs are ordered so that both sides have 1,274 µm of track, counted the same way. 34 fF of imbalance is left, 13 fF of it from the riser order in the bot switches.
 
 **Each pair's P and N bottom-plate tracks differ in length.** The switch rows were ordered so that the P and N tracks have the same total length over all pairs, but within a pair they differ by 14 to 160 µm, and b4's N track runs beside the vgp track. Together with the gate lines' small P/N imbalance, this gives the second harmonic of the drawn array (−90.7 dBc at typ, −87.4 dBc at fast), because the bottom plates carry their parasitics times the virtual grounds' offset from VCMI and a negative step crosses them. Not fixed yet: records balanced shows H2 at −123.3 dBc with the two sides made equal, and balancing each pair's tracks comes after the specification stands (datasheet, What the circuit adds).
+
+## Biquad core layout
+
+**Tap contacts failed DRC.** The kit's deck flagged Cnt.c and Cnt.g2 at the ends of the tap stripes, because Magic placed contact cuts flush with the diffusion edge. Fix: the diffusion is drawn 0.1 µm wider than the contact region.
+
+**F read 0.7 percent high.** The top plates of B beside it coupled into F, which gave a Q error of −0.55 percent at typ. Fix: dummy columns on both sides of F, which brought Q to −0.30 percent.
+
+**Integrator 1's outputs took unequal coupling from the output tracks.** With the first track order v1p took 16 fF from outp while v1n took 1.3 fF from outn. Fix: the P tracks are nested in the reverse order of the N tracks about a quiet middle track.
+
+**Paired column sides traded one error for another.** At fast, drawing every capacitor's columns in same-side pairs (P, P, N, N) gave f0 −0.06 percent and Q −0.15 percent, but A rose to 0.24 percent against the weights' unit, and pairs for D and B alone gave Q +0.51 percent. The alternating order was kept.
+
+## Extraction
+
+**Merged fingers lost their junctions.** The first merged netlist dropped Magic's as, ad, ps and pd and let the kit compute them from w and ng, which assumes shared diffusion between fingers. The drawn switches are single-finger cells with no shared diffusion, and the ratio row moved by up to 0.026 points. Fix: tools/merge_fingers.py sums Magic's junction values over the fingers.
+
+## Tools
+
+**make run showed no progress under signoff.** ngspice prints its "Reference value" lines only when it sees a terminal, and under signoff its standard input is closed, so the progress reader never found one. Fix: tools/run.sh reports the simulation's CPU time against that of the last complete run.
+
+**The fit cannot tell a subharmonic from a start mode in 36 samples.** Three checks of the nine bins between the harmonics were tried on synthetic windows: the size of an extra sine and cosine pair with the pole fitted again, its significance against the residual's noise, and the THD shift it causes. A −80 dBc spur at f0/2 and healthy windows with a 0.5 to 5 percent start mode overlap in all three. Fix: none in the fit. The spur stays in tests/test_fit.py as an expected failure, and records late72 reads a late window of four periods with a plain DFT, whose bins between the harmonics show such a spur.

@@ -140,6 +140,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Tools
 
-**make run showed no progress under signoff.** ngspice prints its "Reference value" lines only when it sees a terminal, and under signoff its standard input is closed, so the progress reader never found one. Fix: tools/run.sh reports the simulation's CPU time against that of the last complete run.
+**make run showed no progress under signoff.** Under signoff, whose runs have their standard input closed, ngspice printed no "Reference value" progress lines, so the progress reader never found one. Why ngspice leaves them out there was not traced. Fix: tools/run.sh reports the simulation's CPU time against that of the last complete run.
 
 **The fit cannot tell a subharmonic from a start mode in 36 samples.** Three checks of the nine bins between the harmonics were tried on synthetic windows: the size of an extra sine and cosine pair with the pole fitted again, its significance against the residual's noise, and the THD shift it causes. A −80 dBc spur at f0/2 and healthy windows with a 0.5 to 5 percent start mode overlap in all three. Fix: none in the fit. The spur stays in tests/test_fit.py as an expected failure, and records late72 reads a late window of four periods with a plain DFT, whose bins between the harmonics show such a spur.

@@ -18,13 +18,13 @@ xp a vss bp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 vp a bp 1m
 
 * switch families as sized
-xref_p a b1 vdd 0 vdd vss tgate wn=0.3u wp=3.6u
+xref_p a b1 vdd 0 vdd vss tgate wn=8u wp=12u
 v1 a b1 1m
-xref_n a b2 vdd 0 vdd vss tgate wn=3.0u wp=0.3u
+xref_n a b2 vdd 0 vdd vss tgate wn=8u wp=12u
 v2 a b2 1m
 xcm a b3 vdd 0 vdd vss tgate wn=8u wp=12u
 v3 a b3 1m
-xsht a b4 vdd 0 vdd vss tgate wn=0.5u wp=9u
+xsht a b4 vdd 0 vdd vss tgate wn=4u wp=6u
 v4 a b4 1m
 xbot a b5 vdd 0 vdd vss tgate wn=0.9u wp=0.3u
 v5 a b5 1m
@@ -80,10 +80,10 @@ let r14 = -1m / i(v14)
 let r15 = -1m / i(v15)
 wrdata ron_families.dat vnode r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
 let rc = vector(15)
-let rc[0] = vecmax(r1 * (vnode ge 0.705) * (vnode le 0.745)) * 9 * cu / 0.5n
-let rc[1] = vecmax(r2 * (vnode ge 0.455) * (vnode le 0.495)) * 9 * cu / 0.5n
-let rc[2] = vecmax(r3 * (vnode ge 0.55) * (vnode le 0.62)) * 9 * cu / 0.5n
-let rc[3] = vecmax(r4 * (vnode ge 0.59) * (vnode le 0.61)) * 4.5 * cu / 0.5n
+let rc[0] = vecmax(r1 * (vnode ge 0.55) * (vnode le 0.80)) * 9 * cu / 0.5n
+let rc[1] = vecmax(r2 * (vnode ge 0.40) * (vnode le 0.65)) * 9 * cu / 0.5n
+let rc[2] = vecmax(r3 * (vnode ge 0.40) * (vnode le 0.80)) * 9 * cu / 0.5n
+let rc[3] = vecmax(r4 * (vnode ge 0.40) * (vnode le 0.80)) * 4.5 * cu / 0.5n
 let rc[4] = vecmax(r5 * (vnode ge 0.25) * (vnode le 0.35)) * 9 * cu / 0.5n
 let rc[5] = vecmax(r6 * (vnode ge 0.42) * (vnode le 0.75)) * 117 * cu / 0.5n
 let rc[6] = vecmax(r7 * (vnode ge 0.25) * (vnode le 0.35)) * 117 * cu / 0.5n

@@ -1,6 +1,26 @@
 # Magic script: the weight array of spice/weight_array.sp, drawn from the kit's generators
 # Run from the output folder: magic -dnull -noconsole -rcfile <kit magicrc> weight_array.tcl
 
+# unit side and unit counts, from the one table that the netlist generator reads too
+proc read_table {path} {
+    set values [dict create]
+    set file [open $path]
+    foreach line [split [read $file] "\n"] {
+        set line [string trim [lindex [split $line "#"] 0]]
+        if {$line eq ""} continue
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 1]]} {
+            error "$path: cannot read '$line'"
+        }
+        dict set values {*}$line
+    }
+    close $file
+    return $values
+}
+set table [read_table [file join [file dirname [file normalize [info script]]] .. spice capacitor_units.txt]]
+set unit_side [dict get $table unit_um]
+array set units_of {}
+foreach weight {1 2 3 4} { set units_of($weight) [dict get $table w$weight] }
+
 drc off
 units microns
 cellname create weight_array
@@ -43,8 +63,11 @@ proc generate {device args} {
     return $cell
 }
 
-set pitch 4.8
-set unit [generate cap_cmim w 3 l 3 doports 0]
+# Pitch and plate margins follow the unit: 0.6 um of Metal5 around the MIM and 0.6 um between plates.
+set pitch [expr {$unit_side + 1.8}]
+set plate [expr {$unit_side / 2.0 + 0.6}]
+set pad [expr {$unit_side / 2.0 - 0.2}]
+set unit [generate cap_cmim w $unit_side l $unit_side doports 0]
 array set finger {}
 proc finger {type w} {
     global finger
@@ -56,16 +79,12 @@ proc finger {type w} {
 }
 
 # Floorplan
-# Columns 0 and 130 and rows 0 and 4 are the dummy ring. Columns 1-26 and 104-129 are spare
-# dummies for a second cancellation pair. Columns 27-103 hold the weights, three units a
-# column, as one block for each pair and side. Each pair's P and N blocks are mirrored about
-# column 65. A dummy column separates every block from the next, so that every block of a
-# weight sees the same neighbours whatever set it belongs to.
-set columns 131
+# Column 0, the last column and rows 0 and 4 are the dummy ring. Each weight is a block of
+# whole columns, three units a column, the short column outermost, one block for each pair and
+# side. Each pair's P and N blocks are mirrored about the centre column. A dummy column
+# separates every block from the next, so that every block of a weight sees the same
+# neighbours whatever set it belongs to.
 set rows 5
-set centre 65
-set top [expr {($rows - 1) * $pitch}]
-set right [expr {($columns - 1) * $pitch}]
 set pairs {}
 foreach set_name {c a b} {
     foreach weight {1 2 3 4} { lappend pairs $set_name$weight }
@@ -76,15 +95,26 @@ set blocks {
     {4 c p} {4 a n} {4 b p} {3 b n} {3 c p} {3 a n}
     {2 a p} {2 b n} {2 c p} {1 c n} {1 a p} {1 b n}
 }
-array set width {1 1 2 2 3 3 4 3}
+array set width {}
+set half 0
+foreach weight {1 2 3 4} {
+    set width($weight) [expr {($units_of($weight) + 2) / 3}]
+}
+foreach block $blocks {
+    incr half [expr {$width([lindex $block 0]) + 1}]
+}
+set centre [expr {$half + 1}]
+set columns [expr {2 * $centre + 1}]
+set top [expr {($rows - 1) * $pitch}]
+set right [expr {($columns - 1) * $pitch}]
 array set column {}
 set west [expr {$centre - 1}]
 foreach block $blocks {
     lassign $block weight set_name side
     set other [expr {$side eq "p" ? "n" : "p"}]
+    set count $units_of($weight)
     for {set j 0} {$j < $width($weight)} {incr j} {
-        # the 8-unit weight is 3 + 3 + 2, the short column outermost
-        set units [expr {($weight == 3 && $j == 2) ? 2 : 3}]
+        set units [expr {min(3, $count - 3 * $j)}]
         set c [expr {$west - $j}]
         set column($c) [list $set_name$weight $side $units]
         set column([expr {2 * $centre - $c}]) [list $set_name$weight $other $units]
@@ -99,16 +129,16 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 
-# Dummy ring and spare columns: plates joined, both on vss
-rect m5 -2.1 -2.1 [expr {$right + 2.1}] 2.1
-rect m5 -2.1 [expr {$top - 2.1}] [expr {$right + 2.1}] [expr {$top + 2.1}]
-rect m6 -1.3 -1.3 [expr {$right + 1.3}] 1.3
-rect m6 -1.3 [expr {$top - 1.3}] [expr {$right + 1.3}] [expr {$top + 1.3}]
+# Dummy ring and separator columns: plates joined, both on vss
+rect m5 -$plate -$plate [expr {$right + $plate}] $plate
+rect m5 -$plate [expr {$top - $plate}] [expr {$right + $plate}] [expr {$top + $plate}]
+rect m6 -$pad -$pad [expr {$right + $pad}] $pad
+rect m6 -$pad [expr {$top - $pad}] [expr {$right + $pad}] [expr {$top + $pad}]
 for {set c 0} {$c < $columns} {incr c} {
     if {[info exists column($c)]} continue
     set x [expr {$c * $pitch}]
-    rect m5 [expr {$x - 2.1}] -2.1 [expr {$x + 2.1}] [expr {$top + 2.1}]
-    rect m6 [expr {$x - 1.3}] -1.3 [expr {$x + 1.3}] [expr {$top + 1.3}]
+    rect m5 [expr {$x - $plate}] -$plate [expr {$x + $plate}] [expr {$top + $plate}]
+    rect m6 [expr {$x - $pad}] -$pad [expr {$x + $pad}] [expr {$top + $pad}]
 }
 
 # Weights: bottom plates (m5) leave south on metal4, top plates (TopMetal1) north on TopMetal2
@@ -118,12 +148,12 @@ foreach c [array names column] {
     lassign $column($c) pair side units
     set x [expr {$c * $pitch}]
     set upper [expr {$units * $pitch}]
-    rect m5 [expr {$x - 2.1}] [expr {$pitch - 2.1}] [expr {$x + 2.1}] [expr {$upper + 2.1}]
-    rect m6 [expr {$x - 1.3}] [expr {$pitch - 1.3}] [expr {$x + 1.3}] [expr {$upper + 1.3}]
+    rect m5 [expr {$x - $plate}] [expr {$pitch - $plate}] [expr {$x + $plate}] [expr {$upper + $plate}]
+    rect m6 [expr {$x - $pad}] [expr {$pitch - $pad}] [expr {$x + $pad}] [expr {$upper + $pad}]
     if {$units < 3} {
-        # missing unit of the 8-unit weight: a dummy joined to the ring
-        rect m5 [expr {$x - 2.1}] [expr {$top - $pitch - 2.1}] [expr {$x + 2.1}] $top
-        rect m6 [expr {$x - 1.3}] [expr {$top - $pitch - 1.3}] [expr {$x + 1.3}] $top
+        # places left in a short column: dummies joined to the ring
+        rect m5 [expr {$x - $plate}] [expr {($units + 1) * $pitch - $plate}] [expr {$x + $plate}] $top
+        rect m6 [expr {$x - $pad}] [expr {($units + 1) * $pitch - $pad}] [expr {$x + $pad}] $top
     }
     rect via4 [expr {$x - 0.5}] 2.75 [expr {$x + 0.5}] $south_stub
     rect via6 [expr {$x - 0.95}] [expr {$upper - 0.95}] [expr {$x + 0.95}] [expr {$upper + 0.95}]
@@ -223,9 +253,9 @@ set row(north) [lmap v {5.0 3.0 2.2  8.3 7.0 6.2  7.25  {0.6 1.4} {9.0 9.8} {5.5
 }]
 
 set slices(south) {
-    ref {{p vrefp tp {0.3 1} {1.8 2}} {n vrefn tn {1.5 2} {0.3 1}}}
+    ref {{p vrefp tp {2.0 4} {2.0 6}} {n vrefn tn {2.0 4} {2.0 6}}}
     cm {{p vcm tp {2.0 4} {2.0 6}} {n vcm tn {2.0 4} {2.0 6}}}
-    sht {{p tp tn {0.5 1} {1.8 5}}}
+    sht {{p tp tn {2.0 2} {2.0 3}}}
 }
 set slices(north) {
     bot {{p vcmi bp {0.9 1} {0.3 1}} {n vcmi bn {0.9 1} {0.3 1}}}
@@ -238,9 +268,8 @@ proc net_of {name pair} {
     return ${name}_$pair
 }
 
-# Each switch row is centred under the weights. A pair's tracks run from its two blocks to its
-# switches, so their sum is fixed. The order of the pairs gives the P and the N tracks the same
-# length in all, counted from block centres to the centres of the switch groups.
+# Each switch row is centred under the weights. The order of the pairs keeps the P and the N
+# taps of every pair close to the same distance from their blocks.
 set row_order {c3 b1 c1 b4 b3 a4 c4 a2 a1 c2 a3 b2}
 proc row_width {side} {
     global slices finger_pitch
@@ -255,9 +284,17 @@ proc row_width {side} {
     return [expr {12 * ($width + 0.7) - 1.4}]
 }
 
+proc row_start {side} {
+    global centre pitch
+    return [expr {round((2 * $centre * $pitch - [row_width $side]) / 2.0 / 0.05) * 0.05}]
+}
+
+# supplies join west of the array or of the wider switch row
+set edge [expr {min(0.0, [row_start south], [row_start north])}]
+
 foreach side {south north} {
     lassign $row($side) gate_n line_an line_bn gate_p line_ap line_bp riser_end rail_ss rail_dd well
-    set x [expr {round((2 * $centre * $pitch - [row_width $side]) / 2.0 / 0.05) * 0.05}]
+    set x [row_start $side]
     set x_start $x
     foreach pair $row_order {
         foreach {signal group} $slices($side) {
@@ -298,11 +335,30 @@ foreach side {south north} {
     lassign $well y0 y1
     rect nwell [expr {$x_start - 5.0}] $y0 [expr {$x_end + 5.0}] $y1
     lassign $rail_dd y0 y1
-    rect m1 -9.5 $y0 [expr {$x_end + 4.5}] $y1
+    rect m1 [expr {$edge - 9.5}] $y0 [expr {$x_end + 4.5}] $y1
     rect nsc [expr {$x_start - 4.0}] $y0 [expr {$x_end + 4.0}] $y1
     lassign $rail_ss y0 y1
-    rect m1 -12.5 $y0 [expr {$x_end + 4.5}] $y1
+    rect m1 [expr {$edge - 12.5}] $y0 [expr {$x_end + 4.5}] $y1
     rect psc [expr {$x_start - 4.0}] $y0 [expr {$x_end + 4.0}] $y1
+}
+
+# Equal track lengths for P and N
+# Where a pair's P and N tracks differ in length, the shorter one is run on past its last tap
+# towards the centre, so that both carry the same wire.
+foreach pair $pairs {
+    foreach kind {t b} {
+        lassign $span(${kind}p_$pair) p0 p1
+        lassign $span(${kind}n_$pair) n0 n1
+        set extra [expr {($p1 - $p0) - ($n1 - $n0)}]
+        if {$extra == 0} continue
+        set net [expr {$extra > 0 ? "${kind}n_$pair" : "${kind}p_$pair"}]
+        lassign $span($net) x0 x1
+        if {($x0 + $x1) / 2.0 < $centre * $pitch} {
+            set span($net) [list $x0 [expr {$x1 + abs($extra)}]]
+        } else {
+            set span($net) [list [expr {$x0 - abs($extra)}] $x1]
+        }
+    }
 }
 
 # tracks, labelled at their west ends
@@ -317,24 +373,24 @@ foreach net [array names track] {
 # Supplies: both rows joined west of the array, ring tied to vss
 lassign $row(south) - - - - - - - rail_ss_s rail_dd_s
 lassign $row(north) - - - - - - - rail_ss_n rail_dd_n
-rect m2 -9.0 [lindex $rail_dd_s 0] -7.0 [lindex $rail_dd_n 1]
-rect via1 -9.0 [lindex $rail_dd_s 0] -7.0 [lindex $rail_dd_s 1]
-rect via1 -9.0 [lindex $rail_dd_n 0] -7.0 [lindex $rail_dd_n 1]
-rect m2 -12.0 [lindex $rail_ss_s 0] -10.0 [lindex $rail_ss_n 1]
-rect via1 -12.0 [lindex $rail_ss_s 0] -10.0 [lindex $rail_ss_s 1]
-rect via1 -12.0 [lindex $rail_ss_n 0] -10.0 [lindex $rail_ss_n 1]
+rect m2 [expr {$edge - 9.0}] [lindex $rail_dd_s 0] [expr {$edge - 7.0}] [lindex $rail_dd_n 1]
+rect via1 [expr {$edge - 9.0}] [lindex $rail_dd_s 0] [expr {$edge - 7.0}] [lindex $rail_dd_s 1]
+rect via1 [expr {$edge - 9.0}] [lindex $rail_dd_n 0] [expr {$edge - 7.0}] [lindex $rail_dd_n 1]
+rect m2 [expr {$edge - 12.0}] [lindex $rail_ss_s 0] [expr {$edge - 10.0}] [lindex $rail_ss_n 1]
+rect via1 [expr {$edge - 12.0}] [lindex $rail_ss_s 0] [expr {$edge - 10.0}] [lindex $rail_ss_s 1]
+rect via1 [expr {$edge - 12.0}] [lindex $rail_ss_n 0] [expr {$edge - 10.0}] [lindex $rail_ss_n 1]
 
 # ring tie: bottom plates through metal4 to the vss riser, top plates through TopVia1 at the corner
 rect via4 -2.05 6.0 -1.75 8.0
-rect m4 -12.0 6.0 -1.75 8.0
-rect via3 -11.9 6.2 -10.1 6.9
-rect m3 -12.0 6.1 -10.0 7.9
-rect via2 -11.9 7.1 -10.1 7.8
-rect m5 -2.1 $top 2.1 [expr {$top + 4.4}]
-rect m6 -1.3 $top 1.3 [expr {$top + 4.4}]
+rect m4 [expr {$edge - 12.0}] 6.0 -1.75 8.0
+rect via3 [expr {$edge - 11.9}] 6.2 [expr {$edge - 10.1}] 6.9
+rect m3 [expr {$edge - 12.0}] 6.1 [expr {$edge - 10.0}] 7.9
+rect via2 [expr {$edge - 11.9}] 7.1 [expr {$edge - 10.1}] 7.8
+rect m5 -$plate $top $plate [expr {$top + 4.4}]
+rect m6 -$pad $top $pad [expr {$top + 4.4}]
 rect via5 -0.6 [expr {$top + 3.1}] 0.6 [expr {$top + 4.3}]
-tag vdd m1 -6.0 [lindex $rail_dd_s 0] -5.0 [lindex $rail_dd_s 1] 1
-tag vss m1 -6.0 [lindex $rail_ss_s 0] -5.0 [lindex $rail_ss_s 1] 1
+tag vdd m1 [expr {$edge - 6.0}] [lindex $rail_dd_s 0] [expr {$edge - 5.0}] [lindex $rail_dd_s 1] 1
+tag vss m1 [expr {$edge - 6.0}] [lindex $rail_ss_s 0] [expr {$edge - 5.0}] [lindex $rail_ss_s 1] 1
 
 save weight_array
 gds write weight_array.gds

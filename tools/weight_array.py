@@ -15,12 +15,13 @@ SIGNALS = ["bot", "botb", "ref", "refb", "cm", "cmb", "sht", "shtb",
            "str", "strb", "crs", "crsb"]
 
 # switch widths in um (n, p) by family, for Ron*C under 0.5 ns on 9 units at slow
-# and hot_low; every weight gets the same switches so that each step injects alike
+# and hot_low; every weight gets the same switches so that each step injects alike.
+# The reference, cm and sht switches see 0.40 to 0.80 V, so they are sized at mid-rail.
 SWITCH = {
-    "refp": (0.3, 3.6),
-    "refn": (3.0, 0.3),
+    "refp": (8.0, 12.0),
+    "refn": (8.0, 12.0),
     "cm": (8.0, 12.0),
-    "sht": (0.5, 9.0),
+    "sht": (4.0, 6.0),
     "bot": (0.9, 0.3),
     "vg": (0.8, 0.3),
 }

@@ -31,7 +31,7 @@ KIT_MAGIC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 
 layout: build/layout/weight_array.gds doc/weight_array_layout.png
 
-build/layout/weight_array.gds: layout/weight_array.tcl
+build/layout/weight_array.gds: layout/weight_array.tcl spice/capacitor_units.txt
 	mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc \

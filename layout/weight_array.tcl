@@ -165,25 +165,30 @@ foreach c [array names column] {
     rect via4 [expr {$x - 0.3}] [expr {$stack - 0.3}] [expr {$x + 0.3}] [expr {$stack + 0.3}]
 }
 
-# Buses on fixed metal3 tracks, one net a track
-# The P nets of every pair sit together, apart from the N nets, and vcmi parts vgp from vgn, so
-# that few neighbouring tracks are on opposite virtual grounds in p2.
+# Buses on fixed metal3 tracks, listed from the grid outwards
+# The N tracks come in the reverse order of the P tracks, and the still net (vcm, vcmi) runs
+# on every track that would otherwise border only one twin, so that every N track has the
+# twins of its P track's neighbours. Switches tap the still net on its outermost track.
 set track_pitch 1.2
 set south_bus -4.0
 set north_bus [expr {$top + 6.8}]
 array set track {}
-set t 0
-foreach net [concat [lmap p $pairs {string cat tp_ $p}] [lmap p $pairs {string cat tn_ $p}] {vcm vrefp vrefn}] {
-    set track($net) [expr {$south_bus - $t * $track_pitch}]
-    incr t
+array set levels {}
+set order(south) [concat vcm [lmap p $pairs {string cat tp_ $p}] \
+                      [lmap p [lreverse $pairs] {string cat tn_ $p}] vcm vrefp vcm vrefn vcm]
+set order(north) [concat vcmi [lmap p $pairs {string cat bp_ $p}] \
+                      [lmap p [lreverse $pairs] {string cat bn_ $p}] vcmi vgp vcmi vgn vcmi]
+foreach side {south north} sign {-1 1} bus [list $south_bus $north_bus] {
+    set t 0
+    foreach net $order($side) {
+        set track($net) [expr {$bus + $sign * $t * $track_pitch}]
+        lappend levels($net) $track($net)
+        incr t
+    }
+    set edge_of($side) [expr {$bus + $sign * (($t - 1) * $track_pitch + 0.2)}]
 }
-set t 0
-foreach net [concat [lmap p $pairs {string cat bp_ $p}] [lmap p $pairs {string cat bn_ $p}] {vgp vcmi vgn}] {
-    set track($net) [expr {$north_bus + $t * $track_pitch}]
-    incr t
-}
-set south_edge [expr {$south_bus - ($t - 1) * $track_pitch - 0.2}]
-set north_edge [expr {$north_bus + ($t - 1) * $track_pitch + 0.2}]
+set south_edge $edge_of(south)
+set north_edge $edge_of(north)
 
 # A track runs from its westmost to its eastmost tap.
 proc tap {net x0 x1} {
@@ -253,14 +258,14 @@ set row(north) [lmap v {5.0 3.0 2.2  8.3 7.0 6.2  7.25  {0.6 1.4} {9.0 9.8} {5.5
 }]
 
 set slices(south) {
-    ref {{p vrefp tp {2.0 4} {2.0 6}} {n vrefn tn {2.0 4} {2.0 6}}}
-    cm {{p vcm tp {2.0 4} {2.0 6}} {n vcm tn {2.0 4} {2.0 6}}}
+    ref {{p vrefp tp {2.0 4} {2.0 6}} {n tn vrefn {2.0 4} {2.0 6}}}
+    cm {{p vcm tp {2.0 4} {2.0 6}} {n tn vcm {2.0 4} {2.0 6}}}
     sht {{p tp tn {2.0 2} {2.0 3}}}
 }
 set slices(north) {
-    bot {{p vcmi bp {0.9 1} {0.3 1}} {n vcmi bn {0.9 1} {0.3 1}}}
-    str {{p bp vgp {0.8 1} {0.3 1}} {n bn vgn {0.8 1} {0.3 1}}}
-    crs {{p bp vgn {0.8 1} {0.3 1}} {n bn vgp {0.8 1} {0.3 1}}}
+    bot {{p vcmi bp {0.9 1} {0.3 1}} {n bn vcmi {0.9 1} {0.3 1}}}
+    str {{p vgp bp {0.8 1} {0.3 1}} {n bn vgn {0.8 1} {0.3 1}}}
+    crs {{p vgn bp {0.8 1} {0.3 1}} {n bn vgp {0.8 1} {0.3 1}}}
 }
 
 proc net_of {name pair} {
@@ -342,22 +347,42 @@ foreach side {south north} {
     rect psc [expr {$x_start - 4.0}] $y0 [expr {$x_end + 4.0}] $y1
 }
 
-# Equal track lengths for P and N
-# Where a pair's P and N tracks differ in length, the shorter one is run on past its last tap
-# towards the centre, so that both carry the same wire.
+# Mirrored track spans
+# The switch rows are not mirrored, so each P track is run on to cover the mirror image of its
+# N twin and the reverse. Twins then have equal lengths and equal overlaps with their neighbours.
+set axis [expr {2 * $centre * $pitch}]
+set twins {vrefp vrefn vgp vgn vcm vcm vcmi vcmi}
 foreach pair $pairs {
-    foreach kind {t b} {
-        lassign $span(${kind}p_$pair) p0 p1
-        lassign $span(${kind}n_$pair) n0 n1
-        set extra [expr {($p1 - $p0) - ($n1 - $n0)}]
-        if {$extra == 0} continue
-        set net [expr {$extra > 0 ? "${kind}n_$pair" : "${kind}p_$pair"}]
-        lassign $span($net) x0 x1
-        if {($x0 + $x1) / 2.0 < $centre * $pitch} {
-            set span($net) [list $x0 [expr {$x1 + abs($extra)}]]
-        } else {
-            set span($net) [list [expr {$x0 - abs($extra)}] $x1]
+    lappend twins tp_$pair tn_$pair bp_$pair bn_$pair
+}
+foreach {net twin} $twins {
+    lassign $span($net) p0 p1
+    lassign $span($twin) n0 n1
+    set x0 [expr {min($p0, $axis - $n1)}]
+    set x1 [expr {max($p1, $axis - $n0)}]
+    set span($net) [list $x0 $x1]
+    set span($twin) [list [expr {$axis - $x1}] [expr {$axis - $x0}]]
+}
+
+# Still-net tracks run past every other track of their side and are strapped at both ends.
+foreach side {south north} still {vcm vcmi} {
+    set x0 Inf
+    set x1 -Inf
+    foreach net $order($side) {
+        lassign $span($net) lo hi
+        set x0 [expr {min($x0, $lo - 1.5)}]
+        set x1 [expr {max($x1, $hi + 1.5)}]
+    }
+    set span($still) [list $x0 $x1]
+    set ys [lsort -real $levels($still)]
+    foreach x [list $x0 [expr {$x1 - 1.0}]] {
+        rect m4 $x [expr {[lindex $ys 0] - 0.2}] [expr {$x + 1.0}] [expr {[lindex $ys end] + 0.2}]
+        foreach y $ys {
+            rect via3 $x [expr {$y - 0.2}] [expr {$x + 1.0}] [expr {$y + 0.2}]
         }
+    }
+    foreach y $ys {
+        rect m3 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
     }
 }
 

@@ -262,10 +262,11 @@ set slices(south) {
     cm {{p vcm tp {2.0 4} {2.0 6}} {n tn vcm {2.0 4} {2.0 6}}}
     sht {{p tp tn {2.0 2} {2.0 3}}}
 }
+# The str pair is drawn N first, so that vgp and vgn each face one vcmi riser in every group.
 set slices(north) {
-    bot {{p vcmi bp {0.9 1} {0.3 1}} {n bn vcmi {0.9 1} {0.3 1}}}
-    str {{p vgp bp {0.8 1} {0.3 1}} {n bn vgn {0.8 1} {0.3 1}}}
     crs {{p vgn bp {0.8 1} {0.3 1}} {n bn vgp {0.8 1} {0.3 1}}}
+    bot {{p vcmi bp {0.9 1} {0.3 1}} {n bn vcmi {0.9 1} {0.3 1}}}
+    str {{n vgn bn {0.8 1} {0.3 1}} {p bp vgp {0.8 1} {0.3 1}}}
 }
 
 proc net_of {name pair} {

@@ -169,7 +169,7 @@ foreach c [array names column] {
 # The N tracks come in the reverse order of the P tracks, and the still net (vcm, vcmi) runs
 # on every track that would otherwise border only one twin, so that every N track has the
 # twins of its P track's neighbours. Switches tap the still net on its outermost track.
-set track_pitch 1.2
+set track_pitch 0.8
 set south_bus -4.0
 set north_bus [expr {$top + 6.8}]
 array set track {}

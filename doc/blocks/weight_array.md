@@ -127,7 +127,7 @@ The improvement of the third harmonic with these weights has a median of 30.3 dB
 | top plates to vss | 4.96 fF | tp_c1 (15.94 fF) against tn_c1 (10.99 fF) |
 | each pair's own top to bottom plate wiring | 0.00 fF | every pair |
 
-The vss differences come from the stubs and risers, which are longer to the P tracks because those lie nearer the grid. A plate's capacitance to a supply only shifts the common mode of its charge, so it matters much less for the second harmonic than a coupling to a switched or virtual-ground net. Nothing here makes P and N alike by construction in the strict sense, since the switch rows are not mirrored about the centre of the array. The generator was not simulated on this layout, so its second harmonic is not known yet.
+The vss differences come from the stubs and risers, which are longer to the P tracks because those lie nearer the grid. A plate's capacitance to a supply only shifts the common mode of its charge, so it matters much less for the second harmonic than a coupling to a switched or virtual-ground net. Nothing here makes P and N alike by construction in the strict sense, since the switch rows are not mirrored about the centre of the array. The generator bench of `make run` (`signoff sim benches/records/records.toml tone --corner typ`, this extracted array with the rest of the circuit from its schematic) read THD −85.81 dBc, H2 −106.1 dBc and 0.5123 Vpp at typ, where the earlier layout gave H2 −90.7 dBc.
 
 ## Wiring on the shared nets
 
@@ -150,4 +150,4 @@ tests/faults/dummy_tie_dropped.patch leaves out the TopVia1 that ties the ring's
 
 ## Not done
 
-The area goal is missed. The south switch row, with the ref, cm and sht switches of all twelve pairs side by side, is 479 µm wide and sets the width, and the 60 tracks take about 47 µm of the height. Reaching 30,000 µm² needs the top-plate switches in two rows and a grid of taller columns at least, or a floorplan with the switches of every pair centred on the axis of the array, which would also make P and N alike by construction. The generator was not run on this layout, so its second harmonic, THD and fundamental with the new array and the larger switches are still to be measured. The layout has no LEF and no antenna check, and the extraction has no wire resistance.
+The area goal is missed. The south switch row, with the ref, cm and sht switches of all twelve pairs side by side, is 479 µm wide and sets the width, and the 60 tracks take about 47 µm of the height. Reaching 30,000 µm² needs the top-plate switches in two rows and a grid of taller columns at least, or a floorplan with the switches of every pair centred on the axis of the array, which would also make P and N alike by construction. The generator was run on this layout at typ only (above), so its figures at slow, fast and hot_low and on the mismatch samples are still to be measured. The layout has no LEF and no antenna check, and the extraction has no wire resistance.

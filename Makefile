@@ -147,8 +147,8 @@ build/records/settle%.sp: benches/generator.sp
 # a late window of four periods, read by a plain DFT with the bins between the harmonics
 build/records/late72.sp: benches/generator.sp
 	mkdir -p $(@D)
-	sed 's/^.param nrun=[0-9]* nsample=36$$/.param nrun=200 nsample=72/' $< > $@
-	grep -q '^.param nrun=200 nsample=72$$' $@
+	sed 's/^.param nrun=[0-9]* nsample=36$$/.param nrun=150 nsample=72/' $< > $@
+	grep -q '^.param nrun=150 nsample=72$$' $@
 
 # the biquad with each capacitor as one cap_cmim with m=, whose units share one mismatch draw
 build/records/biquad_m.sp: spice/biquad.sp tools/biquad_core.py
@@ -198,6 +198,7 @@ records: all record-decks
 	-$(SIGNOFF) sim $(RECORDS) start230 --corner typ --out build/records/start230_typ
 	$(SIGNOFF) sim $(RECORDS) window300 --corner typ --out build/records/window300
 	$(SIGNOFF) sim $(RECORDS) late72 --corner typ --out build/records/late72
+	$(SIGNOFF) sim benches/records/magic_extraction.toml tone --corner typ --out build/records/magic_extraction
 	$(SIGNOFF) sim $(RECORDS) powerup --corner slow,hot_low --out build/records/powerup
 	$(SIGNOFF) sim $(RECORDS) generator_m --corner typ --samples 2 --out build/records/generator_m
 	$(SIGNOFF) sim benches/records/balanced.toml balanced --corner typ,fast --out build/records/balanced

@@ -35,11 +35,11 @@ vvrefp vrefp 0 0.725
 vvrefn vrefn 0 0.475
 vvcm vcm 0 {vdd / 2}
 vvcmi vcmi 0 0.3
-xs_refp vrefp vrefp ref refb vdd vss tgate wn=0.3u wp=3.6u
-xs_refn vrefn vrefn ref refb vdd vss tgate wn=3u wp=0.3u
+xs_refp vrefp vrefp ref refb vdd vss tgate wn=8u wp=12u
+xs_refn vrefn vrefn ref refb vdd vss tgate wn=8u wp=12u
 xs_cmp vcm vcm cm cmb vdd vss tgate wn=8u wp=12u
 xs_cmn vcm vcm cm cmb vdd vss tgate wn=8u wp=12u
-xs_sht vcm vcm sht shtb vdd vss tgate wn=0.5u wp=9u
+xs_sht vcm vcm sht shtb vdd vss tgate wn=4u wp=6u
 xs_botp vcmi vcmi bot botb vdd vss tgate wn=0.9u wp=0.3u
 xs_botn vcmi vcmi bot botb vdd vss tgate wn=0.9u wp=0.3u
 xs_strp vcmi vcmi str strb vdd vss tgate wn=0.8u wp=0.3u

@@ -50,6 +50,15 @@ def chosen(groups, first, second):
     return any(group == "all" or classes == set(group.split(":")) for group in groups)
 
 
+SCALE = {"f": 1e-15, "p": 1e-12}
+
+
+def farads(text):
+    """A capacitor value, plain or with the f or p suffix that the extraction writes."""
+    suffix = text[-1].lower()
+    return float(text[:-1]) * SCALE[suffix] if suffix in SCALE else float(text)
+
+
 def balance(lines, groups):
     """The netlist's lines with the chosen capacitors and their mirrors at their mean."""
     value = {}
@@ -57,7 +66,7 @@ def balance(lines, groups):
         if line.startswith("C"):
             _, first, second, farad = line.split()[:4]
             key = frozenset((first, second))
-            value[key] = value.get(key, 0.0) + float(farad)
+            value[key] = value.get(key, 0.0) + farads(farad)
 
     # mean of each chosen pair and its image
     mean = {}

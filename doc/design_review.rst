@@ -130,7 +130,7 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 25
      - Each biquad capacitor was one cap_cmim with m = 305 to 6, whose units share one mismatch draw, so thd_mismatch saw each at the 0.33 percent of a unit.
      - minor
-     - One instance a unit, written by tools/biquad_caps.py into spice/biquad_caps.sp.
+     - One instance a unit, written by tools/biquad_core.py into spice/biquad_core.sp (at first tools/biquad_caps.py into spice/biquad_caps.sp).
      - records generator_m (mismatch samples 1 and 2 with m=) against the CI's samples 1 and 2 (datasheet, Capacitor mismatch of the biquad).
    * - 26
      - The drawn unit carries 0.34 fF of wiring (+2.6 percent) while the biquad's capacitors are simulated from the schematic, so the fundamental sits 2.6 percent high and the margin to the upper limit is smaller than the plan's.

@@ -64,7 +64,7 @@ The DC gain is x·Vref/A, and the peak gain near f0 is about Q times that, so A 
 | B | 83 | 1.16 pF | integrator 2 feedback |
 | F | 6 | 84 fF | damping, sets Q |
 
-The unit is a 3 × 3 µm cap_cmim, 13.98 fF. F/B = 0.07229 and AC/(DB) = 0.12479 against the targets above. The charge equations with these values give 0.5018 Vpp at Vref = 0.25 V and integrator 1 at 0.142 V a side (tools/biquad_design.py, model of the charge equations, ideal OTAs). Every weight and biquad capacitor is a whole number of units, so the ratios hold across the ±10 percent capacitor corners, where the 40 aF/µm edge term does not scale. The weight array gives every unit its own instance. The biquad's capacitors are one cap_cmim instance a unit too (spice/biquad_caps.sp), so every unit draws its own mismatch.
+The unit is a 3 × 3 µm cap_cmim, 13.98 fF. F/B = 0.07229 and AC/(DB) = 0.12479 against the targets above. The charge equations with these values give 0.5018 Vpp at Vref = 0.25 V and integrator 1 at 0.142 V a side (tools/biquad_design.py, model of the charge equations, ideal OTAs). Every weight and biquad capacitor is a whole number of units, so the ratios hold across the ±10 percent capacitor corners, where the 40 aF/µm edge term does not scale. The weight array gives every unit its own instance. The biquad's capacitors are one cap_cmim instance a unit too (spice/biquad_core.sp), so every unit draws its own mismatch. Every unit count and the unit's size come from one table, spice/capacitor_units.txt, which the netlist generators and both layout scripts read.
 
 The capacitance switched onto integrator 1 in p2 is 78 + 117 = 195 units a side, against D = 305. In p1 it sees only D, so its feedback factor rises from about 0.6 to near 1 and most of its load disappears. The ota_loop bench therefore checks each stage in both phases.
 
@@ -80,10 +80,11 @@ The capacitance switched onto integrator 1 in p2 is 78 + 117 = 195 units a side,
 | weight_array | spice/weight_array.sp | 156 unit capacitors and their 132 switches, written by tools/weight_array.py, drawn by layout/weight_array.tcl |
 | weight_driver | spice/weight_driver.sp | gating of the phases with one pair's select and sign |
 | resetbuf | spice/resetbuf.sp | drives the integrators' reset switches from RST_N |
-| biquad | spice/biquad.sp | two integrators in the Fleischer-Laker loop (parent) |
+| biquad_core | spice/biquad_core.sp | the biquad's capacitors A, B, C, D and F of both sides, their 24 switches and the six reset switches, written by tools/biquad_core.py, drawn by layout/biquad_core.tcl |
+| biquad | spice/biquad.sp | two OTAs with their CMFBs and the biquad core in the Fleischer-Laker loop (parent) |
 | cobwave | spice/cobwave.sp | top level, with the sequencer in d_cosim behind bridges (parent) |
 
-doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/blocks/measure.md give the sizes and the block benches, and doc/blocks/weight_array.md the layout of the weight array, its extraction and its ratios.
+doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/blocks/measure.md give the sizes and the block benches, doc/blocks/weight_array.md the layout of the weight array, its extraction and its ratios, and doc/blocks/biquad_core.md the layout of the biquad core and its pole rows.
 
 ## Performance
 
@@ -272,7 +273,7 @@ Over the five samples the fundamental spreads by 0.33 percent, from 0.08 percent
 
 ### Capacitor mismatch of the biquad
 
-The biquad's capacitors are one cap_cmim instance a unit (spice/biquad_caps.sp, written by tools/biquad_caps.py), so every unit draws its own mismatch. With one instance and m= a capacitor's units share one draw, which gave each biquad capacitor the 0.33 percent of a single unit. records generator_m runs the same mismatch samples with the m= form:
+The biquad's capacitors are one cap_cmim instance a unit (spice/biquad_core.sp, written by tools/biquad_core.py), so every unit draws its own mismatch. With one instance and m= a capacitor's units share one draw, which gave each biquad capacitor the 0.33 percent of a single unit. records generator_m runs the same mismatch samples with the m= form:
 
 | Mismatch sample (typ) | THD, one instance a unit (CI) | THD, m= | Fundamental, one instance a unit | Fundamental, m= |
 |---|---|---|---|---|

@@ -24,7 +24,7 @@ signoff runs the command from the project root after each generator run:
 
     post = "python3 -m measure.generator"
 
-It reads $SIGNOFF_DIR/samples.txt, or the file given as its argument. `--count N` sets the number of samples expected (36 by default, two periods), `--period N` the samples a period (18 by default) and `--netlist` the biquad netlist that gives the design pole (spice/biquad.sp). It prints exactly these lines, in this order:
+It reads $SIGNOFF_DIR/samples.txt, or the file given as its argument. `--count N` sets the number of samples expected (36 by default, two periods), `--period N` the samples a period (18 by default) and `--netlist` the biquad netlist that gives the design pole (spice/biquad_core.sp). It prints exactly these lines, in this order:
 
 | Figure | Unit | Meaning |
 | --- | --- | --- |

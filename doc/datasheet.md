@@ -391,11 +391,16 @@ generator.idd_ma is the mean current from VDD over the 36 sampled clocks of the 
 
 | Block | Size | Source |
 |---|---|---|
-| weight_array, drawn | 639 × 114 µm (0.073 mm²) | build/layout/weight_array.gds (make layout) |
+| weight_array, drawn | 454 × 98 µm (0.0446 mm², weight_array.area_um2 44,626) | build/layout/weight_array.gds (make layout) |
+| biquad_core, drawn | 642 × 119 µm (0.0765 mm², biquad_core.area_um2 76,505) | build/layout/biquad_core.gds (make layout) |
 | sequencer, placed and routed | 134 × 134 µm die, 3,168 µm² of cells | flow/run.sh |
 | the other blocks | not drawn | |
 
 ![Weight array layout](weight_array_layout.png)
+
+![Biquad core layout](biquad_core_layout.png)
+
+The areas are those that signoff's LVS prints. The weight array misses its own goal of 0.03 mm², because its south row of top-plate switches, all twelve pairs side by side, is 479 µm wide. The biquad core is drawn as one strip nine units high, which keeps its groups common-centroid but makes its tracks long (Biquad core, doc/blocks/biquad_core.md). Both are first layouts, and the macro's floorplan will revisit them.
 
 ## Open items
 

@@ -9,18 +9,19 @@ Cobwave generator: tone, THD and supply current
 * steps read the same figures but collapsed on the edge that ends the non-overlap gap.
 
 * Short start: both integrators are preset to the ideal steady state and the window
-* starts 5 clocks after the first step. The drawn array's steady state is about 2
-* percent larger, and what is left of the preset in the window is the biquad's own
-* decaying pole pair, which measure.generator fits out with the harmonics. The
-* comparison with a 100-clock settle and with the start from reset is in the
-* datasheet (Start). benches/records/start230.sp is the same circuit from reset.
+* starts 10 clocks after the first step. What is left of the preset in the window is
+* the biquad's own decaying pole pair, which measure.generator fits out with the
+* harmonics. With both capacitor leaves drawn, a second mode of about 0.9 a clock, not
+* yet traced, followed the start at fast and brought the residual within 10 dB of THD
+* after 5 clocks; after 10 it stands 12 dB under. The comparison with longer settles
+* and with the start from reset is in the datasheet (Start).
 
 * clock c has p1 while CLK is high and p2 while it is low; CLK rises at (c + 1/2) T.
 * RST_N is low in the operating point, which gives the integrators a DC path, and
 * rises at once. The sequencer in Icarus sees no reset level at time zero, only an
 * edge, so a second low pulse of 0.4 ns follows. It then idles for two clocks and
 * plays step 1 in clock 2.
-.param nrun=5 nsample=36
+.param nrun=10 nsample=36
 .param fclock={fclk}
 .csparam tclk={1/fclock}
 .csparam tfirst={(nrun + 3.5)/fclock - 1n}

@@ -28,8 +28,8 @@ BENCHES = ROOT / "benches"
 SOURCES = [ROOT / "model" / "cobwave.sv", ROOT / "rtl" / "sequencer.sv"]
 BIQUAD = ROOT / "spice" / "biquad.sp"
 
-# Agreement window, as the generator bench takes it: 36 samples from clock 8
-WINDOW_FIRST = 8
+# Agreement window, as the generator bench takes it: 36 samples from clock 13
+WINDOW_FIRST = 13
 WINDOW_COUNT = 36
 # Long records: a start from reset and 20 tone periods from the first step
 LONG_FIRST = 3

@@ -124,7 +124,7 @@ clean:
 # Recorded runs of the design review (slow, not in CI)
 RECORDS := benches/records/records.toml
 RECORD_DECKS := build/records/window300.sp build/records/offset10mv.sp \
-  build/records/tight.sp build/records/settle10.sp build/records/settle100.sp \
+  build/records/tight.sp build/records/settle10.sp build/records/settle15.sp build/records/settle100.sp \
   build/records/generator_m.sp build/records/weight_array_balanced.sp \
   build/records/weight_ratio_crossed.sp build/records/late72.sp
 
@@ -192,7 +192,7 @@ records: all record-decks
 	$(SIGNOFF) sim $(RECORDS) tight --corner typ --samples 5 --at fclk=10e6 --out build/records/tight_mismatch
 	$(SIGNOFF) sim $(RECORDS) tight --corner slow --samples 0 --at fclk=20e6 --out build/records/tight_20mhz
 	$(SIGNOFF) sim $(RECORDS) settle100 --corner typ,slow,fast,hot_low --out build/records/settle100
-	$(SIGNOFF) sim $(RECORDS) settle10 --corner typ,slow,fast,hot_low --out build/records/settle10
+	$(SIGNOFF) sim $(RECORDS) settle15 --corner typ,slow,fast,hot_low --out build/records/settle15
 	$(SIGNOFF) sim $(RECORDS) start230 --corner fast --out build/records/start230
 	@echo "start230 at typ is refused by the fit's pole bounds (datasheet, Start); it is run and the refusal does not stop the records"
 	-$(SIGNOFF) sim $(RECORDS) start230 --corner typ --out build/records/start230_typ

@@ -31,7 +31,7 @@ KIT_MAGIC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 
 layout: build/layout/weight_array.gds doc/weight_array_layout.png build/layout/biquad_core.gds doc/biquad_core_layout.png
 
-build/layout/weight_array.gds: layout/weight_array.tcl spice/capacitor_units.txt
+build/layout/weight_array.gds: layout/weight_array.tcl layout/draw.tcl spice/capacitor_units.txt
 	mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc \
@@ -42,7 +42,7 @@ doc/weight_array_layout.png: build/layout/weight_array.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ -rd width=1600
 
 # biquad core layout, its unit counts and size read from the capacitor table
-build/layout/biquad_core.gds: layout/biquad_core.tcl spice/capacitor_units.txt
+build/layout/biquad_core.gds: layout/biquad_core.tcl layout/draw.tcl spice/capacitor_units.txt
 	mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc \

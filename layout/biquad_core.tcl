@@ -6,57 +6,14 @@ units microns
 cellname create biquad_core
 load biquad_core
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set top_cell biquad_core
+
 # Capacitor table
 set table_path [file normalize [file join [file dirname [info script]] .. spice capacitor_units.txt]]
-set handle [open $table_path]
-array set table {}
-foreach line [split [read $handle] "\n"] {
-    set line [string trim [lindex [split $line "#"] 0]]
-    if {$line eq ""} continue
-    if {[llength $line] != 2 || ![string is integer -strict [lindex $line 1]]} {
-        error "$table_path: cannot read '$line'"
-    }
-    set table([lindex $line 0]) [lindex $line 1]
-}
-close $handle
+array set table [read_table $table_path]
 foreach name {unit_um a b c d f} {
     if {![info exists table($name)]} { error "$table_path: no row $name" }
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc tag {name layer x0 y0 x1 y1 {port 0}} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    if {$port} {
-        select area label
-        port make
-        select clear
-    }
-}
-
-proc place {cell x y} {
-    global origin
-    lassign $origin($cell) dx dy
-    set x0 [expr {$x + $dx}]
-    set y0 [expr {$y + $dy}]
-    box values ${x0}um ${y0}um ${x0}um ${y0}um
-    getcell $cell
-    load biquad_core
-}
-
-proc generate {device args} {
-    global origin
-    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
-    load $cell
-    select top cell
-    lassign [box values] x0 y0
-    set origin($cell) [list $x0 $y0]
-    load biquad_core
-    return $cell
 }
 
 # Unit and its wiring as in the weight array: 4.8 um pitch, the Metal5 plates of a column
@@ -65,15 +22,6 @@ proc generate {device args} {
 set size $table(unit_um)
 set pitch 4.8
 set unit [generate cap_cmim w $size l $size doports 0]
-array set finger {}
-proc finger {type w} {
-    global finger
-    if {![info exists finger($type,$w)]} {
-        set finger($type,$w) [generate sg13_lv_$type w $w l 0.13 nf 1 topc 1 botc 0 \
-                                  viagate 0 doports 0 guard 0]
-    }
-    return $finger($type,$w)
-}
 
 # Floorplan
 # One row of columns, nine units a column between a dummy row below and above. Integrator

@@ -1,21 +1,10 @@
 # Magic script: the weight array of spice/weight_array.sp, drawn from the kit's generators
 # Run from the output folder: magic -dnull -noconsole -rcfile <kit magicrc> weight_array.tcl
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set top_cell weight_array
+
 # unit side and unit counts, from the one table that the netlist generator reads too
-proc read_table {path} {
-    set values [dict create]
-    set file [open $path]
-    foreach line [split [read $file] "\n"] {
-        set line [string trim [lindex [split $line "#"] 0]]
-        if {$line eq ""} continue
-        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 1]]} {
-            error "$path: cannot read '$line'"
-        }
-        dict set values {*}$line
-    }
-    close $file
-    return $values
-}
 set table [read_table [file join [file dirname [file normalize [info script]]] .. spice capacitor_units.txt]]
 set unit_side [dict get $table unit_um]
 array set units_of {}
@@ -26,57 +15,11 @@ units microns
 cellname create weight_array
 load weight_array
 
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc tag {name layer x0 y0 x1 y1 {port 0}} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    if {$port} {
-        select area label
-        port make
-        select clear
-    }
-}
-
-# Place a generated cell with its origin at x y.
-proc place {cell x y} {
-    global origin
-    lassign $origin($cell) dx dy
-    set x0 [expr {$x + $dx}]
-    set y0 [expr {$y + $dy}]
-    box values ${x0}um ${y0}um ${x0}um ${y0}um
-    getcell $cell
-    load weight_array
-}
-
-proc generate {device args} {
-    global origin
-    set cell [magic::gencell_makecell sg13g2::$device {*}$args]
-    load $cell
-    select top cell
-    lassign [box values] x0 y0
-    set origin($cell) [list $x0 $y0]
-    load weight_array
-    return $cell
-}
-
 # Pitch and plate margins follow the unit: 0.6 um of Metal5 around the MIM and 0.6 um between plates.
 set pitch [expr {$unit_side + 1.8}]
 set plate [expr {$unit_side / 2.0 + 0.6}]
 set pad [expr {$unit_side / 2.0 - 0.2}]
 set unit [generate cap_cmim w $unit_side l $unit_side doports 0]
-array set finger {}
-proc finger {type w} {
-    global finger
-    if {![info exists finger($type,$w)]} {
-        set finger($type,$w) [generate sg13_lv_$type w $w l 0.13 nf 1 topc 1 botc 0 \
-                                  viagate 0 doports 0 guard 0]
-    }
-    return $finger($type,$w)
-}
 
 # Floorplan
 # Column 0, the last column and rows 0 and 4 are the dummy ring. Each weight is a block of

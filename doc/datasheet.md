@@ -10,10 +10,12 @@ Cobwave makes a 0.5 Vpp differential sine at fclk/18 from a DC reference, for th
 | CLK | input | master clock, 10 MHz nominal, 5 to 20 MHz, 50 percent duty |
 | RST_N | input | low holds the sequencer at step 0 with nothing selected and resets both integrators |
 | CANCEL | input | high: three sets (cancellation); low: set C alone, output lower by 2.532 |
-| VREFP, VREFN | input | DC reference, common mode 0.6 V, 0.25 V apart for 0.5 Vpp |
+| VREFP, VREFN | input | DC reference, common mode 0.55 to 0.65 V, VREFP − VREFN from 0 to 0.3 V, with the output ratiometric to it (0.25 V gives 0.5 Vpp) |
 | OUTP, OUTN | output | differential tone, common mode VDD/2, valid during p2, up to 1 pF a side |
 
 The subcircuit is `cobwave vdd vss clk rst_n cancel vrefp vrefn outp outn` in spice/cobwave.sp.
+
+The reference window above is what the weight array's switches are sized for. The reference, VCM and top-plate short switches hold Ron·C under a tenth of the settling time over every node they see in that window (VREFP 0.55 to 0.80 V, VREFN 0.40 to 0.65 V, the shorted plates 0.40 to 0.80 V) at every corner, by the tgate_ron rows (doc/blocks/weight_array.md). The source impedance that the reference may have, its charge per clock and the generator at those limits are not yet specified. Every generator figure in this datasheet is taken with 100 Ω in series with each reference pin.
 
 ## Operation
 

@@ -15,7 +15,7 @@ Cobwave makes a 0.5 Vpp differential sine at fclk/18 from a DC reference, for th
 
 The subcircuit is `cobwave vdd vss clk rst_n cancel vrefp vrefn outp outn` in spice/cobwave.sp.
 
-The reference window above is what the weight array's switches are sized for. The reference, VCM and top-plate short switches hold Ron·C under a tenth of the settling time over every node they see in that window (VREFP 0.55 to 0.80 V, VREFN 0.40 to 0.65 V, the shorted plates 0.40 to 0.80 V) at every corner, by the tgate_ron rows (doc/blocks/weight_array.md). The source impedance that the reference may have, its charge per clock and the generator at those limits are not yet specified. Every generator figure in this datasheet is taken with 100 Ω in series with each reference pin.
+The reference window above is what the weight array's switches are sized for. The reference, VCM and top-plate short switches hold Ron·C within 0.5 ns over every node they see in that window (VREFP 0.55 to 0.80 V, VREFN 0.40 to 0.65 V, the shorted plates 0.40 to 0.80 V) at every corner, by the tgate_ron rows (doc/blocks/weight_array.md). The source impedance that the reference may have, its charge per clock and the generator at those limits are not yet specified. Every generator figure in this datasheet is taken with 100 Ω in series with each reference pin.
 
 ## Operation
 

@@ -91,3 +91,14 @@ def test_the_command_writes_the_merged_netlist(tmp_path):
     assert output.read_text().splitlines()[0].startswith("* pair, extracted by Magic")
     with pytest.raises(SystemExit, match="cannot read the number"):
         main(["pair", str(CASES / "merge_garbled.spice"), str(CASES / "merge_schematic.sp"), str(output)])
+
+
+def test_capacitor_order_does_not_change_the_netlist():
+    text = (CASES / "merge_three_fingers.spice").read_text()
+    lines = text.splitlines()
+    capacitors = [line for line in lines if line.startswith("C")]
+    assert len(capacitors) >= 2
+    others = [line for line in lines if not line.startswith("C")]
+    ends = others.index(".ends")
+    shuffled = others[:ends] + capacitors[::-1] + others[ends:]
+    assert merge("\n".join(shuffled) + "\n", "pair", PORTS) == merged("merge_three_fingers.spice")

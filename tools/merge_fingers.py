@@ -117,6 +117,7 @@ def check_element(words, where):
 
 def merge(text, cell, ports):
     body = []
+    capacitors = []
     groups = {}
     extracted_ports = None
     for number, line in logical_lines(text):
@@ -150,7 +151,10 @@ def merge(text, cell, ports):
                 body.append(device)
             continue
         check_element(words, where)
-        body.append(line)
+        if keyword.startswith("c"):
+            capacitors.append(words)
+        else:
+            body.append(line)
 
     if extracted_ports is None:
         raise NetlistError("no .subckt line in the extracted netlist")
@@ -177,6 +181,12 @@ def merge(text, cell, ports):
             out.append(f"{item['name']} {item['drain']} {item['gate']} {item['source']} {item['bulk']} "
                        f"{item['model']} w={format_length(item['w'])} l={format_length(item['l'])} "
                        f"ng={item['ng']}{areas}{perimeters}")
+
+    # Magic writes the wiring capacitors in an order that changes from one extraction to the
+    # next, and identical layouts then gave generator figures a few hundredths of a dB apart.
+    # Sorted and numbered afresh, the same layout always gives the same netlist.
+    capacitors.sort(key=lambda words: (sorted(words[1:3]), words[3:]))
+    out += [" ".join([f"C{index}", *words[1:]]) for index, words in enumerate(capacitors)]
     out.append(f".ends {cell}")
     return "\n".join(out) + "\n"
 

@@ -20,11 +20,45 @@ VREFP, VREFN ──────────────────────�
 
 The capacitor core is drawn: the weight array and the biquad core (the biquad's capacitors A, B, C, D and F with all their switches) are laid out in Magic from one unit table, extracted by Magic with parallel fingers merged (build/extracted_merged/, signed off against the schematic by signoff), and simulated in the whole generator with every other block from its schematic, in ngspice 45 with the kit's models. The block figures come from the schematic, the model figures from the real-number model with its parameters simulated at the same corner, and the logic and flow figures from Icarus and the kit's OpenROAD flow. Every figure below is from the clean-clone run of .ci/run named at the end of this page unless its row says otherwise. The generator bench presets both integrators to the ideal steady state, starts its 36-sample window 10 clocks after the first step, and reads THD, the harmonics and the fundamental from the periodic part of the window, a least-squares fit of the harmonics and the biquad's own decaying pole pair (doc/blocks/measure.md). The plain DFT of the same window, which still holds the start, is printed beside them.
 
-@@TABLE@@
+| Row (figure) | Limit | typ | slow | fast | hot_low | View |
+|---|---|---|---|---|---|---|
+| THD, generator.thd_dbc (rows thd, thd_typical) | ≤ −60 dBc | −85.69 dBc | −82.25 dBc | −85.81 dBc | −85.12 dBc | both leaves extracted |
+| Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.5007 Vpp | 0.5013 Vpp | 0.4999 Vpp | 0.4988 Vpp | both leaves extracted |
+| Second harmonic, generator.h2_dbc (own row h2, open) | ≤ −100 dBc | −98.7 dBc | −86.2 dBc | −108.2 dBc | −93.9 dBc | both leaves extracted |
+| THD with mismatch, 5 fixed seeds at typ, worst (thd_mismatch) | ≤ −60 dBc | −83.49 dBc (samples −83.49 to −86.37) | | | | both leaves extracted |
+| Fundamental with mismatch, 5 seeds at typ | | 0.4996 to 0.5016 Vpp | | | | both leaves extracted |
+| Supply current, generator.idd_ma | ≤ 1.7 mA at typ | 0.767 mA | 0.584 mA | 1.101 mA | 0.946 mA | both leaves extracted |
+| OTA DC gain in its integrator's load, worst stage (ota_gain) | ≥ 55 dB | | | | 62.9 dB (stage 1), 62.9 to 68.2 dB over all | schematic |
+| Differential phase margin, worst (ota_pm) | ≥ 60° | | 66.1° (stage 1), 66.1° to 82.1° over all | | | schematic |
+| CMFB phase margin, worst (cmfb_pm) | ≥ 45° | | 93.7° (stage 1), 93.7° to 97.1° over all | | | schematic |
+| Bias start-up, worst (bias_startup) | ≤ 10 µs | | 0.815 µs | | | schematic |
+| Model THD, model.thd_dbc (model_thd at typ) | ≤ −60 dBc | −85.85 dBc | −85.88 dBc | −85.66 dBc | −85.64 dBc | model |
+| Model against thd_typical (goal model_agreement_db) | ≤ 3 dB | 0.16 dB | | | | model and extracted |
+| H3 cancellation, model.h3_cancel_db, median of 101 draws | ≥ 20 dB | 31.11 dB | 31.08 dB | 31.14 dB | 31.08 dB | model, extracted weights |
+| Model THD at 5 MHz (stretch model_thd_5mhz) | ≤ −75 dBc | −85.84 dBc | −85.87 dBc | −85.66 dBc | −85.64 dBc | model |
+| Model fundamental, model.fund_vpp (own row) | 0.475 to 0.525 Vpp | 0.4985 Vpp | 0.4990 Vpp | 0.4976 Vpp | 0.4971 Vpp | model |
+| Model against the transistors' fundamental (own goal) | ≤ 1 % | 0.43 % | | | | model and extracted |
+| Model closer than with an ideal OTA (own goal, open) | ≤ 0 points | +0.21 points | | | | model and extracted |
+| THD at 20 MHz (stretch thd_20mhz) | ≤ −60 dBc | | not measured: the fit refuses the window (signoff/pending) | | | both leaves extracted |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | Icarus |
+| Flow setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 1.64 ns / 0.12 ns | | | | OpenROAD flow |
+| Flow violations after detailed routing | 0 | 0 | | | | OpenROAD flow |
+| Clear phase gap, worst (phase_gap) | ≥ 1.5 ns | | | 1.92 ns | | schematic |
+| Switch Ron·C, share of 0.5 ns, nominal unit / corner's unit, worst | ≤ 1 | | 0.906 / 0.993 | | | schematic |
+| Weight driver logic errors / delay spread, worst | 0 / ≤ 100 ps | | | | 0 / 87.1 ps | schematic |
+| Sequencer in ngspice, sequence and sign-rule errors | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | d_cosim |
+| Weight ratio error, worst weight, set and side (weight_array ratio) | ≤ 0.5 % | 0.27 % | | 0.30 % | | weight array extracted |
+| Weight difference between sets (weight_array set_difference) | ≤ 0.15 % | | | 0.014 % | | weight array extracted |
+| w4 of set A / set B against set C, sigma of 30 samples | ≤ 0.2 % | 0.136 % / 0.137 % | | | | weight array extracted |
+| Weight array area (own goal, open) | ≤ 30,000 µm² | 44,626 µm² | | | | layout |
+| Biquad core f0 / Q against the design, worst (biquad_core) | ±0.35 % | | | 0.317 % / −0.327 % | | biquad core extracted |
+| Biquad core A against 117 weight units, worst side | ±0.2 % | | | 0.088 % | | both leaves extracted |
+| Biquad core area (no limit) | | 76,505 µm² | | | | layout |
+| Plain DFT of the same window, THD (not a row) | | −60.9 dBc | −69.1 dBc | −56.6 dBc | −64.4 dBc | both leaves extracted |
 
 The weight array, the biquad core and their planted faults pass DRC and LVS in their own configurations. All five planted faults are caught: the NMOS cascode gates on vbpc (ota_gain), the boosters' loads wired as diodes (model_fundamental), CANCEL taken from the first synchronizer stage (logic_bench), the dummy ring's top-plate tie left out of the weight array (LVS) and one unit taken out of F in the unit table (the biquad core's q_error, which LVS cannot see).
 
-@@SUMMARY@@
+The ideal charge equations give −86.15 dBc. At typ and fast the drawn core lands within 0.5 dB of it, with the fundamental within 0.3 percent of 0.5 Vpp at every corner, where the earlier view (drawn array against a schematic biquad) read up to 0.5137 Vpp. The redrawn array, with P and N wired alike, took the second harmonic from −90.7 to −106.1 dBc at typ with the biquad still a schematic (records tone, typ). The drawn biquad core brings it back to −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rises to −93 dBc, so the core's wiring misses the own h2 row of −100 dBc at three corners. Its P and N nets still differ by up to 8 fF and its 600 µm tracks load integrator 1 (doc/blocks/biquad_core.md). This is the first attempt at that row and at the capacitor core's targets, and both stay open in signoff/pending. The sequencer runs in d_cosim and its current is not in the supply figure, and the flow's power report puts its share near 40 µA at 10 MHz.
 
 signoff/pending, which CI prints, lists everything still open with its reason.
 
@@ -62,7 +96,22 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 
 ## CI
 
-@@CI@@
+CI runs .ci/run, which installs what it uses, calls `make test` and prints its wall time and CPU time at the end. The clean-clone run of commit 2fed1dc, beside a copy of ../shared with an empty HOME on this 8-core machine, passed in 2,034 s (34 minutes) of wall time and 11,138 s (186 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF PASS on signoff/biquad_core.toml and SIGNOFF OPEN on signoff/cobwave.toml and signoff/weight_array.toml, whose open items are the ones in signoff/pending. One reference run (records tight at fast) shared the machine during that run. @@CI2@@ On a 2-core machine the same work comes to about 95 to 100 minutes, counted from the CPU time.
+
+Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Each run is now 48.5 clocks, a settle of 10 clocks and 36 samples after the 2.5 clocks of reset and idle, where it was 43.5 with a 5-clock settle. Each prints its Newton iterations (`rusage` in benches/generator.sp).
+
+| Generator run (CI, commit 2fed1dc) | Clocks | Newton iterations | Analysis time, 10 runs on 8 cores (s) | CPU, estimated (min) |
+|---|---|---|---|---|
+| typ | 48.5 | 79,685 | 1,175 | 15.0 |
+| slow | 48.5 | 82,662 | 1,197 | 15.6 |
+| fast | 48.5 | 84,809 | 1,263 | 16.0 |
+| hot_low | 48.5 | 84,465 | 1,268 | 15.9 |
+| typ, mismatch samples 1 to 5 | 48.5 each | 81,048, 84,702, 83,134, 82,655, 82,531 | 1,210, 1,260, 1,204, 1,256, 1,193 | 15.3, 16.0, 15.7, 15.6, 15.5 |
+| slow, 20 MHz | 48.5 | 81,861 | 1,070 | 15.4 |
+
+The ten runs took 827,552 Newton iterations, against 731,927 for the 43.5-clock runs with the array alone drawn and the biquad from its schematic. The five clocks of longer settle account for 11.5 percent, so the extraction of the biquad core added about 1.5 percent of iterations. Merged, the core simulates the 60 devices of its schematic. On signoff's own extraction, with one MOSFET a finger (1,593 MOSFET lines in the generator's netlist against 523), a 43.5-clock run at typ took 71,028 iterations and 1,325 s of analysis time against 71,586 iterations and 1,001 s on the merged netlist, both with other runs on the machine, and read THD −85.28 against −85.36 dBc and 0.50073 against 0.50079 Vpp (records magic_extraction against `make signoff` on commit f912f05, both with the earlier 5-clock settle). ngspice's analysis time is elapsed time, so the CPU column is estimated from the iterations at 11.3 ms of CPU an iteration, the figure of ten earlier profiles at 10 jobs with their parsing and operating points included; the ten runs come to about 156 of the 186 CPU-minutes. The model bench is about 45 CPU-seconds a corner, run at four corners and again at four for its planted fault, the two leaf configurations about 3 CPU-minutes, the OpenROAD flow about 100 CPU-seconds, the logic testbenches a second, and the unit tests 14 s.
+
+`make run` on a clean clone took 12 min 29 s of wall time and 748 s of CPU at typ on the drawn array with the biquad from its schematic, with one other simulation on the machine. It has not been timed on the drawn core.
 
 ## Layout of the repository
 

@@ -90,37 +90,40 @@ doc/blocks/analog.md, doc/blocks/switches.md, doc/blocks/sequencer.md and doc/bl
 
 ## Performance
 
-Every figure below comes from the generator bench on the transistors, with the drawn weight array extracted by signoff (capacitance only) and every other block from its schematic, in ngspice 45 with the kit's models. The CI figures are those of the clean-clone run of .ci/run named in the README, and the recorded runs (`make records`) use the same setting. THD and the harmonics are read from the periodic part of the window (Start, below), with the plain DFT beside them.
+Every figure below comes from the generator bench on the transistors, with both drawn leaves (the weight array and the biquad core) extracted by Magic with capacitance only and their parallel fingers merged, and every other block from its schematic, in ngspice 45 with the kit's models. The CI figures are those of the clean-clone run of .ci/run on commit 2fed1dc, and the recorded runs (`make records`) use the same setting. THD and the harmonics are read from the periodic part of the window (Start, below), with the plain DFT beside them.
 
 | Figure | Row | typ | slow | fast | hot_low |
 |---|---|---|---|---|---|
-| THD (dBc) | ≤ −60 | −84.65 | −85.62 | −83.57 | −85.77 |
-| H2 (dBc) | | −90.7 | −93.3 | −87.4 | −96.5 |
-| H3 (dBc) | | −102.2 | −111.2 | −99.8 | −105.7 |
-| H4 (dBc) | | −114.2 | −110.6 | −109.9 | −112.7 |
-| H5 (dBc) | | −87.2 | −87.7 | −87.4 | −87.4 |
-| H6 (dBc) | | −109.2 | −122.5 | −105.7 | −126.6 |
-| H7 (dBc) | | −92.1 | −92.7 | −92.3 | −92.4 |
-| H8 (dBc) | | −116.1 | −121.1 | −111.9 | −122.4 |
-| fundamental (Vpp) | 0.475 to 0.525 | 0.51296 | 0.51180 | 0.51366 | 0.50977 |
-| plain DFT of the window, THD (dBc) | | −59.4 | −61.2 | −53.2 | −61.3 |
-| supply current (mA) | ≤ 1.7 at typ | 0.756 | 0.574 | 1.090 | 0.936 |
+| THD (dBc) | ≤ −60 | −85.69 | −82.25 | −85.81 | −85.12 |
+| H2 (dBc) | ≤ −100, own row, open | −98.7 | −86.2 | −108.2 | −93.9 |
+| H3 (dBc) | | −106.6 | −93.0 | −99.4 | −106.6 |
+| H4 (dBc) | | −117.0 | −100.6 | −107.2 | −105.2 |
+| H5 (dBc) | | −87.2 | −86.4 | −87.7 | −87.0 |
+| H6 (dBc) | | −123.3 | −106.9 | −109.2 | −112.2 |
+| H7 (dBc) | | −92.0 | −92.1 | −91.1 | −92.3 |
+| H8 (dBc) | | −122.9 | −110.0 | −115.7 | −111.9 |
+| fundamental (Vpp) | 0.475 to 0.525 | 0.50070 | 0.50133 | 0.49989 | 0.49880 |
+| plain DFT of the window, THD (dBc) | | −60.9 | −69.1 | −56.6 | −64.4 |
+| supply current (mA) | ≤ 1.7 at typ | 0.767 | 0.584 | 1.101 | 0.946 |
 
 | Figure | Row | Result |
 |---|---|---|
-| THD with mismatch, samples 1 to 5 at typ (dBc) | ≤ −60 each | −82.87, −83.75, −84.77, −84.13, −83.31 |
-| fundamental with mismatch, samples 1 to 5 at typ (Vpp) | 0.475 to 0.525 | 0.51422, 0.51254, 0.51308, 0.51327, 0.51337 |
-| THD at 20 MHz, slow (dBc, stretch) | ≤ −60 | −73.31 (H3 −75.2, H5 −78.7, H2 −86.7) |
+| THD with mismatch, samples 1 to 5 at typ (dBc) | ≤ −60 each | −85.26, −86.37, −84.63, −85.17, −83.49 |
+| fundamental with mismatch, samples 1 to 5 at typ (Vpp) | 0.475 to 0.525 | 0.50035, 0.50159, 0.50053, 0.50115, 0.49963 |
+| H2 with mismatch, samples 1 to 5 at typ (dBc) | | −91.2, −100.1, −98.3, −96.6, −87.4 |
+| THD at 20 MHz, slow (dBc, stretch) | ≤ −60 | not measured: the fit refuses the window, with its pole 8.5 percent off the design's damping and 3.9 percent off its angle |
+
+The ideal charge equations give −86.15 dBc. The capacitor core was drawn to bring every corner within 0.5 dB of that, H2 to −105 dBc or lower and the fundamental within 1 percent of 0.5 Vpp. The fundamental target is met at every corner and on every sample (0.4988 to 0.5016 Vpp). THD is within 0.5 dB at typ and fast and misses it at slow (−82.25 dBc) and hot_low (−85.12 dBc), and H2 meets −105 dBc at fast only. The redrawn array alone, with the biquad from its schematic, read H2 −106.1 dBc at typ and −104.4 dBc at fast (records tone). The rest of the second harmonic, and the third at slow, come with the drawn biquad core, whose P and N nets still differ by up to 8 fF (vgp against vgn, v1p against v1n) and whose 600 µm tracks load integrator 1. The own row h2 is therefore open after this first attempt (signoff/pending).
 
 ![Output and spectrum at typ](tone_typ.png)
 
-The tone at typ on the extracted array, from `make run` (the generator bench, 10 MHz): the 36 samples of the window with the fitted fundamental, and the harmonics of the fit beside those of a plain DFT of the same window, which still holds the start.
+The tone at typ from an earlier `make run`, on the first layout of the weight array with the biquad from its schematic and a 5-clock settle (it has not been rerun on the drawn core): the 36 samples of the window with the fitted fundamental, and the harmonics of the fit beside those of a plain DFT of the same window, which still holds the start.
 
 ![THD by corner](thd_corners.png)
 
-THD at 10 MHz at the four corners, on the extracted array and on the model (`make corner-plot` after `make test`, from the CI run named in the README).
+THD at 10 MHz at the four corners, on the extracted array and on the model (`make corner-plot` after `make test`), from the CI run of commit c2941e7 with the biquad from its schematic; it has not been redrawn for the drawn core.
 
-The array's schematic in place of the extraction (records generator_schematic, same bench) reads:
+Both leaves from their schematics, with the array's earlier switch sizes (records generator_schematic, 5-clock settle), read as below. The present biquad core's schematic with the earlier array read −86.04 dBc, H2 −109.4 dBc and 0.4991 Vpp at typ.
 
 | Figure | typ | slow | fast | hot_low |
 |---|---|---|---|---|
@@ -134,17 +137,15 @@ The real-number model (below) gives these figures in the model bench, which simu
 
 | Figure | typ | slow | fast | hot_low |
 |---|---|---|---|---|
-| THD, model (dBc) | −85.90 | −85.93 | −85.72 | −85.68 |
-| THD, extracted transistors (dBc) | −84.65 | −85.62 | −83.57 | −85.77 |
-| fundamental, model (Vpp) | 0.51173 | 0.51095 | 0.51221 | 0.50907 |
-| fundamental, extracted transistors (Vpp) | 0.51296 | 0.51180 | 0.51366 | 0.50977 |
-| model against transistors, fundamental | −0.24 % | −0.17 % | −0.28 % | −0.14 % |
-| THD at 5 MHz, model, 20 periods from reset (dBc) | −85.90 | −85.92 | −85.70 | −85.68 |
-| h3_cancel, median of 101 draws (dB, dBc against dBc) | 31.12 | 31.06 | 31.12 | 31.10 |
-| h3_cancel, least of the draws (dB) | 22.58 | 22.54 | 22.67 | 22.52 |
-| drop of the absolute H3, median (dB) | 23.05 | 22.99 | 23.05 | 23.03 |
+| THD, model (dBc) | −85.85 | −85.88 | −85.66 | −85.64 |
+| THD, extracted transistors (dBc) | −85.69 | −82.25 | −85.81 | −85.12 |
+| fundamental, model (Vpp) | 0.49853 | 0.49897 | 0.49761 | 0.49714 |
+| fundamental, extracted transistors (Vpp) | 0.50070 | 0.50133 | 0.49989 | 0.49880 |
+| model against transistors, fundamental | −0.43 % | −0.47 % | −0.46 % | −0.33 % |
+| THD at 5 MHz, model, 20 periods from reset (dBc) | −85.84 | −85.87 | −85.66 | −85.64 |
+| h3_cancel, median of 101 draws (dB, dBc against dBc) | 31.11 | 31.08 | 31.14 | 31.08 |
 
-The model's THD sits 1.26 dB under the transistors' at typ (the goal allows 3 dB), because it leaves out the drawn array's second harmonic (What the circuit adds, below). Its fundamental follows the transistors' within 0.3 percent at every corner. Two block parameters set it: with the ideal OTA and the design's capacitors the model gives 0.50182 Vpp, the extracted weights raise that to 0.51523 Vpp (+2.7 percent, printed as fund_ideal_ota_vpp), and the OTA's finite gain takes 0.68 percent off (0.51173 Vpp at typ). Settling moves the fundamental by less than 1e-5 at 10 MHz. The model with an ideal OTA would also meet every model row and the 1 percent goal (+0.44 percent at typ), so a second goal of the project's own asks that the OTA's parameters bring the model closer to the transistors than that (model_ota_effect_pct, −0.20 percentage points at typ). The model's fundamental falls under the row's 0.475 Vpp once the OTA's gain drops below about 46 dB, which the planted booster fault (42 dB) shows, and THD alone would not see it.
+These are the figures of the CI run of commit 2fed1dc, with both leaves drawn. The model takes the biquad's capacitors from the extracted core's capacitor bench and the weights from the extracted array. Its THD sits 0.16 dB under the transistors' at typ (the goal allows 3 dB) and 3.6 dB under at slow, because it leaves out the drawn core's second and third harmonics. Its fundamental follows the transistors' within 0.5 percent at every corner, but the OTA's parameters now take it further from the transistors than an ideal OTA would (model_ota_effect_pct +0.21 points at typ), which is open in signoff/pending. The paragraph below describes the model as it stood with the biquad from its schematic. Two block parameters set it: with the ideal OTA and the design's capacitors the model gives 0.50182 Vpp, the extracted weights raise that to 0.51523 Vpp (+2.7 percent, printed as fund_ideal_ota_vpp), and the OTA's finite gain takes 0.68 percent off (0.51173 Vpp at typ). Settling moves the fundamental by less than 1e-5 at 10 MHz. The model with an ideal OTA would also meet every model row and the 1 percent goal (+0.44 percent at typ), so a second goal of the project's own asks that the OTA's parameters bring the model closer to the transistors than that (model_ota_effect_pct, −0.20 percentage points at typ). The model's fundamental falls under the row's 0.475 Vpp once the OTA's gain drops below about 46 dB, which the planted booster fault (42 dB) shows, and THD alone would not see it.
 
 records model_tight runs the same bench with its transient block benches ten times tighter (integrator_settle at reltol 1e-5 and a 5 ps step, the phase bench at a 2 ps step). At every corner it gives the same THD, fundamental, THD at 5 MHz and h3_cancel to the printed digits, and moves integrator 1's time constants by at most 0.02 percent, its kicks by at most 0.04 percent, the phase losses by at most 0.04 percent and integrator 2's time constants and kicks, whose settling reaches no sample, by at most 0.11 and 0.83 percent. The model's own figures are arithmetic on those parameters, and its window from the preset and its long record from reset agree within 0.01 dB at typ (−85.903 and −85.896 dBc), so the start does not move them either.
 

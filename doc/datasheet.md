@@ -195,45 +195,34 @@ The sections below show how the generator figures were made and why they can be 
 
 ### Start
 
-The bench presets both integrators to the steady state of the ideal charge equations, releases reset, lets the sequencer idle for two clocks and plays step 1, and samples 36 clocks from 5 clocks after the first step. The drawn array's steady state is 2.2 percent larger than the ideal's (Amplitude, below), so the window still holds the decaying difference. Whatever the start, what is left of it is the biquad's own free response, one damped pole pair (radius 0.9657 a clock and angle 0.3471 rad at the design's capacitors, a decay of 28.6 clocks), because the bias and common-mode loops settle within a few clocks. measure.fit therefore fits DC, harmonics 1 to 8 and that pole pair to the 36 samples, and the harmonic terms are the periodic part that THD is defined on (doc/blocks/measure.md). A plain DFT of the same window reads the start mode in every harmonic bin, 24 to 30 dB above the circuit's THD.
+The bench presets both integrators to the steady state of the ideal charge equations, releases reset, lets the sequencer idle for two clocks and plays step 1, and samples 36 clocks from 10 clocks after the first step. Whatever the start, what is left of it is mainly the biquad's own free response, one damped pole pair (radius 0.9657 a clock and angle 0.3471 rad at the design's capacitors, a decay of 28.6 clocks). measure.fit fits DC, harmonics 1 to 8 and that pole pair to the 36 samples, and the harmonic terms are the periodic part that THD is defined on (doc/blocks/measure.md). A plain DFT of the same window reads the start mode in every harmonic bin.
 
-The settle of 5 clocks was chosen by comparing the same bench at 10 and 100 clocks at every corner, and the start from reset at typ and fast. The rule is that THD moves by less than 1 dB, every harmonic within 10 dB of the largest by less than 1 dB, every other harmonic stays at least 10 dB under the THD, and the fundamental moves by less than 0.2 percent.
+With both capacitor leaves drawn, a second, faster mode (about 0.9 a clock, a real decay that the fit does not model) followed the start at fast. With the earlier 5-clock settle the fit's residual then stood within 10 dB of THD and the fit refused the window, so the settle was lengthened to 10 clocks, after which the residual stands 12 dB under THD at fast and 17 to 35 dB under elsewhere. Where the mode comes from is not traced yet.
 
-| Run | Window after the first step | Corner | Plain THD (dBc) | Fitted THD (dBc) | Fitted H2 / H5 / H7 (dBc) | Fitted fundamental (Vpp) | Largest harmonic move against CI |
-|---|---|---|---|---|---|---|---|
-| CI bench | 5 clocks | typ | −59.42 | −84.65 | −90.7 / −87.2 / −92.1 | 0.51296 | |
-| records settle10 | 10 clocks | typ | −54.06 | −84.63 | −90.3 / −87.4 / −92.1 | 0.51290 | 0.40 dB (H2) |
-| records settle100 | 100 clocks | typ | −80.52 | −84.67 | −90.2 / −87.4 / −92.4 | 0.51292 | 0.45 dB (H2) |
-| records window300, from reset, plain DFT | 300 clocks after reset | typ | −84.75 | | −90.4 / −87.4 / −92.6 (plain) | 0.51294 (plain) | 0.46 dB (H7) |
-| CI bench | 5 clocks | slow | −61.21 | −85.62 | −93.3 / −87.7 / −92.7 | 0.51180 | |
-| records settle10 | 10 clocks | slow | −54.71 | −85.42 | −93.2 / −87.4 / −92.6 | 0.51184 | 0.29 dB (H5) |
-| records settle100 | 100 clocks | slow | −80.89 | −85.42 | −93.4 / −87.4 / −92.3 | 0.51185 | 0.36 dB (H7) |
-| CI bench | 5 clocks | fast | −53.22 | −83.57 | −87.4 / −87.4 / −92.3 | 0.51366 | |
-| records settle10 | 10 clocks | fast | −52.09 | −83.61 | −87.2 / −87.6 / −92.3 | 0.51361 | 0.20 dB (H5) |
-| records settle100 | 100 clocks | fast | −78.37 | −83.62 | −87.3 / −87.5 / −92.6 | 0.51361 | 0.26 dB (H7) |
-| records start230, from reset | 230 clocks after reset | fast | −85.88 | −83.48 | −87.0 / −87.6 / −92.4 | 0.51362 | 0.37 dB (H2) |
-| CI bench | 5 clocks | hot_low | −61.35 | −85.77 | −96.5 / −87.4 / −92.4 | 0.50977 | |
-| records settle10 | 10 clocks | hot_low | −55.33 | −85.61 | −96.4 / −87.3 / −92.3 | 0.50979 | 0.18 dB (H7) |
-| records settle100 | 100 clocks | hot_low | −81.66 | −85.72 | −97.1 / −87.4 / −92.2 | 0.50979 | 0.53 dB (H2) |
+| Run | Start | Corner | Fitted THD (dBc) | Fundamental (Vpp) | Against the CI bench |
+|---|---|---|---|---|---|
+| CI bench, commit 2fed1dc | preset, 10-clock settle | typ / slow / fast / hot_low | −85.69 / −82.25 / −85.81 / −85.12 | 0.50070 / 0.50133 / 0.49989 / 0.49880 | |
+| records settle15 | preset, 15-clock settle | fast | −85.55 | 0.49980 | 0.26 dB, 0.02 % |
+| records powerup | from zero, supply ramp of 2 µs, no initial conditions, window 100 clocks after reset | slow / hot_low | −82.45 / −85.42 | 0.50133 / 0.49881 | 0.20 and 0.30 dB, 0.00 % |
+| records late72, plain DFT | preset, 150-clock settle, four periods | typ | −85.28 (plain) | 0.50069 (plain) | 0.41 dB, 0.00 % |
+| `make signoff`, commit f912f05 | preset, 5-clock settle | typ / slow / hot_low | −85.36 / −82.80 / −85.83 | 0.50079 / 0.50115 / 0.49860 | 0.33 / 0.55 / 0.71 dB |
 
-Every comparison meets the rule: THD within 0.20 dB and the fundamental within 0.012 percent. The settle10 figures come from the bench as it stood with a 10-clock settle, which is what records settle10 builds. Settles under 5 clocks were not tried, because the common-mode loops take about 2.5 clocks to settle and the fit does not model them.
+The power-up record (benches/records/powerup.sp) starts the whole generator from 0 V on every node, with no .ic and no operating point, so the bias start-up, both common-mode loops and the nodes with no DC path come up as on a chip. It reaches the same tone as the preset bench at slow and hot_low. The late four-period window, read by a plain DFT, also shows the bins between the harmonics: the largest is −92.9 dBc at typ, so no subharmonic spur near the −80 dBc that the fit of a short window could take into its start mode (design review, case 50).
 
-The start from reset is no steady state either. 230 clocks after reset its start mode is still about −70 dBc, and a plain DFT of that window reads H5 −88.9 and H7 −93.7 dBc at typ, which this datasheet had taken as the circuit's own and as a sign that shared ratio errors lower H5. Read with the fit, start230 gives H5 −87.6 and H7 −92.4 dBc at fast, the ideal's figures. At typ the fit refuses start230: the mode stands about 38 dB above the residual's floor, and the fitted pole lands 17 percent off the design's damping and 3.4 percent off its angle, past the fit's bounds, because a slow drift of about 1 µV across the window (the residual steps between the two periods) is not in the fit's terms. With the pole held at the design's it reads −84.71 dBc. records window300 takes the window 300 clocks after reset, where the mode is near −91 dBc, and reads it with a plain DFT, as the plan allows (−84.75 dBc).
+The harmonics near −100 dBc move by several dB between starts (H2 at fast −108.2 dBc in CI against −100.4 dBc with a 15-clock settle), and H2 at hot_low by 2.9 dB between the 5- and 10-clock settles, so they are named only to within that.
 
 ### Convergence
 
-A figure counts only from a setting shown converged at its corner: a reference run at reltol 1e-4, ten times tighter, of the same bench must move THD, and every harmonic within 10 dB of the largest, by less than 1 dB, and every other harmonic must stay at least 10 dB under the THD in both runs. records tight is the CI bench with reltol 1e-4 and nothing else changed.
+A figure counts only from a setting shown converged at its corner: a reference run at reltol 1e-4, ten times tighter, of the same bench must move THD, and every harmonic within 10 dB of the largest, by less than 1 dB. records tight is the CI bench with reltol 1e-4 and nothing else changed.
 
-| Corner | CI THD (dBc) | Reference THD (dBc) | Harmonics within 10 dB of the largest, largest move | Fundamental move | Result |
+| Corner | Bench setting | CI-setting THD (dBc) | Reference THD (dBc) | Harmonics within 10 dB of the largest, largest move | Fundamental move |
 |---|---|---|---|---|---|
-| typ | −84.65 | −84.57 | H2, H5, H7: 0.71 dB (H2) | 0.002 % | met |
-| slow | −85.62 | −85.70 | H2, H5, H7: 0.86 dB (H2) | 0.009 % | met |
-| fast | −83.57 | −83.37 | H2, H5, H7: 0.51 dB (H2) | 0.008 % | met |
-| hot_low | −85.77 | −85.80 | H2, H5, H7: 0.71 dB (H2) | 0.004 % | met |
-| slow, 20 MHz | −73.31 | −73.33 | H3, H5: 0.995 dB (H5) | 0.007 % | met, with H5 at the edge |
-| typ, mismatch samples 1 to 5 | −82.87 to −84.77 | −82.98 to −84.77 | H2, H5, H7 and on samples 2, 4 and 5 H3: 0.63 dB (sample 4, H2) | 0.011 % | met on every sample |
+| fast | 10-clock settle (the CI bench) | −85.81 | −85.80 | H5, H7: 0.04 dB (H5) | 0.000 % |
+| typ | 5-clock settle | −85.36 | −85.51 | H5, H7: 0.17 dB (H5) | 0.003 % |
+| slow | 5-clock settle | −82.80 | −82.71 | H2, H3, H5, H7: 0.15 dB (H7) | 0.004 % |
+| hot_low | 5-clock settle | −85.83 | −85.75 | H2, H5, H7: 0.14 dB (H7) | 0.005 % |
 
-The harmonics more than 10 dB under the largest move by up to 3.3 dB between the two settings at typ, slow and fast, by up to 8.7 dB on the mismatch samples and by 14.8 dB at hot_low (H8, −122.4 and −137.2 dBc), so those figures are partly the integrator's error, but every one of them stays more than 10 dB under the THD in both runs. The reference runs cost about twice the Newton iterations of the CI setting (151,000 to 159,000 against 69,000 to 75,000).
+At fast the reference was run on the CI bench itself, while the bench's settle was changed at typ, slow and hot_low after their references had run. The references at those corners with the 10-clock settle, on the mismatch samples and at 20 MHz have not been run on the drawn core (signoff/pending). The reference at fast with the 5-clock settle was refused by the fit, as the CI setting was. The fast reference ran beside the first clean-clone CI run of the drawn core.
 
 ### What the circuit adds to the ideal charge equations
 

@@ -197,7 +197,7 @@ The sections below show how the generator figures were made and why they can be 
 
 The bench presets both integrators to the steady state of the ideal charge equations, releases reset, lets the sequencer idle for two clocks and plays step 1, and samples 36 clocks from 10 clocks after the first step. Whatever the start, what is left of it is mainly the biquad's own free response, one damped pole pair (radius 0.9657 a clock and angle 0.3471 rad at the design's capacitors, a decay of 28.6 clocks). measure.fit fits DC, harmonics 1 to 8 and that pole pair to the 36 samples, and the harmonic terms are the periodic part that THD is defined on (doc/blocks/measure.md). A plain DFT of the same window reads the start mode in every harmonic bin.
 
-With both capacitor leaves drawn, a second, faster mode (about 0.9 a clock, a real decay that the fit does not model) followed the start at fast. With the earlier 5-clock settle the fit's residual then stood within 10 dB of THD and the fit refused the window, so the settle was lengthened to 10 clocks, after which the residual stands 12 dB under THD at fast and 17 to 35 dB under elsewhere. Where the mode comes from is not traced yet.
+With both capacitor leaves drawn, a second, faster mode (about 0.9 a clock, a real decay that the fit does not model) followed the start at fast. With the earlier 5-clock settle the fit's residual then stood within 10 dB of THD and the fit refused the window, so the settle was lengthened to 10 clocks, after which the residual stands 12 dB under THD at fast and 21 to 33 dB under elsewhere. Where the mode comes from is not traced yet.
 
 | Run | Start | Corner | Fitted THD (dBc) | Fundamental (Vpp) | Against the CI bench |
 |---|---|---|---|---|---|
@@ -225,6 +225,8 @@ A figure counts only from a setting shown converged at its corner: a reference r
 At fast the reference was run on the CI bench itself, while the bench's settle was changed at typ, slow and hot_low after their references had run. The references at those corners with the 10-clock settle, on the mismatch samples and at 20 MHz have not been run on the drawn core (signoff/pending). The reference at fast with the 5-clock settle was refused by the fit, as the CI setting was. The fast reference ran beside the first clean-clone CI run of the drawn core.
 
 ### What the circuit adds to the ideal charge equations
+
+This section and the next two describe the generator as it stood with the weight array in its first layout and the biquad from its schematic (CI run of commit c2941e7). With both leaves drawn, the second harmonic comes mainly from the biquad core's wiring and the amplitude from the matched unit (Performance, above); the causes below have not been traced again on the drawn core.
 
 The ideal charge equations of the integer weights and the biquad of spice/biquad.sp give −86.15 dBc, with H5 at −87.3 dBc and H7 at −92.6 dBc from the rounding of the weights, and every other harmonic zero (tools/biquad_design.py). The circuit adds to them harmonic by harmonic as follows.
 

@@ -398,4 +398,4 @@ The areas are those that signoff's LVS prints. The weight array misses its own g
 
 ## Open items
 
-H3 at 10 MHz and H4, H6 and H8 are not named. The model has no term for the drawn array's second harmonic and does not carry the transistors' 20 MHz third harmonic (Model against the transistors). The start from reset at typ 230 clocks after reset is refused by the fit (Start). signoff/pending lists what is open with its reason.
+The second harmonic misses the own row of −100 dBc at typ, slow and hot_low on the drawn core, THD misses the core's target of 0.5 dB from the ideal at slow and hot_low, and the stretch row at 20 MHz is refused by the fit. The model leaves out the drawn core's second and third harmonics, and its OTA parameters no longer bring its fundamental closer to the transistors'. The weight array misses its area goal. The references at reltol 1e-4 with the 10-clock settle have run only at fast. The interface (reference source impedance, output, clock, supply, power-down) is not yet specified. signoff/pending lists each of these with its figures and reason.

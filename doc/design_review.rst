@@ -255,13 +255,13 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 50
      - A subharmonic spur at f0/2 of −80 dBc is absorbed into the fit's free pole and moves THD by 0.8 dB with no refusal.
      - minor
-     - FIT50_FIX
-     - FIT50_TEST
+     - No check of a 36-sample window tells such a spur from a start mode (three were tried on synthetic windows), so a late window of four periods is recorded and read by a plain DFT, which prints its largest bin between the harmonics (plain_spur_dbc).
+     - records late72 at typ: largest bin between the harmonics −92.9 dBc; tests/test_measure.py (spur read back); tests/test_fit.py keeps the absorbed spur as an expected failure, listed in signoff/pending.
    * - 51
      - No whole-generator run starts without the .ic on the common-mode controls and the top plates.
      - minor
      - A power-up record of the whole generator from zero, with a supply ramp and no initial conditions, on the drawn leaves.
-     - records powerup at slow and hot_low (benches/records/powerup.sp).
+     - records powerup at slow and hot_low (benches/records/powerup.sp): −82.45 and −85.42 dBc, within 0.3 dB and 0.01 percent of the CI bench.
    * - 52
      - A second cancellation pair at ±3 steps multiplies H3 by −2 and undoes the cancellation; the spare columns held for it cost 40 percent of the array.
      - serious (plan)
@@ -276,7 +276,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - Magic gives every finger its own MOSFET, so each drawn leaf would raise a generator run's cost (the core's switches from 60 devices to about 710).
      - serious
      - Each drawn leaf is simulated from an extracted netlist of the project's own with parallel fingers merged, which signoff accepts where it matches the schematic and keeps Magic's capacitance.
-     - signoff's extracted check on both leaves; one generator run on signoff's own extraction against the merged netlist.
+     - signoff's extracted check on both leaves (signoff/weight_array.toml, signoff/biquad_core.toml); records magic_extraction at typ: −85.28 dBc and 0.50073 Vpp on signoff's own extraction against −85.36 dBc and 0.50079 Vpp merged, 5-clock settle.
    * - 55
      - Driving the reference through its datasheet limit breaks what reads it: the droop against the model's ideal reference, and a second decaying mode in the 5-clock window.
      - serious

@@ -37,6 +37,8 @@ It reads $SIGNOFF_DIR/samples.txt, or the file given as its argument. `--count N
 | mode_dbc | dBc | the start mode's amplitude at the first sample |
 | floor_dbc | dBc | noise floor implied by the residual in harmonics 2 to 8 |
 
+With `--plain` the command prints the plain DFT's figures alone, named plain_*, and for a window of two periods or more also plain_spur_dbc, the largest bin between the harmonics in dBc (measure.spectrum.spur_dbc). A subharmonic spur shows there, which the fit of a short window can take into its start mode, so records late72 reads a late window of four periods this way.
+
 The sample file has one value in volts a line. Lines that start with `#` and blank lines are skipped. A missing or unreadable file, a line that is not a number, a value that is not finite, a count other than the expected one, a count that is not a whole number of periods, a fundamental of zero, a netlist that gives no design pole and each refusal of the fit stop the command with a message on stderr and exit status 1. No figure is printed unless every figure could be computed.
 
 ## Library

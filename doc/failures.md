@@ -34,6 +34,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **`make run` printed the 20 MHz row from the 10 MHz run.** signoff forces an `--at` on every row of the bench, so the pinned clock judged thd_20mhz on the 10 MHz run. Fix: `make run` runs the bench tone of the records configuration, whose two rows are the project's own and sit at the corner's clock.
 
+**With both leaves drawn, the fit refused the window at fast.** The 5-clock settle left a second decaying mode of about 0.9 a clock, a real decay that the fit does not model, and the residual's floor stood at −92.6 dBc against a THD of −84.0 dBc, inside the 10 dB refusal, so thd, fundamental and h2 had no value at fast. Fix: the window starts 10 clocks after the first step (12 dB of margin at fast, and records settle15 within 0.26 dB), at 11.5 percent more Newton iterations. The mode's source is not traced.
+
+**The drawn biquad core brought the second harmonic back.** The redrawn array, with P and N wired alike, read H2 −106.1 dBc at typ with the biquad from its schematic, and with the drawn core −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rose to −93 dBc. The core's P and N nets differ by up to 8 fF (vgp and vgn, v1p and v1n), and its 600 µm tracks add to integrator 1's load. Not fixed yet: the own row h2 is open after this first attempt.
+
+**The OTA's parameters took the model further from the transistors.** With both leaves drawn the transistors read 0.5007 Vpp at typ, the model 0.4985 Vpp and the model with an ideal OTA 0.5018 Vpp, so the goal model_ota_effect_pct reads +0.21 points. The model already takes the biquad's capacitors from the extracted core. Not fixed yet.
+
 ## Analog core
 
 **Gain of 44.6 dB in the first folded cascode.** The sg13_lv NMOS gives gm/gds of only 15 to 40 at the drain voltages available. Fix: each NMOS cascode is regulated by a booster.

@@ -96,7 +96,7 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 
 ## CI
 
-CI runs .ci/run, which installs what it uses, calls `make test` and prints its wall time and CPU time at the end. The clean-clone run of commit 2fed1dc, beside a copy of ../shared with an empty HOME on this 8-core machine, passed in 2,034 s (34 minutes) of wall time and 11,138 s (186 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF PASS on signoff/biquad_core.toml and SIGNOFF OPEN on signoff/cobwave.toml and signoff/weight_array.toml, whose open items are the ones in signoff/pending. One reference run (records tight at fast) shared the machine during that run. @@CI2@@ On a 2-core machine the same work comes to about 95 to 100 minutes, counted from the CPU time.
+CI runs .ci/run, which installs what it uses, calls `make test` and prints its wall time and CPU time at the end. The clean-clone run of commit 2fed1dc, beside a copy of ../shared with an empty HOME on this 8-core machine, passed in 2,034 s (34 minutes) of wall time and 11,138 s (186 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF PASS on signoff/biquad_core.toml and SIGNOFF OPEN on signoff/cobwave.toml and signoff/weight_array.toml, whose open items are the ones in signoff/pending. One reference run (records tight at fast) shared the machine during that run. The clean-clone run of commit f7c34ae, which adds the fixed order of the extraction's wiring capacitors and the layout scripts' shared primitives, passed the same way with nothing else on the machine in 1,820 s (30 minutes) of wall time and 10,477 s (175 CPU-minutes) of CPU time. Its generator figures differ from the table's by at most 0.09 dB of THD, 0.9 dB of H2 and 0.001 percent of the fundamental, which is what the order of Magic's wiring capacitors had moved between identical layouts. Later commits change only the documents. On a 2-core machine the same work comes to about 90 to 95 minutes, counted from the CPU time.
 
 Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Each run is now 48.5 clocks, a settle of 10 clocks and 36 samples after the 2.5 clocks of reset and idle, where it was 43.5 with a 5-clock settle. Each prints its Newton iterations (`rusage` in benches/generator.sp).
 

@@ -58,7 +58,7 @@ The capacitor core is drawn: the weight array and the biquad core (the biquad's 
 
 The weight array, the biquad core and their planted faults pass DRC and LVS in their own configurations. All five planted faults are caught: the NMOS cascode gates on vbpc (ota_gain), the boosters' loads wired as diodes (model_fundamental), CANCEL taken from the first synchronizer stage (logic_bench), the dummy ring's top-plate tie left out of the weight array (LVS) and one unit taken out of F in the unit table (the biquad core's q_error, which LVS cannot see).
 
-The ideal charge equations give −86.15 dBc. At typ and fast the drawn core lands within 0.5 dB of it, with the fundamental within 0.3 percent of 0.5 Vpp at every corner, where the earlier view (drawn array against a schematic biquad) read up to 0.5137 Vpp. The redrawn array, with P and N wired alike, took the second harmonic from −90.7 to −106.1 dBc at typ with the biquad still a schematic (records tone, typ). The drawn biquad core brings it back to −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rises to −93 dBc, so the core's wiring misses the own h2 row of −100 dBc at three corners. Its P and N nets still differ by up to 8 fF and its 600 µm tracks load integrator 1 (doc/blocks/biquad_core.md). This is the first attempt at that row and at the capacitor core's targets, and both stay open in signoff/pending. The sequencer runs in d_cosim and its current is not in the supply figure, and the flow's power report puts its share near 40 µA at 10 MHz.
+The ideal charge equations give −86.15 dBc. At typ and fast the drawn core lands within 0.5 dB of it, with the fundamental within 0.3 percent of 0.5 Vpp at every corner, where the earlier view (drawn array against a schematic biquad) read up to 0.5137 Vpp. The redrawn array, with P and N wired alike, took the second harmonic from −90.7 to −106.1 dBc at typ with the biquad still a schematic (records tone, typ). The drawn biquad core brings it back to −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rises to −93 dBc, so the core's wiring misses the own h2 row of −100 dBc at three corners. Its strip floorplan loads integrator 1 with about 490 fF on each virtual ground and 630 fF on each output, so integrator 1 no longer settles at slow; the P/N differences of a few fF are not the cause (doc/failures.md). This is the first attempt at that row and at the capacitor core's targets, and both stay open in signoff/pending. The sequencer runs in d_cosim and its current is not in the supply figure, and the flow's power report puts its share near 40 µA at 10 MHz.
 
 signoff/pending, which CI prints, lists everything still open with its reason.
 

@@ -113,7 +113,7 @@ Every figure below comes from the generator bench on the transistors, with both 
 | H2 with mismatch, samples 1 to 5 at typ (dBc) | | −91.2, −100.1, −98.3, −96.6, −87.4 |
 | THD at 20 MHz, slow (dBc, stretch) | ≤ −60 | not measured: the fit refuses the window, with its pole 8.5 percent off the design's damping and 3.9 percent off its angle |
 
-The ideal charge equations give −86.15 dBc. The capacitor core was drawn to bring every corner within 0.5 dB of that, H2 to −105 dBc or lower and the fundamental within 1 percent of 0.5 Vpp. The fundamental target is met at every corner and on every sample (0.4988 to 0.5016 Vpp). THD is within 0.5 dB at typ and fast and misses it at slow (−82.25 dBc) and hot_low (−85.12 dBc), and H2 meets −105 dBc at fast only. The redrawn array alone, with the biquad from its schematic, read H2 −106.1 dBc at typ and −104.4 dBc at fast (records tone). The rest of the second harmonic, and the third at slow, come with the drawn biquad core, whose P and N nets still differ by up to 8 fF (vgp against vgn, v1p against v1n) and whose 600 µm tracks load integrator 1. The own row h2 is therefore open after this first attempt (signoff/pending).
+The ideal charge equations give −86.15 dBc. The capacitor core was drawn to bring every corner within 0.5 dB of that, H2 to −105 dBc or lower and the fundamental within 1 percent of 0.5 Vpp. The fundamental target is met at every corner and on every sample (0.4988 to 0.5016 Vpp). THD is within 0.5 dB at typ and fast and misses it at slow (−82.25 dBc) and hot_low (−85.12 dBc), and H2 meets −105 dBc at fast only. The redrawn array alone, with the biquad from its schematic, read H2 −106.1 dBc at typ and −104.4 dBc at fast (records tone). The rest of the second harmonic, and the third at slow, come with the drawn biquad core's strip floorplan, whose tracks load integrator 1 with about 490 fF on each virtual ground and 630 fF on each output, so integrator 1 no longer settles at slow. The P/N differences of a few fF are not the cause: set to their means in a recorded run, they moved THD and H2 at slow by 0.3 dB at most. The own row h2 is therefore open after this first attempt (signoff/pending).
 
 ![Output and spectrum at typ](tone_typ.png)
 

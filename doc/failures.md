@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **With both leaves drawn, the fit refused the window at fast.** The 5-clock settle left a second decaying mode of about 0.9 a clock, a real decay that the fit does not model, and the residual's floor stood at −92.6 dBc against a THD of −84.0 dBc, inside the 10 dB refusal, so thd, fundamental and h2 had no value at fast. Fix: the window starts 10 clocks after the first step (12 dB of margin at fast, and records settle15 within 0.26 dB), at 11.5 percent more Newton iterations. The mode's source is not traced.
 
-**The drawn biquad core brought the second harmonic back.** The redrawn array, with P and N wired alike, read H2 −106.1 dBc at typ with the biquad from its schematic, and with the drawn core −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rose to −93 dBc. The core's P and N nets differ by up to 8 fF (vgp and vgn, v1p and v1n), and its 600 µm tracks add to integrator 1's load. Not fixed yet: the own row h2 is open after this first attempt.
+**The drawn biquad core brought the second harmonic back.** The redrawn array, with P and N wired alike, read H2 −106.1 dBc at typ with the biquad from its schematic, and with the drawn core −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rose to −93 dBc. The cause is the strip floorplan's wiring load on integrator 1, about 490 fF on each virtual ground and 630 fF on each of its outputs, most of it P-to-N coupling that counts twice in the differential mode, so integrator 1 no longer settled at slow. The P/N differences of up to 8 fF are not the cause: with every P/N pair of wiring capacitors set to its mean, H2 and THD at slow moved by 0.3 dB at most, while the wiring times 0.3 gave H2 −93.7 dBc (design review, findings 59 and 60). Fix: the compact capacitor leaves, with P and N in cross-coupled blocks, short shielded buses and integrator 1's settling on the extracted leaves as a row (integrator1_settle).
 
 **The OTA's parameters took the model further from the transistors.** With both leaves drawn the transistors read 0.5007 Vpp at typ, the model 0.4985 Vpp and the model with an ideal OTA 0.5018 Vpp, so the goal model_ota_effect_pct reads +0.21 points. The model already takes the biquad's capacitors from the extracted core. Not fixed yet.
 

@@ -113,6 +113,19 @@ The startup bench ramps the supply from 0 to VDD in 10 µs and measures from the
 
 integrator_settle holds each integrator in its transfer phase with the ota_loop loads (stage 2 with 1 pF) and steps the charge in through the switches with 200 ps edges. Stage 1 takes a step of vref/2 a side on the 78 weight units, and stage 2 a step of 0.15 V a side on C. Its switches are those of the biquad, and those of the weight array lumped for the twelve pairs as in ota_loop. The top-plate short is split into two halves of twice the lumped width that meet at the stepped source. The figures come from `signoff sim benches/records/records.toml integrator_settle --corner typ,slow,fast,hot_low --at stage=1,2`. With the earlier switch estimates (2.2 µm on the 0.3 V side, 7.5 µm for A's virtual-ground side, 25 µm at mid-rail) stage 1 took 38.9 ns at slow, only 1.1 ns inside the 40 ns target. The bench contains no slewing from a larger step and no clock feedthrough. Because every main corner meets the 40 ns target, the crossings configuration holds the bench to 40 ns as a row of its own (the datasheet's Crossings section), while the main configuration has no row on it.
 
+## Integrator 1 on the drawn leaves
+
+benches/integrator_settle.sp sized the OTAs with lumped loads. Once both capacitor leaves were drawn, their wiring became integrator 1's largest load, so benches/integrator1_settle.sp runs integrator 1's transfer phase on the extracted weight array and biquad core, with the OTA, CMFB, bias, clock generator and weight drivers from their schematics. Three clocks run with every pair unselected. Then every pair of every set is selected straight for one sampling phase, which puts a step of about 64 mV on integrator 1's differential output, and CLK stays low for four clocks, so the transfer phase never ends. The bench prints the output's error at the time that the previous clock's p2 lasted, in percent of the step (end_error_pct), and the row integrator1_settle in signoff/biquad_core.toml holds it at every corner.
+
+The limit comes from what the error costs in THD at slow. The ideal charge equations give −86.15 dBc, and the capacitor core's target is THD within 0.5 dB of that, so whatever settling adds may cost at most 0.5 dB, an amplitude of 1.72e-5 of the fundamental (−95.3 dBc) on top of the floor. On the strip floorplan of the first drawn core, the bench read −0.277 percent at slow while the generator read −82.18 dBc, an excess of 6.02e-5 (−84.4 dBc). Taking all of that excess as settling, and the excess as proportional to the error, the 0.5 dB target allows 0.277 × 1.72/6.02 = 0.079 percent, so the row's limit is ±0.08 percent. With both leaves from their schematics and the parent's lumped wire estimates, the bench read −0.026 percent at slow, where the generator with the biquad core from its schematic read −85.6 dBc.
+
+| View at slow | end_error_pct | Generator THD |
+|---|---|---|
+| both leaves from their schematics (run sch_slow) | −0.026 % | −85.6 dBc (core from its schematic) |
+| strip floorplan, both leaves extracted (run strip_slow, commit 4ede1ca's layouts) | −0.277 % | −82.18 dBc |
+
+Both bench runs used `signoff sim signoff/biquad_core.toml integrator1_settle --corner slow`, the first with --schematic. A run at slow takes about 16,400 Newton iterations (100 to 120 s of CPU).
+
 ## Mismatch spread
 
 `make ota-spread` runs ota_loop at typ for both stages with 30 fixed mismatch seeds (`signoff sim benches/records/spread.toml ota_loop --corner typ --samples 30`, about 23 minutes on two cores). It is not part of CI. The figures come from the schematic.

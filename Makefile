@@ -126,7 +126,8 @@ RECORDS := benches/records/records.toml
 RECORD_DECKS := build/records/window300.sp build/records/offset10mv.sp \
   build/records/tight.sp build/records/settle10.sp build/records/settle15.sp build/records/settle100.sp \
   build/records/generator_m.sp build/records/weight_array_balanced.sp \
-  build/records/weight_ratio_crossed.sp build/records/late72.sp
+  build/records/weight_ratio_crossed.sp build/records/late72.sp \
+  build/records/integrator1_settle_tight.sp
 
 build/records/window300.sp: benches/records/start230.sp
 	mkdir -p $(@D)
@@ -137,6 +138,12 @@ build/records/tight.sp: benches/generator.sp
 	mkdir -p $(@D)
 	sed 's/reltol=1e-3/reltol=1e-4/' $< > $@
 	grep -q 'reltol=1e-4' $@
+
+# integrator 1's settling bench on the drawn leaves, tenfold tighter
+build/records/integrator1_settle_tight.sp: benches/integrator1_settle.sp
+	mkdir -p $(@D)
+	sed 's/reltol=1e-4/reltol=1e-5/' $< > $@
+	grep -q 'reltol=1e-5' $@
 
 # the generator bench with its window N clocks after the first step in place of 5
 build/records/settle%.sp: benches/generator.sp
@@ -209,6 +216,7 @@ records: all record-decks
 	$(SIGNOFF) sim $(RECORDS) weight_ratio_crossed --corner typ,slow,fast,hot_low --out build/records/weight_ratio_crossed
 	$(SIGNOFF) sim $(RECORDS) reset_midtone --corner typ --out build/records/reset_midtone
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1,2 --at fclk=10e6,20e6 --out build/records/integrator_settle
+	$(SIGNOFF) sim $(RECORDS) integrator1_settle_tight --corner typ,slow,fast,hot_low --out build/records/integrator1_settle_tight
 	$(SIGNOFF) sim $(RECORDS) integrator_settle --corner slow --at stage=1 --at fclk=20e6 --at vref=0.0625,0.125,0.25,0.375 --out build/records/integrator_settle_steps
 	$(SIGNOFF) sim $(RECORDS) model_tight --corner typ,slow,fast,hot_low --out build/records/model_tight
 	$(SIGNOFF) sim signoff/cobwave.toml model --corner slow --at fclk=20e6 --out build/records/model_20mhz

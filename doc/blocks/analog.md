@@ -124,7 +124,7 @@ The limit comes from what the error costs in THD at slow. The ideal charge equat
 | both leaves from their schematics (run sch_slow) | −0.026 % | −85.6 dBc (core from its schematic) |
 | strip floorplan, both leaves extracted (run strip_slow, commit 4ede1ca's layouts) | −0.277 % | −82.18 dBc |
 
-Both bench runs used `signoff sim signoff/biquad_core.toml integrator1_settle --corner slow`, the first with --schematic. A run at slow takes about 16,400 Newton iterations (100 to 120 s of CPU).
+Both bench runs used `signoff sim signoff/biquad_core.toml integrator1_settle --corner slow`, the first with --schematic. The bench at reltol 1e-5 (records integrator1_settle_tight, run strip_slow_tight) read −0.2774 percent on the strip at slow, against −0.2773 percent at the row's reltol 1e-4. A run at slow takes about 16,400 Newton iterations (100 to 120 s of CPU).
 
 ## Mismatch spread
 

@@ -3,11 +3,12 @@
 A window taken before the biquad has settled holds the steady-state tone plus the
 free response of the biquad's pole pair, r^n (u cos(theta n) + v sin(theta n)). We
 fit DC, harmonics 1 to 8 and that pair by least squares and read THD from the
-harmonic terms alone. The pole is held at the design's unless the start mode stands
-well above the noise, and is then fitted too and must stay near the design's.
+harmonic terms alone, each raised to its own noise floor where it lies below it. The
+pole is held at the design's unless the start mode stands well above the noise, and is
+then fitted too and must stay near the design's.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -23,12 +24,19 @@ ANGLE_TOLERANCE = 0.03
 @dataclass(frozen=True)
 class WindowFit:
     spectrum: Spectrum
+    fitted: Spectrum
     plain: Spectrum
     pole_radius: float
     pole_angle: float
     pole_fitted: bool
     mode_dbc: float
     floor_dbc: float
+    harmonic_floor_dbc: dict
+
+    @property
+    def at_floor(self):
+        """Harmonics whose reported figure is their floor, not the fitted term."""
+        return [h for h in HARMONICS if self.fitted.harmonic_dbc[h] < self.harmonic_floor_dbc[h]]
 
 
 def _basis(count, period, radius, angle):
@@ -83,7 +91,7 @@ def _free_pole(values, period, radius, angle, iterations=60):
 
 
 def _terms(values, period, radius, angle, free_parameters):
-    """Harmonic spectrum, mode level and implied noise floor at a given pole."""
+    """Harmonic spectrum, mode level and the noise floors the residual implies at a given pole."""
     basis, coefficients, residual = _solve(values, period, radius, angle)
     count = values.size
     dof = count - basis.shape[1] - free_parameters
@@ -96,11 +104,23 @@ def _terms(values, period, radius, angle, free_parameters):
     phasors = {harmonic: coefficients[2 * harmonic] + 1j * coefficients[2 * harmonic - 1]
                for harmonic in range(1, max(HARMONICS) + 1)}
     spectrum = from_phasors(phasors, count // period)
-    noise = sum(covariance[2 * h - 1, 2 * h - 1] + covariance[2 * h, 2 * h] for h in HARMONICS)
+
+    # expected power of the residual in each harmonic's cos and sin terms
+    scale = variance / spectrum.peak ** 2
+    noise = {h: scale * (covariance[2 * h - 1, 2 * h - 1] + covariance[2 * h, 2 * h]) for h in HARMONICS}
     with np.errstate(divide="ignore"):
-        floor_dbc = float(10.0 * np.log10(variance * noise / spectrum.peak ** 2))
+        harmonic_floor = {h: float(10.0 * np.log10(noise[h])) for h in HARMONICS}
+        floor_dbc = float(10.0 * np.log10(sum(noise.values())))
         mode_dbc = float(20.0 * np.log10(np.hypot(coefficients[-2], coefficients[-1]) / spectrum.peak))
-    return spectrum, mode_dbc, floor_dbc
+    return spectrum, mode_dbc, floor_dbc, harmonic_floor
+
+
+def _bounded(spectrum, harmonic_floor):
+    """The spectrum with every harmonic raised to its own floor, and THD summed from those."""
+    harmonic_dbc = {h: max(spectrum.harmonic_dbc[h], harmonic_floor[h]) for h in HARMONICS}
+    with np.errstate(divide="ignore"):
+        thd_dbc = float(10.0 * np.log10(sum(10.0 ** (level / 10.0) for level in harmonic_dbc.values())))
+    return replace(spectrum, harmonic_dbc=harmonic_dbc, thd_dbc=thd_dbc)
 
 
 def fit_window(samples, design_pole, period=18):
@@ -108,8 +128,9 @@ def fit_window(samples, design_pole, period=18):
 
     design_pole is (radius a sample, angle in radians) of the filter's pole pair.
     Raises MeasurementError for a window shorter than two periods or not whole
-    periods, a noise floor within 10 dB of the THD, or a strong start mode whose
-    fitted pole is far from the design's.
+    periods, a noise floor within 10 dB of the fitted THD, or a strong start mode whose
+    fitted pole is far from the design's. The result's spectrum reports each harmonic no
+    lower than its own floor; fitted holds the terms as fitted.
     """
     plain = analyse(samples, period)
     values = np.asarray(samples, dtype=float)
@@ -121,7 +142,7 @@ def fit_window(samples, design_pole, period=18):
         raise MeasurementError(f"design pole {radius}, {angle} rad is not a decaying pair")
 
     # held pole first; a strong mode earns a pole of its own
-    spectrum, mode_dbc, floor_dbc = _terms(values, period, radius, angle, 0)
+    spectrum, mode_dbc, floor_dbc, harmonic_floor = _terms(values, period, radius, angle, 0)
     fitted = mode_dbc >= floor_dbc + STRONG_MODE_DB
     if fitted:
         free_radius, free_angle = _free_pole(values, period, radius, angle)
@@ -133,10 +154,12 @@ def fit_window(samples, design_pole, period=18):
                 f"{100 * damping_error:.1f} percent off the design's damping and "
                 f"{100 * angle_error:.1f} percent off its angle ({radius:.5f}, {angle:.5f} rad)")
         radius, angle = free_radius, free_angle
-        spectrum, mode_dbc, floor_dbc = _terms(values, period, radius, angle, 2)
+        spectrum, mode_dbc, floor_dbc, harmonic_floor = _terms(values, period, radius, angle, 2)
 
+    # The refusal looks at the fitted terms, so raising harmonics to their floors refuses no run.
     if floor_dbc > spectrum.thd_dbc - FLOOR_MARGIN_DB:
         raise MeasurementError(
             f"noise floor {floor_dbc:.1f} dBc is within {FLOOR_MARGIN_DB:.0f} dB "
             f"of the fitted THD {spectrum.thd_dbc:.1f} dBc")
-    return WindowFit(spectrum, plain, radius, angle, fitted, mode_dbc, floor_dbc)
+    return WindowFit(_bounded(spectrum, harmonic_floor), spectrum, plain, radius, angle, fitted,
+                     mode_dbc, floor_dbc, harmonic_floor)

@@ -35,6 +35,16 @@ def spectrum_lines(spectrum):
     return lines + [f"h{h}_dbc = {spectrum.harmonic_dbc[h]:.3f}" for h in HARMONICS]
 
 
+def floor_lines(fit):
+    return [f"h{h}_floor_dbc = {fit.harmonic_floor_dbc[h]:.2f}" for h in HARMONICS]
+
+
+def floor_notes(fit):
+    """A line for every harmonic that its floor sets, with no ' = ' so that it is no figure."""
+    return [f"note: h{h}_dbc is set by its floor (the fitted term reads "
+            f"{fit.fitted.harmonic_dbc[h]:.1f} dBc)" for h in fit.at_floor]
+
+
 def figures(path, count, period, netlist):
     samples = read_window(path, count)
     try:
@@ -51,7 +61,7 @@ def figures(path, count, period, netlist):
         f"mode_dbc = {fit.mode_dbc:.2f}",
         f"floor_dbc = {fit.floor_dbc:.2f}",
     ]
-    return lines
+    return lines + floor_lines(fit) + floor_notes(fit)
 
 
 def main(argv=None):

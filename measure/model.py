@@ -18,7 +18,7 @@ import numpy as np
 from tools.biquad_design import STEPS, design_pole, netlist_caps, preset
 
 from .fit import fit_window
-from .generator import read_window, spectrum_lines
+from .generator import floor_lines, floor_notes, read_window, spectrum_lines
 from .spectrum import MeasurementError
 from .biquad_core import CoreError, capacitors, read_caps
 from .weight_ratio import SETS, UNITS, RatioError, read_pairs
@@ -347,7 +347,8 @@ def model_bench(run, fclk, vref, tight=False, clock_5mhz=5e6):
         improvement.append(plain_dbc - cancelled_dbc)
         drop.append(plain_db - cancelled_db)
 
-    lines = spectrum_lines(fit_window(window, pole, STEPS).spectrum)
+    fit = fit_window(window, pole, STEPS)
+    lines = spectrum_lines(fit.spectrum) + floor_lines(fit)
     fit_5mhz = fit_window(long_5mhz, pole, STEPS).spectrum
     lines += [
         f"fund_ideal_ota_vpp = {fit_window(window_ideal, pole, STEPS).spectrum.fund_vpp:.6f}",
@@ -365,7 +366,7 @@ def model_bench(run, fclk, vref, tight=False, clock_5mhz=5e6):
         f"slope1_v_us = {slope:.2f}",
         f"unit_ff = {unit:.4f}",
     ]
-    return lines
+    return lines + floor_notes(fit)
 
 
 def main(argv=None):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.fit import fit_window
-from measure.spectrum import MeasurementError
+from measure.spectrum import HARMONICS, MeasurementError
 from tools import biquad_design as design
 
 POLE = (0.965696, 0.347316)
@@ -115,6 +115,67 @@ def test_charge_equations_from_a_preset_two_percent_low(settle):
     assert fit.spectrum.thd_dbc == pytest.approx(reference.spectrum.thd_dbc, abs=0.05)
     assert fit.spectrum.fund_vpp == pytest.approx(reference.spectrum.fund_vpp, rel=1e-5)
     assert fit.plain.thd_dbc > -70
+
+
+# each harmonic's own floor
+
+def power_sum(levels):
+    return 10 * np.log10(sum(10 ** (level / 10) for level in levels))
+
+
+def test_a_fast_mode_beside_the_tone_is_read_no_lower_than_each_floor():
+    # A real mode of radius 0.9 a clock at -80 dBc, which the fit has no term for, beside
+    # the start mode and a tone with H3 and H5 alone. Its residual puts every harmonic's
+    # floor near -106.9 dBc and leaks into H2 at -106.1 dBc, so H2 reads just above its floor.
+    index = np.arange(36)
+    window = steady(levels={3: -86.0, 5: -95.0}) + start_mode() + 1e-4 * PEAK * 0.9 ** index
+    fit = fit_window(window, POLE)
+    assert fit.pole_fitted
+    assert fit.floor_dbc == pytest.approx(-98.37, abs=0.3)
+    expected_floor = {2: -106.47, 3: -106.80, 4: -106.87, 5: -106.90, 6: -106.91, 7: -106.92, 8: -106.92}
+    for harmonic, level in expected_floor.items():
+        assert fit.harmonic_floor_dbc[harmonic] == pytest.approx(level, abs=0.3)
+    assert power_sum(fit.harmonic_floor_dbc.values()) == pytest.approx(fit.floor_dbc, abs=0.01)
+
+    # the fitted terms of H4, H6, H7 and H8 lie under their floors, which are reported instead
+    assert fit.at_floor == [4, 6, 7, 8]
+    for harmonic in HARMONICS:
+        assert fit.spectrum.harmonic_dbc[harmonic] == max(fit.fitted.harmonic_dbc[harmonic],
+                                                          fit.harmonic_floor_dbc[harmonic])
+    assert fit.fitted.harmonic_dbc[8] == pytest.approx(-110.56, abs=0.3)
+    assert fit.spectrum.harmonic_dbc[8] == pytest.approx(-106.92, abs=0.3)
+    assert fit.spectrum.harmonic_dbc[2] == pytest.approx(-106.06, abs=0.3)
+    assert fit.spectrum.harmonic_dbc[3] == pytest.approx(-86.0, abs=0.3)
+    assert fit.spectrum.harmonic_dbc[5] == pytest.approx(-95.0, abs=1.0)
+
+    # THD sums what is reported, so the floors raise it a little
+    assert fit.spectrum.thd_dbc == pytest.approx(power_sum(fit.spectrum.harmonic_dbc.values()), abs=1e-6)
+    assert fit.spectrum.thd_dbc - fit.fitted.thd_dbc == pytest.approx(0.047, abs=0.01)
+    assert fit.spectrum.fund_vpp == fit.fitted.fund_vpp
+
+
+def test_each_floor_is_the_noise_that_its_harmonic_reads():
+    # White noise of -95 dBc a sample puts 4 sigma^2/N of peak power in each harmonic's
+    # pair of terms, a little more near the pole (H2 by 0.5 dB), where the mode's terms take
+    # part of the window. The floors must say so, and the fitted terms of absent harmonics
+    # must read the same on average over many windows.
+    rng = np.random.default_rng(11)
+    sigma = PEAK * 10 ** (-95 / 20)
+    expected = 10 * np.log10(4 * sigma ** 2 / 36 / PEAK ** 2)
+    absent = [2, 4, 5, 6, 7, 8]
+    fitted = {h: [] for h in absent}
+    floors = {h: [] for h in absent}
+    for _ in range(300):
+        fit = fit_window(steady(levels={3: -60.0}) + sigma * rng.standard_normal(36), POLE)
+        for harmonic in absent:
+            fitted[harmonic].append(10 ** (fit.fitted.harmonic_dbc[harmonic] / 10))
+            floors[harmonic].append(10 ** (fit.harmonic_floor_dbc[harmonic] / 10))
+    for harmonic in absent:
+        mean_floor = 10 * np.log10(np.mean(floors[harmonic]))
+        assert mean_floor == pytest.approx(expected, abs=1.0)
+        assert 10 * np.log10(np.mean(fitted[harmonic])) == pytest.approx(mean_floor, abs=1.0)
+    pooled = np.mean([fitted[h] for h in absent]) / np.mean([floors[h] for h in absent])
+    assert 10 * np.log10(pooled) == pytest.approx(0.0, abs=0.3)
 
 
 # refused windows

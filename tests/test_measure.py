@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FIGURES = (["thd_dbc", "fund_vpp"] + [f"h{h}_dbc" for h in range(2, 9)]
            + ["plain_thd_dbc", "plain_fund_vpp", "pole_radius", "pole_angle_rad", "pole_fitted",
-              "mode_dbc", "floor_dbc"])
+              "mode_dbc", "floor_dbc"] + [f"h{h}_floor_dbc" for h in range(2, 9)])
 
 
 def tone(peak=0.25, phase=30.0, h3_dbc=-52.0, h3_phase=75.0, count=36):
@@ -30,6 +30,10 @@ def degrees_apart(a, b):
 def run_command(*arguments, env=None):
     return subprocess.run([sys.executable, "-m", "measure.generator", *arguments],
                           cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def figure_lines(output):
+    return [line for line in output.splitlines() if not line.startswith("note: ")]
 
 
 # known tone
@@ -111,11 +115,16 @@ def test_rejected_samples(samples, message):
 def test_command_prints_the_figures():
     result = run_command(str(CASES / "tone_h3.txt"))
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
+    lines = figure_lines(result.stdout)
     assert [line.split(" = ")[0] for line in lines] == FIGURES
     values = dict(line.split(" = ") for line in lines)
     assert float(values["fund_vpp"]) == pytest.approx(0.5, abs=1e-6)
     assert float(values["h3_dbc"]) == pytest.approx(-52.0, abs=0.1)
+
+    # notes follow the figures and carry no ' = '
+    notes = result.stdout.splitlines()[len(lines):]
+    assert all(line.startswith("note: ") and " = " not in line for line in notes)
+    assert not any("h3_dbc" in line for line in notes)
 
 
 def test_command_plain_prints_the_dft_alone():
@@ -131,7 +140,7 @@ def test_command_reads_the_run_folder(tmp_path):
     (tmp_path / "samples.txt").write_text((CASES / "tone_h3.txt").read_text())
     result = run_command(env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    assert float(dict(line.split(" = ") for line in result.stdout.splitlines())["thd_dbc"]) \
+    assert float(dict(line.split(" = ") for line in figure_lines(result.stdout))["thd_dbc"]) \
         == pytest.approx(-52.0, abs=0.1)
 
 

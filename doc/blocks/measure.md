@@ -8,12 +8,16 @@ The bench starts from a preset state and takes its window a few clocks later, be
 
 The fit first holds the pole at the design's, the eigenvalues of one clock of the charge equations with the netlist's capacitors (tools/biquad_design.py, radius 0.965704 and angle 0.347124 rad). From the residual it computes the noise floor that the residual implies in harmonics 2 to 8, using the covariance of the fit. If the start mode stands at least 20 dB above that floor, the pole is fitted too (Levenberg-Marquardt on radius and angle, with the linear terms solved at every step), because settling, gain and mismatch move the real pole by up to a few percent. A weak mode keeps the design pole, since a free pole with nothing to fit wanders (radius 0.78 to 1.42 was seen on settled windows) while the harmonics stay right.
 
+Each harmonic also has a floor of its own, the power that the residual's noise would put in that harmonic's pair of terms. The seven floors sum to the floor above, so each is about 8.5 dB lower than it. A fitted term below its own floor cannot be told from the residual, so the harmonic is reported at its floor, and the command prints a note naming it and giving the fitted term. The reported figure is then an upper bound and not a reading. THD is the power sum of the harmonics as reported, floors included, so it is never lower than the fitted terms' sum. A floor that sets a harmonic never refuses a run, because a refused run would lose every other figure of that run as well.
+
+For example, a window with H3 at −86 dBc and H5 at −95 dBc, the usual start mode and a second, real mode of radius 0.9 a clock at −80 dBc (which the fit has no term for) gives floors of −106.5 to −106.9 dBc. The fitted H4 reads −107.3 and H8 −110.6 dBc, both reported at their floors, and the mode's leakage puts H2 at −106.1 dBc, just above its floor. A harmonic that reads within a few dB of its floor, like this H2, is not established by a 36-sample window.
+
 The fit refuses a window and exits with status 1 when:
 
 | Case | Why |
 | --- | --- |
 | fewer than two periods, or not whole periods | one period (18 samples) is too few for 19 terms |
-| a noise floor within 10 dB of the fitted THD | the figure would be the residual's, not the circuit's |
+| a noise floor within 10 dB of the THD of the fitted terms | the figure would be the residual's, not the circuit's |
 | a strong mode whose fitted damping (1 − r) is more than 15 percent, or angle more than 3 percent, from the design's | the fit has found something that is not the biquad's pole |
 
 The residual is compared with a noise floor and never with the smallest harmonic, since five of the seven harmonics are ideally zero. On the ten CI runs of the 100-clock bench the fitted damping lay within 7.3 percent of the design's and the angle within 1.0 percent, so tighter bounds would refuse real runs. The same function, measure.fit.fit_window, reads the model's samples, so both are read alike.
@@ -28,14 +32,17 @@ It reads $SIGNOFF_DIR/samples.txt, or the file given as its argument. `--count N
 
 | Figure | Unit | Meaning |
 | --- | --- | --- |
-| thd_dbc | dBc | power sum of the fitted harmonics 2 to 8 |
+| thd_dbc | dBc | power sum of the reported harmonics 2 to 8 |
 | fund_vpp | Vpp | twice the peak of the fitted fundamental |
-| h2_dbc to h8_dbc | dBc | each fitted harmonic relative to the fitted fundamental |
+| h2_dbc to h8_dbc | dBc | each fitted harmonic relative to the fitted fundamental, or its own floor where that is higher |
 | plain_thd_dbc, plain_fund_vpp | dBc, Vpp | the same from a plain DFT of the window |
 | pole_radius, pole_angle_rad | | the pole used, fitted or the design's |
 | pole_fitted | | 1 when the pole was fitted, 0 when held at the design's |
 | mode_dbc | dBc | the start mode's amplitude at the first sample |
-| floor_dbc | dBc | noise floor implied by the residual in harmonics 2 to 8 |
+| floor_dbc | dBc | noise floor implied by the residual in harmonics 2 to 8 together |
+| h2_floor_dbc to h8_floor_dbc | dBc | each harmonic's own floor |
+
+After the figures comes a line for each harmonic that its floor sets, for example `note: h4_dbc is set by its floor (the fitted term reads -107.3 dBc)`. A note holds no " = ", so neither signoff nor tools/run_summary.py reads it as a figure. The model bench (measure/model.py) prints the same floors and notes for its own window.
 
 With `--plain` the command prints the plain DFT's figures alone, named plain_*, and for a window of two periods or more also plain_spur_dbc, the largest bin between the harmonics in dBc (measure.spectrum.spur_dbc). A subharmonic spur shows there, which the fit of a short window can take into its start mode, so records late72 reads a late window of four periods this way.
 
@@ -58,7 +65,7 @@ tests/test_measure.py and tests/test_fit.py run with `python3 -m pytest tests` a
 | window one clock late | the fundamental moves by 20° and THD and the relative phases stay |
 | one sample from the previous clock | every harmonic reads 2·error/N of the peak, so every sample of the window counts with equal weight |
 | rejected samples | 35 or 17 samples, NaN, infinity, zeros, DC alone and a second harmonic alone are refused |
-| command | prints the nine figures in order, reads $SIGNOFF_DIR/samples.txt, and fails with no figure on a missing, empty, comment-only, garbled or short file |
+| command | prints the figures in order with the notes after them, reads $SIGNOFF_DIR/samples.txt, and fails with no figure on a missing, empty, comment-only, garbled or short file |
 
 Each of these altered measurements fails at least one test: real part instead of magnitude, a Hann window, the first period alone, fund_vpp as the peak, a reversed DFT sign, harmonics summed in amplitude, a missing whole-period check and a phase measured from cosine.
 
@@ -74,5 +81,7 @@ tests/test_fit.py holds the fit to windows with known answers:
 | charge equations from a preset two percent low | the ideal biquad of spice/biquad.sp, five and ten clocks after the first step, reads the settled −86.15 dBc where a plain DFT reads about −60 dBc |
 | refused windows | a pole 30 percent off in damping or 6 percent off in angle, noise whose floor comes within 10 dB of the THD, 35 and 18 samples, and a design pole that does not decay |
 | weak mode | a tiny mode with a pole of its own far away keeps the design pole and the right THD |
+| a fast mode beside the tone | the example above: each floor within 0.3 dB of its value, the floors summing to floor_dbc, H4, H6, H7 and H8 reported at their floors and no others, H2 at −106.1 dBc, H3 and H5 read back, and THD the sum of what is reported |
+| each floor against noise | white noise of −95 dBc a sample over 300 seeded windows: each floor within 1 dB of 4σ²/N and of the mean power that the absent harmonics read |
 
-Each of these altered fits fails at least one test: a harmonic doubled, the sign of one phase term swapped, the pole's angle moved by 1 percent in the basis, the first sample dropped, a pole that is never fitted and a missing noise-floor check.
+Each of these altered fits fails at least one test: a harmonic doubled, the sign of one phase term swapped, the pole's angle moved by 1 percent in the basis, the first sample dropped, a pole that is never fitted, a missing noise-floor check, a floor twice its value, a harmonic lowered to its floor instead of raised, and THD summed in amplitude.

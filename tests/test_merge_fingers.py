@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from tools.merge_fingers import NetlistError, main, merge, schematic_ports
+from tools import merge_fingers
+from tools.merge_fingers import (NetlistError, add_finger, check_totals, main, merge, schematic_ports,
+                                 totals)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PORTS = ["a", "b", "on", "onb", "vdd", "vss"]
@@ -102,3 +104,73 @@ def test_capacitor_order_does_not_change_the_netlist():
     ends = others.index(".ends")
     shuffled = others[:ends] + capacitors[::-1] + others[ends:]
     assert merge("\n".join(shuffled) + "\n", "pair", PORTS) == merged("merge_three_fingers.spice")
+
+
+# sums kept through the merge
+
+def test_a_netlist_cut_off_before_its_ends_fails(tmp_path):
+    with pytest.raises(NetlistError, match="stops before its .ends"):
+        merged("merge_cut_off.spice")
+    with pytest.raises(SystemExit, match="merge_cut_off.spice: the netlist stops before its .ends"):
+        main(["pair", str(CASES / "merge_cut_off.spice"), str(CASES / "merge_schematic.sp"),
+              str(tmp_path / "pair.spice")])
+    assert not (tmp_path / "pair.spice").exists()
+
+
+def test_elements_after_the_ends_fail():
+    text = (CASES / "merge_three_fingers.spice").read_text() + "C9 a b 1f\n"
+    with pytest.raises(NetlistError, match="'C9' after .ends"):
+        merge(text, "pair", PORTS)
+    assert merge(text.replace("C9 a b 1f", ".end"), "pair", PORTS) == merged("merge_three_fingers.spice")
+
+
+def test_the_sums_are_the_same_before_and_after():
+    before = totals((CASES / "merge_three_fingers.spice").read_text())
+    after = totals(merged("merge_three_fingers.spice"))
+    assert after.keys() == before.keys()
+    for key, amount in before.items():
+        assert after[key] == pytest.approx(amount, rel=1e-9)
+    assert before[("capacitance",)] == pytest.approx(1.71427e-15)
+    assert before[("width", "sg13_lv_nmos")] == pytest.approx(6e-6)
+    # X1 is drawn the other way round, so its drain side adds to b's area with X0's and X3's sources
+    assert before[("junction area", "sg13_lv_nmos", "b")] == pytest.approx(1.74e-12)
+    assert before[("junction perimeter", "sg13_lv_nmos", "a")] == pytest.approx(14.04e-6)
+
+
+def unswapped(group, device, where):
+    # a merge that forgets which way round a finger is drawn
+    group["w"] += device["w"]
+    group["ng"] += device["ng"]
+    for key, amount in device["junctions"].items():
+        group["junctions"][key] += amount
+
+
+def lost_width(group, device, where):
+    width = group["w"]
+    add_finger(group, device, where)
+    group["w"] = width
+
+
+@pytest.mark.parametrize("wrong, message", [
+    (unswapped, "junction area sg13_lv_nmos a from 2.04e-12 to 1.74e-12"),
+    (lost_width, "width sg13_lv_nmos from 6e-06 to 2e-06"),
+])
+def test_a_wrong_merge_fails(monkeypatch, wrong, message):
+    monkeypatch.setattr(merge_fingers, "add_finger", wrong)
+    with pytest.raises(NetlistError, match=message):
+        merged("merge_three_fingers.spice")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("C1 b on 0.21427f\n", "", "capacitance from 1.71427e-15 to 1.5e-15"),
+    ("X4 b a cap_cmim l=3u w=3u\n", "", "instances cap_cmim from 1 to 0"),
+    (" ad=2.04p", " ad=2.4p", "junction area sg13_lv_nmos a"),
+    (" ps=11.74u", " ps=1.174u", "junction perimeter sg13_lv_nmos b"),
+    (" ng=3", " ng=2", "fingers sg13_lv_nmos from 3 to 2"),
+])
+def test_a_merged_netlist_whose_sums_differ_fails(old, new, message):
+    text = (CASES / "merge_three_fingers.spice").read_text()
+    output = merged("merge_three_fingers.spice")
+    assert old in output
+    with pytest.raises(NetlistError, match=message):
+        check_totals(totals(text), totals(output.replace(old, new)))

@@ -115,23 +115,85 @@ def check_element(words, where):
         raise NetlistError(f"{where}: element '{words[0]}' is not one Magic writes here")
 
 
+def elements(text):
+    """Element lines of the one subcircuit, each with its line number; .ends is required."""
+    lines = []
+    started = ended = False
+    for number, line in logical_lines(text):
+        where = f"line {number}"
+        if not line or line.startswith("*"):
+            continue
+        keyword = line.split()[0].lower()
+        if ended:
+            if keyword != ".end":
+                raise NetlistError(f"{where}: '{line.split()[0]}' after .ends")
+            continue
+        if keyword == ".subckt":
+            if started:
+                raise NetlistError(f"{where}: a second .subckt in a flat netlist")
+            started = True
+        elif keyword == ".ends":
+            if not started:
+                raise NetlistError(f"{where}: .ends with no .subckt before it")
+            ended = True
+            continue
+        lines.append((number, line))
+    if not ended:
+        raise NetlistError("the netlist stops before its .ends, so it may be cut off")
+    return lines
+
+
+def totals(text):
+    """Sums that merging fingers must keep: capacitance, MOSFET width and fingers per model,
+    junction area and perimeter per model and net, and the other subcircuits' w*l per name."""
+    sums = {}
+
+    def add(key, amount):
+        sums[key] = sums.get(key, 0.0) + amount
+
+    for number, line in elements(text):
+        words = line.split()
+        where = f"line {number}"
+        kind = words[0][0].lower()
+        if kind == "c" and len(words) == 4:
+            add(("capacitance",), value(words[3], where))
+        elif kind == "x":
+            names = [word for word in words if "=" not in word]
+            parameters = {key.lower(): value(number_text, where) for key, _, number_text in
+                          (word.partition("=") for word in words if "=" in word)}
+            if MOSFET_MODEL.match(names[-1]):
+                model, drain, source = names[5], names[1], names[3]
+                add(("width", model), parameters["w"])
+                add(("fingers", model), parameters.get("ng", 1.0))
+                for key, net in (("ad", drain), ("as", source)):
+                    add(("junction area", model, net), parameters.get(key, 0.0))
+                for key, net in (("pd", drain), ("ps", source)):
+                    add(("junction perimeter", model, net), parameters.get(key, 0.0))
+            else:
+                add(("w*l", names[-1]), parameters.get("w", 0.0) * parameters.get("l", 0.0))
+                add(("instances", names[-1]), 1.0)
+    return sums
+
+
+def check_totals(before, after):
+    """Fail unless every sum of the merged netlist equals the extracted one's."""
+    for key in sorted(set(before) | set(after)):
+        old, new = before.get(key, 0.0), after.get(key, 0.0)
+        if abs(new - old) > 1e-5 * max(abs(old), abs(new)) + 1e-30:
+            raise NetlistError(f"the merge changed the {' '.join(key)} from {old:.6g} to {new:.6g}")
+
+
 def merge(text, cell, ports):
     body = []
     capacitors = []
     groups = {}
     extracted_ports = None
-    for number, line in logical_lines(text):
+    for number, line in elements(text):
         where = f"line {number}"
-        if not line or line.startswith("*"):
-            continue
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if extracted_ports is not None:
-                raise NetlistError(f"{where}: a second .subckt in a flat netlist")
             extracted_ports = [word for word in words[2:] if "=" not in word]
-            continue
-        if keyword == ".ends":
             continue
         if keyword.startswith("."):
             raise NetlistError(f"{where}: card '{words[0]}' is not expected in a flat netlist")
@@ -188,7 +250,11 @@ def merge(text, cell, ports):
     capacitors.sort(key=lambda words: (sorted(words[1:3]), words[3:]))
     out += [" ".join([f"C{index}", *words[1:]]) for index, words in enumerate(capacitors)]
     out.append(f".ends {cell}")
-    return "\n".join(out) + "\n"
+    merged = "\n".join(out) + "\n"
+
+    # the merged netlist read back against the extraction
+    check_totals(totals(text), totals(merged))
+    return merged
 
 
 def main(argv=None):

@@ -55,7 +55,7 @@ The switch rows are not mirrored about the centre of the array. To keep the wiri
 
 ## Checks
 
-`signoff run signoff/weight_array.toml -j 2` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the ratio rows at the four locked corners, the area goal and the planted fault. On the last run DRC had zero errors, LVS matched, every ratio row was met and the layout fault was caught. The run ends in SIGNOFF OPEN, because the area goal is missed (44,626 µm² against 30,000 µm²) and listed in signoff/pending. The configuration simulates the project's own extraction with parallel fingers merged (build/extracted_merged/weight_array.spice), which signoff checks against the schematic and Magic's capacitance. `signoff extract signoff/weight_array.toml` writes build/extracted/weight_array.spice with capacitance only. tgate has no layout of its own and is noted as such, because its devices are drawn inside the array.
+`signoff run signoff/weight_array.toml -j 2` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the ratio rows at the four locked corners, the area goal and the planted fault. On the last run DRC had zero errors, LVS matched, every ratio row was met and the layout fault was caught. The run ends in SIGNOFF OPEN, because the area goal is missed (44,626 µm² against 30,000 µm²) and listed in signoff/pending. The configuration simulates the project's own extraction with parallel fingers merged (build/extracted_merged/weight_array.spice), which signoff checks against the schematic and Magic's capacitance. tools/merge_fingers.py refuses a flat netlist that stops before its .ends, and reads its own output back to check that the wiring capacitance, the MOSFET width and fingers of each model, the junction area and perimeter of each model on each net and the cap_cmim units are the same as in Magic's netlist. `signoff extract signoff/weight_array.toml` writes build/extracted/weight_array.spice with capacitance only. tgate has no layout of its own and is noted as such, because its devices are drawn inside the array.
 
 ## Ratio bench
 

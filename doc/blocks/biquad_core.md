@@ -48,6 +48,8 @@ The switches are slices as in the weight array: Metal2 risers for the two termin
 
 The planted fault (tests/faults/biquad_core_f_unit.patch) takes one unit of F out of the unit table and out of the netlist written from it. The layout follows the table, so LVS still matches, and the q_error row reads 19.2 to 19.3 percent at every corner.
 
+The configuration also runs the kit's antenna deck on the core (bench and row antenna, doc/blocks/measure.md). On this layout the row fails. Twenty gate polygons in the north row (x from 275.5 to 348.5 µm) break Ant.b from Metal3 up, with cumulative ratios of 244 to 1,043 against 200, which gives 100 items (`signoff sim signoff/biquad_core.toml antenna`). An antenna diode or a hop to a higher metal beside each of these gates is needed.
+
 ## Charge bench
 
 benches/biquad_core_caps.sp drives the extracted core from ideal bench sources, in the manner of the weight array's ratio bench. The four virtual grounds are held at VCMI by voltage sources, whose currents give the charge, and the integrator outputs are held at VCM and carry a 100 kHz signal of +1 on the P node and −1 on the N node. The phases are held at DC so that one transfer path is closed in each run:

@@ -85,3 +85,51 @@ tests/test_fit.py holds the fit to windows with known answers:
 | each floor against noise | white noise of −95 dBc a sample over 300 seeded windows: each floor within 1 dB of 4σ²/N and of the mean power that the absent harmonics read |
 
 Each of these altered fits fails at least one test: a harmonic doubled, the sign of one phase term swapped, the pole's angle moved by 1 percent in the basis, the first sample dropped, a pole that is never fitted, a missing noise-floor check, a floor twice its value, a harmonic lowered to its floor instead of raised, and THD summed in amplitude.
+
+## Antenna bench
+
+signoff's drawn checks leave out the antenna rules, so each drawn leaf has a command bench of its own that runs the kit's antenna deck (rule_decks/antenna.drc under libs.tech/klayout/tech/drc) on its layout:
+
+    command = "python3 -m measure.antenna biquad_core"
+
+measure/antenna.py runs the kit's run_drc.py with `--antenna_only --density_thr=1 --topcell=CELL` on build/layout/CELL.gds, so the deck runs on one thread on the named cell. It works in its run folder ($SIGNOFF_DIR under signoff, build/antenna/CELL by hand, or `--folder`), whose drc/ it empties first so that no earlier report can stand in. A leaf takes about 4 s. The command prints:
+
+| Figure | Meaning |
+| --- | --- |
+| antenna_violations | items in the deck's report, each a rule broken on one shape |
+| antenna_shapes | shapes flagged by any rule (for Ant.b, the gate polygon) |
+
+A line for each item follows, with the rule, the cell, the centre of the shape in µm and the shape, for example `Ant.b_Metal3 in biquad_core at (313.800, 82.130) um, polygon (...)`. These lines hold no " = ", so they are not figures. Note that Ant.b and Ant.e are cumulative. A gate whose metal ratio passes 200 at Metal3 is flagged again at Metal4, Metal5, TopMetal1 and TopMetal2, so one gate gives five items.
+
+An empty report is a pass only when the run shows that the deck ran to its end. The last rule of antenna.drc is Ant.i, and the deck's log prints `Executing rule Ant.i` as it starts it. run_drc.py prints `Completed running Antenna checks.` only after KLayout has exited without an error, and KLayout writes the report when the deck ends. run_drc.py exits with 1 on violations and on errors alike, so its status must agree with the report. The command prints no figure and exits with status 1 when:
+
+| Case | Message names |
+| --- | --- |
+| build/layout/CELL.gds is missing, klayout is not on the PATH, or run_drc.py is not under $PDK_ROOT | the missing file or tool |
+| the deck's log does not say that it used one thread | the log |
+| the deck's log has no `Executing rule Ant.i` | the last line it reached |
+| run_drc.py's output has no `Completed running Antenna checks.` | run_drc.log in the run folder |
+| the report is missing, is not well-formed XML, is of another top cell, lists no category Ant.i or has no items section | the report |
+| an item names a rule that the report does not list, names no cell, has a multiplicity that is not a whole number of at least 1, or holds no shape that can be read | the item's number and rule |
+| run_drc.py's exit status disagrees with the report (0 with items, 1 with none, or any other status) | the status and the count |
+| under signoff, $SIGNOFF_NETLIST holds no `.subckt CELL` | the netlist |
+
+signoff hands a command bench of an analog configuration the netlist of its `cell` and accepts the figures only from a command that reads it. The antenna bench reads it to check that the leaf named on its command line is the bench's cell.
+
+signoff/weight_array.toml and signoff/biquad_core.toml each hold the bench with `no_corners`, because the deck checks the drawn geometry, which no corner changes, and KLayout would otherwise run four times and again for each fault. The row antenna holds antenna_violations to 0 at typ. On the layouts of commit 38a5d46, `signoff sim signoff/weight_array.toml antenna` gave 0 items and `signoff sim signoff/biquad_core.toml antenna` gave 100 items on 20 gate polygons, all Ant.b from Metal3 up. The 20 gates lie in the core's north row (x from 275.5 to 348.5 µm, y from 78.4 to 82.3 µm), and their cumulative ratios through TopMetal2 are 244 to 1,043 against 200.
+
+tests/test_antenna.py holds the bench to reports and logs in tests/cases, and runs the real deck once:
+
+| Test | What it shows |
+| --- | --- |
+| two items | a report of two Ant.b_Metal3 items gives 2 violations on 2 shapes, with each item's rule, centre and polygon |
+| empty report | a complete log and a report with no items give 0 |
+| one shape under two rules | counts as 2 violations on 1 shape |
+| garbled or missing report | a report cut off in its second item and a report that is not there both fail |
+| unreadable items | an unknown rule, no shape, a shape with an odd number of coordinates, no cell, a multiplicity of x, another top cell, no category Ant.i, no items section and another root element each fail |
+| cut-off log | a deck log that stops after Ant.f_TopVia2 fails and names its last line |
+| KLayout failed | run_drc.py's output without its completion line fails |
+| threads | a deck log on 8 threads fails |
+| netlist | a netlist without the cell's .subckt fails |
+| the kit's deck | two NMOS gates of 0.13 × 1 µm drawn in the test, one wired to 100 µm² of Metal1 and one to 1 µm², give 7 items (Ant.b from Metal1 to TopMetal2) on the first gate alone, in about 2 s, and fail if KLayout or its Python module is missing |
+| command | with no layout, the command fails with no figure |

@@ -150,4 +150,4 @@ tests/faults/dummy_tie_dropped.patch leaves out the TopVia1 that ties the ring's
 
 ## Not done
 
-The area goal is missed. The south switch row, with the ref, cm and sht switches of all twelve pairs side by side, is 479 µm wide and sets the width, and the 60 tracks take about 47 µm of the height. Reaching 30,000 µm² needs the top-plate switches in two rows and a grid of taller columns at least, or a floorplan with the switches of every pair centred on the axis of the array, which would also make P and N alike by construction. The generator was run on this layout at typ only (above), so its figures at slow, fast and hot_low and on the mismatch samples are still to be measured. The layout has no LEF and no antenna check, and the extraction has no wire resistance.
+The area goal is missed. The south switch row, with the ref, cm and sht switches of all twelve pairs side by side, is 479 µm wide and sets the width, and the 60 tracks take about 47 µm of the height. Reaching 30,000 µm² needs the top-plate switches in two rows and a grid of taller columns at least, or a floorplan with the switches of every pair centred on the axis of the array, which would also make P and N alike by construction. The generator was run on this layout at typ only (above), so its figures at slow, fast and hot_low and on the mismatch samples are still to be measured. The layout has no LEF, and the extraction has no wire resistance. The kit's antenna deck finds no violation on it (row antenna, doc/blocks/measure.md).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on, and the review of the drawn array numbered its cases from 23, which the rows below keep. Cases 33 to 35 come from the second reading of the plan and bear on the model. Before the model landed, one reviewer who had no part in it read the model, its bench and its documents against the plan and the locked rows, by hand calculation and by runs of the model in Icarus and Verilator, and added cases 36 to 40. A review of the whole specification, once every row had landed, added cases 41 to 53, and a reading of the plan's later steps added cases 54 to 58; the interface work and later steps carry the cases marked so. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
+The plan was reviewed before design by reviewers who had only the specification, the limits and the plan. They worked concrete cases through it by hand and reported each fault with its failing case. Later readings of the plan and a review of the first circuit added the cases from 13 on, and the review of the drawn array numbered its cases from 23, which the rows below keep. Cases 33 to 35 come from the second reading of the plan and bear on the model. Before the model landed, one reviewer who had no part in it read the model, its bench and its documents against the plan and the locked rows, by hand calculation and by runs of the model in Icarus and Verilator, and added cases 36 to 40. A review of the whole specification, once every row had landed, added cases 41 to 53, and a reading of the plan's later steps added cases 54 to 58; the interface work and later steps carry the cases marked so. The review of the drawn capacitor core added cases 59 to 69 from runs on the first drawing, and a reading of the next step added cases 70 to 75. The table keeps each finding, the fix and the test or run that covers it now. A run marked "not run yet" is still owed and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,88 @@ The plan was reviewed before design by reviewers who had only the specification,
      - serious (plan)
      - The macro's target becomes 0.08 mm² from a floorplan sum, with the decouplers the first place to look.
      - Carried by later work on the macro; not run yet.
+   * - 59
+     - The strip floorplan of the first drawn core (131 columns, P and N columns alternating, Metal3 tracks of up to 630 µm) loads each virtual ground of integrator 1 with about 490 fF and each of its outputs with about 630 fF of wiring, mostly P-to-N coupling. At slow THD reads −82.18 dBc and H2 −86.1 dBc. Setting every P/N pair of wiring capacitors to its mean moves them by 0.3 dB at most, so the loss is settling under the wiring load.
+     - serious
+     - Both capacitor leaves are drawn again as near-square common-centroid arrays with P and N in cross-coupled blocks, short buses with vss shields and the virtual-ground switches on the OTA side.
+     - integrator1_settle row in signoff/biquad_core.toml; the generator at every corner (CI).
+   * - 60
+     - The documents blamed the 8 fF P/N differences for H2, and the strip's tracks were not wired alike (unequal crossings, off-centre centroids).
+     - minor
+     - The text is corrected, and the compact leaves copy their slices by translation with shields at both edges of every band.
+     - Reading of the README, the datasheet, the block notes, doc/failures.md and signoff/pending.
+   * - 61
+     - The kit's antenna deck flags the 20 gate polygons of the core's north row (Ant.b, ratios up to 997 against 200).
+     - serious
+     - Antenna diodes beside every switch gate that a long track reaches, written into the schematics as well.
+     - antenna rows of signoff/biquad_core.toml and signoff/weight_array.toml; planted fault tests/faults/biquad_core_antenna_diode.patch.
+   * - 62
+     - The two capacitor leaves take 121,131 µm², 1.5 times the macro's 0.08 mm².
+     - serious
+     - Compact leaves with multi-finger switches, and area goals set from the floorplan sum.
+     - area goals in both leaf configurations.
+   * - 63
+     - The stretch point at 20 MHz and slow has no figure, because the fit refuses its window.
+     - serious
+     - A preset nearer the 20 MHz steady state or a window the fit accepts, confirmed by a late recorded window.
+     - Carried by the work on the figures at the edges; not run yet.
+   * - 64
+     - Harmonics were reported below the fit's own floor, and a decaying mode of radius 0.9 a clock at −80 dBc passed as harmonics of about −106 dBc.
+     - serious
+     - Each harmonic's own floor is printed, and no harmonic is reported lower than it, with a note where the floor sets it.
+     - tests/test_fit.py (test_a_fast_mode_beside_the_tone_is_read_no_lower_than_each_floor, test_each_floor_is_the_noise_that_its_harmonic_reads).
+   * - 65
+     - The model's agreement is judged at typ alone. At slow the transistors read −82.18 dBc and the model −85.88 dBc.
+     - serious
+     - The specification's row stays at typ, and an own goal holds the model within 3 dB at every corner.
+     - Carried by the work on the figures at the edges; not run yet.
+   * - 66
+     - The model's OTA effect is its DC gain alone, and the transistors read 0.36 to 0.48 percent above the model, so the goal model_ota_effect_pct is open.
+     - serious
+     - The loop gain and F's charge measured in the circuit with the phases switching, and put into the model's parameters.
+     - Carried by the work on the figures at the edges; not run yet.
+   * - 67
+     - tools/merge_fingers.py merged a netlist cut off before .ends without a word.
+     - minor
+     - It requires .ends and checks that capacitance, widths and junctions sum the same before and after the merge.
+     - tests/test_merge_fingers.py (test_a_netlist_cut_off_before_its_ends_fails, test_the_sums_are_the_same_before_and_after, test_a_merged_netlist_whose_sums_differ_fails).
+   * - 68
+     - The generator bench at its CI setting stops with "Timestep too small" at typ, 8 MHz and VREF 0.30 V.
+     - serious
+     - Trace the device and node where the step collapses and mend the cause, without loosening tolerances.
+     - Carried by the work on the figures at the edges; not run yet.
+   * - 69
+     - `make run` leaves out the supply current and H2, misstates its time, names a README section that does not exist, and the tone plot and some CI tables are from an earlier view.
+     - minor
+     - The summary, the estimate, the kit check in `make all` and the figures are brought up to the landed run.
+     - Carried by the work on the figures at the edges; not run yet.
+   * - 70
+     - A row on summed wiring capacitance would count each unit's own plate wiring and D's feedback coupling, and its aims would be stricter than settling needs.
+     - serious
+     - The row is integrator 1's settling on the extracted leaves at slow, with its limit derived from THD.
+     - integrator1_settle row in signoff/biquad_core.toml (doc/blocks/analog.md, Integrator 1 on the drawn leaves).
+   * - 71
+     - The area sum could not close from the first goals (91,556 µm² before the smaller blocks).
+     - serious
+     - The floorplan sum names what closes it (the sequencer at 65 percent utilisation, the decouplers as PMOS capacitors) and sets the leaves' goals from what is left.
+     - doc/blocks/floorplan.md.
+   * - 72
+     - Refusing a harmonic within 10 dB of its floor would break CI and lose the specification's figures of a run.
+     - serious
+     - A harmonic is reported no lower than its own floor, with a note, and no run is refused for it.
+     - tests/test_fit.py, as for case 64.
+   * - 73
+     - With the virtual-ground switches on the OTA edge, integrator 1's virtual ground could run beside integrator 2's output, a coupling the static charge bench books as A while it moves Q by about 0.1 percent per fF.
+     - serious
+     - The two nets are shielded from each other in the core's layout.
+     - q_error and a_ratio rows of signoff/biquad_core.toml on the extracted core.
+   * - 74
+     - An antenna row that counts report items passes when the deck stops early, KLayout would run at every corner, and the extracted antenna diodes need to be in the schematics.
+     - moderate
+     - The bench fails without the deck's last-rule line in its log, runs with no_corners and its row at typ, and the netlist writers put the diodes in.
+     - tests/test_antenna.py (test_a_cut_off_log_fails and the report tests); the antenna rows and their planted fault.
+   * - 75
+     - The plan's step for the compact core held about 1,000 CPU-minutes of runs, about three times a step's size.
+     - serious (plan)
+     - The step is split in two: the compact leaves, their rows and the generator on them first, then the figures at the edges (cases 63, 65, 66, 68 and 69).
+     - plan

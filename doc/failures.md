@@ -140,6 +140,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Paired column sides traded one error for another.** At fast, drawing every capacitor's columns in same-side pairs (P, P, N, N) gave f0 −0.06 percent and Q −0.15 percent, but A rose to 0.24 percent against the weights' unit, and pairs for D and B alone gave Q +0.51 percent. The alternating order was kept.
 
+**The strip floorplan kept integrator 1 from settling at slow.** The first drawn core put all its capacitors in one strip of 131 columns, with P and N columns alternating and every bus running the length of the strip. That put 489 to 496 fF of wiring on each virtual ground of integrator 1 and 628 to 637 fF on each of its outputs, much of it from P to N, where the parent had estimated 20 and 40 fF. Integrator 1's time constant at slow grew by about 1.57 times, and its output error at the end of the transfer phase read −0.277 percent against 0.08 percent. We first blamed the few femtofarads by which P and N differ, but a run with every P/N pair of wiring capacitors set to its mean moved H2 by 0.3 dB at most. Fix: a near-square leaf with P and N in cross-coupled blocks and buses of about 200 µm with vss shields (doc/blocks/biquad_core.md).
+
+**Every gate of the strip's north row failed the antenna rule.** The 20 gate polygons of rst, rstb, p1b and p2b on the virtual grounds were reached by tracks of several hundred micrometres, and the kit's antenna deck reported 100 items of Ant.b with ratios up to 1,043 against 200. signoff's drawn checks do not include the antenna deck, so nothing caught it. Fix: an antenna diode beside every switch gate, in the layout and in the netlist writer alike, and the kit's antenna deck as a bench with its own row.
+
 ## Extraction
 
 **Merged fingers lost their junctions.** The first merged netlist dropped Magic's as, ad, ps and pd and let the kit compute them from w and ng, which assumes shared diffusion between fingers. The drawn switches are single-finger cells with no shared diffusion, and the ratio row moved by up to 0.026 points. Fix: tools/merge_fingers.py sums Magic's junction values over the fingers.

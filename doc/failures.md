@@ -128,7 +128,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Every long bottom-plate track was on the P side.** The first order of the switch rows put each pair's switches on the side of its N block, so the P tracks came to 1,796 µm in all against 752 µm for N (from block centres to the centres of the switch groups), and the P virtual ground carried 48 fF more wiring in p2. Fix: the pairs are ordered so that both sides have 1,274 µm of track, counted the same way. 34 fF of imbalance is left, 13 fF of it from the riser order in the bot switches.
 
-**Each pair's P and N bottom-plate tracks differ in length.** The switch rows were ordered so that the P and N tracks have the same total length over all pairs, but within a pair they differ by 14 to 160 µm, and b4's N track runs beside the vgp track. Together with the gate lines' small P/N imbalance, this gives the second harmonic of the drawn array (−90.7 dBc at typ, −87.4 dBc at fast), because the bottom plates carry their parasitics times the virtual grounds' offset from VCMI and a negative step crosses them. Not fixed yet: records balanced shows H2 at −123.3 dBc with the two sides made equal, and balancing each pair's tracks comes after the specification stands (datasheet, What the circuit adds).
+**Each pair's P and N bottom-plate tracks differ in length.** The switch rows were ordered so that the P and N tracks have the same total length over all pairs, but within a pair they differ by 14 to 160 µm, and b4's N track runs beside the vgp track. Together with the gate lines' small P/N imbalance, this gives the second harmonic of the drawn array (−90.7 dBc at typ, −87.4 dBc at fast), because the bottom plates carry their parasitics times the virtual grounds' offset from VCMI and a negative step crosses them. Fix: the compact array puts each pair's P and N parts in the same map columns of its two halves, and each track runs over the same stretch as its twin, mirrored about the middle shield of its band, so twins have equal lengths and each has the twins of the other's neighbours. A pair's extracted bottom plates now differ by at most 1.04 fF of wiring. The virtual grounds still differ by about 18 fF to vcmi, and the generator has not been run on the compact array.
+
+**The first compact map missed set_difference.** Its eight-row map gave every weight a shared centroid, but the sets read 0.207 to 0.250 percent apart (w3 on the P side worst) against the row's 0.15 percent. A part's top plate couples about 0.035 fF a row into the bottom plates of the parts beside it, and the parts of a weight's sets had neighbours of different lengths, or a dummy column on one side. A 0.28 µm Metal5 vss line between the columns moved the differences by less than 0.03 fF and broke the Metal5 spacing rule, so it was dropped. Fix: a nine-row map chosen among all maps with a shared centroid by the summed couplings of the extracted layout, with the set labels of each weight ordered the same way. The worst difference is now 0.128 percent (w2, P side, fast) and the block grew from 12,964 to 13,608 µm².
 
 ## Biquad core layout
 

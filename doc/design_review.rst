@@ -301,7 +301,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - The strip floorplan of the first drawn core (131 columns, P and N columns alternating, Metal3 tracks of up to 630 µm) loads each virtual ground of integrator 1 with about 490 fF and each of its outputs with about 630 fF of wiring, mostly P-to-N coupling. At slow THD reads −82.18 dBc and H2 −86.1 dBc. Setting every P/N pair of wiring capacitors to its mean moves them by 0.3 dB at most, so the loss is settling under the wiring load.
      - serious
      - Both capacitor leaves are drawn again as near-square common-centroid arrays with P and N in cross-coupled blocks, short buses with vss shields and the virtual-ground switches on the OTA side.
-     - integrator1_settle row in signoff/biquad_core.toml; the generator at every corner (CI).
+     - integrator1_settle row in signoff/cobwave.toml; the generator at every corner (CI).
    * - 60
      - The documents blamed the 8 fF P/N differences for H2, and the strip's tracks were not wired alike (unequal crossings, off-centre centroids).
      - minor
@@ -356,7 +356,7 @@ The plan was reviewed before design by reviewers who had only the specification,
      - A row on summed wiring capacitance would count each unit's own plate wiring and D's feedback coupling, and its aims would be stricter than settling needs.
      - serious
      - The row is integrator 1's settling on the extracted leaves at slow, with its limit derived from THD.
-     - integrator1_settle row in signoff/biquad_core.toml (doc/blocks/analog.md, Integrator 1 on the drawn leaves).
+     - integrator1_settle row in signoff/cobwave.toml (doc/blocks/analog.md, Integrator 1 on the drawn leaves).
    * - 71
      - The area sum could not close from the first goals (91,556 µm² before the smaller blocks).
      - serious

@@ -115,7 +115,7 @@ integrator_settle holds each integrator in its transfer phase with the ota_loop 
 
 ## Integrator 1 on the drawn leaves
 
-benches/integrator_settle.sp sized the OTAs with lumped loads. Once both capacitor leaves were drawn, their wiring became integrator 1's largest load, so benches/integrator1_settle.sp runs integrator 1's transfer phase on the extracted weight array and biquad core, with the OTA, CMFB, bias, clock generator and weight drivers from their schematics. Three clocks run with every pair unselected. Then every pair of every set is selected straight for one sampling phase, which puts a step of about 64 mV on integrator 1's differential output, and CLK stays low for four clocks, so the transfer phase never ends. The bench prints the output's error at the time that the previous clock's p2 lasted, in percent of the step (end_error_pct), and the row integrator1_settle in signoff/biquad_core.toml holds it at every corner.
+benches/integrator_settle.sp sized the OTAs with lumped loads. Once both capacitor leaves were drawn, their wiring became integrator 1's largest load, so benches/integrator1_settle.sp runs integrator 1's transfer phase on the extracted weight array and biquad core, with the OTA, CMFB, bias, clock generator and weight drivers from their schematics. Three clocks run with every pair unselected. Then every pair of every set is selected straight for one sampling phase, which puts a step of about 64 mV on integrator 1's differential output, and CLK stays low for four clocks, so the transfer phase never ends. The bench prints the output's error at the time that the previous clock's p2 lasted, in percent of the step (end_error_pct), and the row integrator1_settle in signoff/cobwave.toml holds it at every corner (signoff/biquad_core.toml lists tgate without a layout, which leaves a bench with the OTA's schematic unmeasured there).
 
 The limit comes from what the error costs in THD at slow. The ideal charge equations give −86.15 dBc, and the capacitor core's target is THD within 0.5 dB of that, so whatever settling adds may cost at most 0.5 dB, an amplitude of 1.72e-5 of the fundamental (−95.3 dBc) on top of the floor. On the strip floorplan of the first drawn core, the bench read −0.277 percent at slow while the generator read −82.18 dBc, an excess of 6.02e-5 (−84.4 dBc). Taking all of that excess as settling, and the excess as proportional to the error, the 0.5 dB target allows 0.277 × 1.72/6.02 = 0.079 percent, so the row's limit is ±0.08 percent. With both leaves from their schematics and the parent's lumped wire estimates, the bench read −0.026 percent at slow, where the generator with the biquad core from its schematic read −85.6 dBc.
 

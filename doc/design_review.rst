@@ -310,8 +310,8 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 61
      - The kit's antenna deck flags the 20 gate polygons of the core's north row (Ant.b, ratios up to 997 against 200).
      - serious
-     - Antenna diodes beside every switch gate that a long track reaches, written into the schematics as well.
-     - antenna rows of signoff/biquad_core.toml and signoff/weight_array.toml; planted fault tests/faults/biquad_core_antenna_diode.patch.
+     - Every gate riser of the core reaches its long Metal3 phase track only through a short Metal4 hop, so the track joins the gate only when Metal4 is made. Kit antenna diodes were tried first and stalled the simulator's operating point (doc/failures.md).
+     - antenna rows of signoff/biquad_core.toml and signoff/weight_array.toml; planted fault tests/faults/biquad_core_antenna_hop.patch.
    * - 62
      - The two capacitor leaves take 121,131 µm², 1.5 times the macro's 0.08 mm².
      - serious
@@ -375,7 +375,7 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 74
      - An antenna row that counts report items passes when the deck stops early, KLayout would run at every corner, and the extracted antenna diodes need to be in the schematics.
      - moderate
-     - The bench fails without the deck's last-rule line in its log, runs with no_corners and its row at typ, and the netlist writers put the diodes in.
+     - The bench fails without the deck's last-rule line in its log and runs with no_corners and its row at typ. The core is protected by Metal4 hops, which add no device, so the schematics need no diodes.
      - tests/test_antenna.py (test_a_cut_off_log_fails and the report tests); the antenna rows and their planted fault.
    * - 75
      - The plan's step for the compact core held about 1,000 CPU-minutes of runs, about three times a step's size.

@@ -396,7 +396,7 @@ set vg_pitch 1.5
 set family_gap 2.0
 set row3 [expr {$bp_top + 0.15 + 2.6}]
 set vg_base [expr {$row3 + 2.4 + 0.9}]
-set vg_top [band $vg_base 1 {vss vcmi vgp vss vgn vss}]
+set vg_top [band $vg_base 1 {vss vcmi vss vgp vss vgn vss}]
 set x $x_start
 foreach pair $pairs {
     family bot $pair [list $x [expr {$x + $vg_pitch}]] $row3 0.9 0.3 {vcmi vcmi} \

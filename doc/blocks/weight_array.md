@@ -4,7 +4,7 @@ The weight array holds the three sets of sine weights (C, A and B, each w1 to w4
 
 ![weight array layout](../weight_array_layout.png)
 
-The block is 134.0 × 101.6 µm (13,608 µm², weight_array.area_um2), inside the 14,000 µm² that the macro floorplan gives it. The capacitor grid fills the middle. The top-plate tracks run under its south rows, with the two rows of top-plate switches and the reference buses below it, and the bottom-plate tracks, the bottom-plate switches and the virtual-ground buses lie above it. The grid sets the width.
+The block is 134.0 × 102.2 µm (13,688 µm², weight_array.area_um2), inside the 14,000 µm² that the macro floorplan gives it. The capacitor grid fills the middle. The top-plate tracks run under its south rows, with the two rows of top-plate switches and the reference buses below it, and the bottom-plate tracks, the bottom-plate switches and the virtual-ground buses lie above it. The grid sets the width.
 
 ## Ports
 
@@ -68,11 +68,11 @@ A shared centroid does not make the sets equal by itself. A part's top plate cou
 
 Every band is Metal3 on a 0.6 µm pitch with vss at both edges and between the P group and the N group. The N group lies in the reverse order of the P group, so twins mirror each other about the middle shield and each has the twins of the other's neighbours. Each track runs between its outermost taps, and twins run over the same stretch, the union of both, so they have equal lengths. The top-plate band (tp and tn of the twelve pairs) runs under the southern rows of the grid, the bottom-plate band (bn and bp) above the via stacks north of the grid.
 
-South of the grid the first switch row holds the ref and sht switches of each pair, then comes the bus band (vss, vrefp, vcm, vrefn, vss), then the second row with the cm switches, shifted so that their Metal2 risers pass the first row between two devices. North of the bottom-plate band one row holds the bot, str and crs switches of each pair, and above it the virtual-ground band (vss, vcmi, vgp, vss, vgn, vss). A switch is a transmission gate of the kit's multi-finger devices, NMOS over PMOS, fingers of at most 2 µm as in spice/tgate.sp. The P and N switches of a family stand side by side as copies by translation and share the gate lines that carry the family's control ports. Within str and crs the first device taps vgp and the second vgn, so crs is drawn N first. Each row has its own n-well with an ntap rail to vdd and a ptap rail to vss.
+South of the grid the first switch row holds the ref and sht switches of each pair, then comes the bus band (vss, vrefp, vcm, vrefn, vss), then the second row with the cm switches, shifted so that their Metal2 risers pass the first row between two devices. North of the bottom-plate band one row holds the bot, str and crs switches of each pair, and above it the virtual-ground band (vss, vcmi, vss, vgp, vss, vgn, vss), where each virtual ground has vss on both hands. A switch is a transmission gate of the kit's multi-finger devices, NMOS over PMOS, fingers of at most 2 µm as in spice/tgate.sp. The P and N switches of a family stand side by side as copies by translation and share the gate lines that carry the family's control ports. Within str and crs the first device taps vgp and the second vgn, so crs is drawn N first. Each row has its own n-well with an ntap rail to vdd and a ptap rail to vss.
 
 ## Checks
 
-`signoff run signoff/weight_array.toml -j 3` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the ratio rows at the four locked corners, the antenna row, the area goal and the planted fault. On the last run of this layout DRC had zero errors, LVS matched, the extraction matched Magic's capacitance, every row was met, the kit's antenna deck found nothing and the layout fault was caught. The only failure was the pending list's row for the area goal, which the layout now meets. The configuration simulates the project's own extraction with parallel fingers merged (build/extracted_merged/weight_array.spice), which signoff checks against the schematic and Magic's capacitance. tools/merge_fingers.py refuses a flat netlist that stops before its .ends, and reads its own output back to check that the wiring capacitance, the MOSFET width and fingers of each model, the junction area and perimeter of each model on each net and the cap_cmim units are the same as in Magic's netlist. tgate has no layout of its own and is noted as such, because its devices are drawn inside the array.
+`signoff run signoff/weight_array.toml -j 3` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the ratio rows at the four locked corners, the antenna row, the area goal and the planted fault. On the last run of this layout DRC had zero errors, LVS matched, the extraction matched Magic's capacitance, every row was met, the kit's antenna deck found nothing and the layout fault was caught. The run ended in SIGNOFF PASS. The configuration simulates the project's own extraction with parallel fingers merged (build/extracted_merged/weight_array.spice), which signoff checks against the schematic and Magic's capacitance. tools/merge_fingers.py refuses a flat netlist that stops before its .ends, and reads its own output back to check that the wiring capacitance, the MOSFET width and fingers of each model, the junction area and perimeter of each model on each net and the cap_cmim units are the same as in Magic's netlist. tgate has no layout of its own and is noted as such, because its devices are drawn inside the array.
 
 ## Ratio bench
 
@@ -134,10 +134,10 @@ The totals below were summed from the extracted netlist of the last `signoff run
 |---|---|
 | a pair's bottom plates, all wiring | 1.04 fF, bp_c1 (54.72 fF) against bn_c1 (53.68 fF) |
 | a pair's top plates, all wiring | 1.62 fF, tp_c2 (65.27 fF) against tn_c2 (66.89 fF) |
-| virtual grounds, all wiring | 3.2 fF, vgp (61.2 fF) against vgn (64.4 fF) |
-| virtual grounds to vcmi | 18.0 fF, vgp (20.4 fF) against vgn (2.4 fF) |
+| virtual grounds, all wiring | 3.2 fF, vgp (63.0 fF) against vgn (66.2 fF) |
+| virtual grounds to vcmi | 0.17 fF, vgp (2.58 fF) against vgn (2.41 fF) |
 
-The plates of a pair are close, because the two sides of every pair use the same map columns in the two halves and twin tracks have equal lengths. The virtual grounds are not alike: vgp couples about 18 fF more to vcmi, beside which it runs in the virtual-ground band, and vgn about as much more to vss. The generator was not run on this layout, so what this does to the second harmonic is not known yet.
+The plates of a pair are close, because the two sides of every pair use the same map columns in the two halves and twin tracks have equal lengths. In the first band order (vss, vcmi, vgp, vss, vgn, vss) vcmi ran beside vgp alone, and vgp coupled 18.0 fF more to vcmi (20.4 against 2.4 fF) while vgn coupled as much more to vss. A vss track between vcmi and vgp took that to 0.17 fF and added 0.6 µm to the height.
 
 ## Wiring on the shared nets
 
@@ -145,12 +145,12 @@ Extracted wiring capacitance of the shared nets (capacitance only, to every othe
 
 | Net | This layout | Strip layout |
 |---|---|---|
-| vgp | 61.2 fF | 99.5 fF |
-| vgn | 64.4 fF | 93.5 fF |
+| vgp | 63.0 fF | 99.5 fF |
+| vgn | 66.2 fF | 93.5 fF |
 | vrefp | 97.1 fF | 288.8 fF |
 | vrefn | 101.1 fF | 302.1 fF |
 | vcm | 140.9 fF | 714.7 fF |
-| vcmi | 57.5 fF | 245.9 fF |
+| vcmi | 57.8 fF | 245.9 fF |
 
 The switch junctions come on top of this in the device models, as in the schematic.
 

@@ -140,6 +140,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Paired column sides traded one error for another.** At fast, drawing every capacitor's columns in same-side pairs (P, P, N, N) gave f0 −0.06 percent and Q −0.15 percent, but A rose to 0.24 percent against the weights' unit, and pairs for D and B alone gave Q +0.51 percent. The alternating order was kept.
 
+**The compact core's extraction never ended.** Magic wrote a capacitance of inf for p1db, and ext2spice then looped without end while printing it. The last slice of the south row ended flush with the vss riser at the east edge, so its p1db gate riser stood 0.03 µm from the riser's Metal2. That is below the kit's Metal2 spacing and inside the −0.033 µm offset of Magic's Metal2 sidewall rule, whose distance term then vanishes. Fix: the south row's east group ends 0.6 µm short of the vss riser. The extraction now takes about 5 s, and every node's capacitance is finite.
+
+**A read 0.6 to 0.8 percent above the weights' unit in the compact grid.** The first compact grid ran integrator 1 in four bands of D D A D A D D, so every A column stood between two D columns of its own side. A's bottom plate couples into the top plate beside it (8.5 fF a side into vgp or vgn), which adds to A's charge in p2. Fix: A's columns stand in P/N pairs between runs of D, so each sees its own side's D on one hand and the other side's A on the other, and the two couplings cancel. A now reads 0.11 to 0.20 percent high. The same change took vgp to vgn from 21.2 to 1.1 fF and A's bottom plate to integrator 1's output from 97 to 49 fF a side, but D, now in longer runs of its own side, rose from 0.58 to 0.70 percent high at fast, and f0 went from −0.02 to −0.36 percent.
+
+**F reads 1.0 to 1.1 percent high, so Q misses its row.** C's top plate joins integrator 2's virtual ground in p1 and stands beside B's bottom plates (B's foot in F's column, and the next band's B column), which adds to F. Mirroring the column order of every second band of integrator 2 balanced F between P and N but kept C beside B's foot on both sides, and Q fell to −1.16 percent at fast, so it was not kept. Not fixed yet.
+
 ## Extraction
 
 **Merged fingers lost their junctions.** The first merged netlist dropped Magic's as, ad, ps and pd and let the kit compute them from w and ng, which assumes shared diffusion between fingers. The drawn switches are single-finger cells with no shared diffusion, and the ratio row moved by up to 0.026 points. Fix: tools/merge_fingers.py sums Magic's junction values over the fingers.

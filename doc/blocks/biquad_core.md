@@ -4,7 +4,7 @@ The biquad core holds everything of the Fleischer-Laker biquad except its two OT
 
 ![biquad core layout](../biquad_core_layout.png)
 
-The leaf is 642 × 119 µm (biquad_core.area_um2 = 76,505 µm² from signoff's LVS). The capacitor grid runs across the middle, the switches on the input side (outputs, VCM) sit in a row below it and those on the virtual-ground side (virtual grounds, VCMI) in a row above it.
+The leaf is 210.6 × 222.5 µm (biquad_core.area_um2 = 46,867 µm² from signoff's LVS), against the 41,000 µm² that the macro's floorplan sum allows it. The capacitor grid fills the middle, the switches on the virtual-ground side (virtual grounds, VCMI) sit in a row on the north edge, which faces the OTAs, and those on the input side (outputs, VCM) in a row on the south edge.
 
 ## Ports
 
@@ -18,37 +18,68 @@ The leaf is 642 × 119 µm (biquad_core.area_um2 = 76,505 µm² from signoff's L
 | p1d, p1db, p2d, p2db | delayed phases of the input-side switches, on Metal3 tracks south of the grid |
 | rst, rstb | reset, on a track of each row, joined west of the grid on Metal4 |
 | vcm, vcmi | input-side and virtual-ground-side common modes |
-| vdd, vss | Metal1 rails of both switch rows, joined west of the grid; vss also ties every dummy |
+| vdd, vss | Metal1 rails of both switch rows, joined east of the grid; vss also ties every dummy and shield |
 
 Every port is labelled on its Metal3 track at the track's west end, and the internal nets (ap_in, ap_vg and so on) are labelled the same way, so the extracted netlist keeps the schematic's names.
 
 ## Floorplan
 
-Every unit is one instance of the same 3 × 3 µm cap_cmim cell on a 4.8 µm pitch, with the weight array's plate orientation and unit wiring: the top plate (PLUS, TopMetal1) faces the virtual ground, the Metal5 plates of a column are joined into one strip that leaves south on Metal4, and the TopMetal1 plates into one strip that leaves north on TopMetal2 and drops to Metal4 through a via stack beyond the dummy row. A column holds nine units between a dummy row below and one above, so the grid is 131 columns by 11 rows.
+Every unit is one instance of the same 3 × 3 µm cap_cmim cell on a 4.8 µm pitch, with the weight array's plate orientation and unit wiring, so that A's unit equals the weights' unit. The Metal5 plates (bottom plates) of a run of units in a column are joined into one strip that leaves south on Metal4, and the TopMetal1 plates (top plates) into one strip that leaves north on TopMetal2 and drops to Metal3 through a via stack beyond the dummy row. The script reads the unit's size and every count from spice/capacitor_units.txt.
 
-The two groups that set the pole are common-centroid arrays of whole columns. Integrator 2's group (B, C and F) sits in the middle and integrator 1's group (D and A) is split into two halves outside it. The east half of the grid mirrors the west half with P and N swapped, so every capacitor has its centroid at the centre column and the P and N sides are wired alike by construction. Within each half the minor capacitors are spread evenly among the major one, and the columns of each capacitor alternate between P and N.
+The grid is 44 columns by 33 rows. Rows 0 and 32 and columns 0, 29, 30 and 43 are dummies, so each integrator's group has its own ring. Every dummy has both plates on vss.
 
-| Group, west half from the edge inwards | Columns | Full columns of 9 | Partial column |
-|---|---|---|---|
-| integrator 1: D | 34 | 33 | 8 units |
-| integrator 1: A | 13 | 13 | none |
-| integrator 2: B | 10 | 9 | 2 units |
-| integrator 2: C | 3 | 3 | none |
-| integrator 2: F | 1 | 0 | 6 units |
+| Columns | Contents |
+|---|---|
+| 0, 29, 30, 43 | dummy ring columns |
+| 1 to 28 | integrator 1's group, D with A, mirrored about its centre |
+| 31 to 42 | integrator 2's group, B, C and F, four bands of 3 columns |
 
-A dummy column closes each group on both sides and one sits at the centre, so each group has its own ring of dummies with the two dummy rows. The places left over in a partial column are dummies joined to the ring. F has a dummy column on either side as well. It is only six units, and without the fence the top plates of the B columns beside it added 0.7 percent to F, which moved Q by 0.55 percent (first run at typ). All 365 dummies have both plates on vss.
+Integrator 1's west half runs, from the ring inwards, three columns of D_P, a pair A_P A_N, five columns of D_N, a pair A_N A_P and two columns of D_P, and the east half is its mirror image. D takes ten columns a side (305 units in 310 places) and A four (117 in 124), and the spare places at the top of a column are dummies joined to the ring row. The spares come off the columns in mirror pairs, so each capacitor's centroid stays at the group's centre. D_P never stands beside D_N.
 
-Each net has its own Metal3 track, 0.4 µm wide on a 1.2 µm pitch, from its westmost to its eastmost tap. The phase tracks lie outermost, next to the switch rows. The P tracks are nested about a quiet middle track (vcm south, vcmi north) in the reverse order of the N tracks, so each P track has the mirror image of its N track's neighbours. With v1p placed beside outp and v1n beside neither output, v1p took 16 fF from outp against 1.3 fF for v1n.
+A's columns stand in P/N pairs because A is held against the weights' unit. A's bottom plate couples into the top plate of each column beside it, about 0.036 fF for each unit of length. A D of A's own side adds that to A's charge, and the other side's A subtracts it, so each A column sees one of each and the two cancel. In the first compact grid (columns D D A D A D D in four bands), every A column stood between two D columns of its own side, and A read 0.57 to 0.76 percent above the weights' unit.
 
-The switches are slices as in the weight array: Metal2 risers for the two terminals at the ends, single-finger devices of at most 2 µm between them on a 1.1 µm pitch (ng = ceil(w/2 µm), as in spice/tgate.sp), and Metal3 source and drain lines. Each slice takes its two gate lines to the phase tracks on Metal2 risers beyond its end. The P switches run westward from the centre and each N switch is the mirror image of its P switch. The output resets xr1o and xr2o, which join P to N, sit at the centre of the south row. The A switches on the outputs (110/138 µm) take 69 fingers each, so the south row is 430 µm long.
+Integrator 2's group is four bands, P N N P from west to east, and every band is a copy of the same column pattern, so P and N have the same centroid and the same neighbours. A count that does not halve gives its extra unit to the western band of its side. The columns of a band read B, F, C. B fills 27 places of its own column and puts the rest (14 or 15 units) in the foot of the next column, joined to its own on Metal5 and TopMetal1. F takes the top 3 places of that column with dummies below and beside it, because the top plates of B and C reach integrator 2's virtual ground in p1 and next to F's bottom plate they would add to F, which sets Q. C takes the foot of the third column.
+
+The grid keeps the P and N sides of D apart, so the P-to-N coupling that counts twice in the differential mode is small. The extraction gives 1.1 fF from vgp to vgn and 6.5 fF from v1p to v1n, against 143.9 and 166.1 fF on the strip floorplan of the first drawn core. Magic's wiring capacitance on integrator 1's nets, the largest items first:
+
+| Net | Total, fF | Largest items, fF |
+|---|---|---|
+| vgp | 266.6 | v1n 135.2 (D's own plate wiring), vss 76.6, ap_vg 43.6, ap_in 4.3 |
+| vgn | 248.1 | v1p 137.4, vss 55.7, an_vg 43.7, an_in 4.3 |
+| v1p | 342.1 | vgn 137.4, vss 112.3, an_in 48.7, cp_in 23.5, v1n 6.5 |
+| v1n | 365.6 | vss 138.9, vgp 135.2, ap_in 48.6, cn_in 23.5, v1p 6.5 |
+
+About 0.39 fF a unit of each net's total is the capacitor's own plate wiring (for example vgp to v1n), which belongs to the ratios. The capacitance to vss is not yet the same on both sides (21 fF more on vgp than on vgn, 27 fF more on v1n than on v1p), because the tracks of the two sides see different neighbours at the ends of the bundles.
+
+## Tracks
+
+Every net has its own Metal3 track, 0.3 µm wide on a 0.7 µm pitch, from its westmost to its eastmost tap, and a vss shield lies between every two signal tracks and at both edges of the bundle. A level carries one of integrator 1's nets west of the groups' boundary and one of integrator 2's east of it. The top-plate nets (virtual grounds, VCMI and the phases of the virtual-ground switches) are on the north bundle, and the bottom-plate nets (integrator outputs, VCM and the delayed phases) on the south bundle. Integrator 1's virtual grounds and integrator 2's outputs therefore never share a bundle, and the extraction gives 0 fF between vgp or vgn and outp or outn (design review finding 73). Every P track is run on to the span of its N twin and the reverse, so both have the same length.
+
+## Switches
+
+A switch is one slice: a multi-finger NMOS and PMOS with shared diffusion on a 0.51 µm finger pitch and fingers of at most 2 µm (ng = ceil(w / 2 µm), as in spice/tgate.sp). Sources and drains rise on Metal2 to two Metal3 lines below each device, and a Metal2 riser at either end takes them to the tracks. The gates leave on Metal1 to two risers at the slice's east end, which climb to the phase tracks. Every slice is drawn the same way round, so the P and N slices are translations of each other, and P and N slices alternate along the row. The south row has two tiers of each device type, because the A switches on the outputs (110/138 µm, 55 and 69 fingers) would not fit one line.
+
+| Row | Slices, west group | Slices, east group |
+|---|---|---|
+| north | A's virtual-ground switches (xsa3, xsa4), integrator 1's reset (xr1p, xr1n), centred under integrator 1's group | C's and F's virtual-ground switches, integrator 2's reset, centred under integrator 2's group |
+| south | A's input switches (xsa1, xsa2) and the output reset xr1o, centred under integrator 1's group | xr2o and the input switches of F and C, ending 0.6 µm west of the vss riser at the east edge |
+
+The reset controls rst and rstb serve both rows and are joined on Metal4 under the west ring column. vdd and vss are joined on Metal4 east of the grid, where vss also ties the ring and every shield.
+
+### Antenna diodes
+
+Each gate riser carries one kit antenna diode (dantenna, 0.45 × 0.45 µm) in the space under the signal tracks, on a Metal2 spur of the riser. That is 60 diodes, two a switch, and tools/biquad_core.py writes the same diodes into spice/biquad_core.sp, so LVS compares them. The kit's antenna deck reports no items on this layout. Note that the deck judges a whole net, so any diode on a phase track protects every gate on it. The planted fault tests/faults/biquad_core_antenna_diode.patch therefore takes out every diode of one control line (the six p1b gate lines of the north row), and the antenna row then reports those six gates at Metal3 to TopMetal2 (30 items). Taking out one gate line's diode alone leaves the report empty.
 
 ## Checks
 
-`signoff run signoff/biquad_core.toml -j 2` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the three rows at the four locked corners and the planted fault. The configuration lists weight_array too, with its own layout, because the A row needs the extracted weights' unit, so the run checks the array's DRC and LVS again. The run on commit eaa8ec1 passed every check in about 2 minutes: zero DRC errors, LVS matched (1,136 devices and 22 ports for the core), the extraction holds 4,308 fF of wiring capacitance, and the fault was caught. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, and 1,441 cap_cmim of which 365 are shorted dummies. The generator with the drawn core has not been run.
+`signoff run signoff/biquad_core.toml -j 3` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the own rows at the four locked corners, the antenna deck, the area goal and the two planted faults. The configuration lists weight_array too, with its own layout, because the A row needs the extracted weights' unit, so the run checks the array's DRC and LVS again. The array is still the strip array of the first drawn core.
 
-The planted fault (tests/faults/biquad_core_f_unit.patch) takes one unit of F out of the unit table and out of the netlist written from it. The layout follows the table, so LVS still matches, and the q_error row reads 19.2 to 19.3 percent at every corner.
+The figures on this page come from one signoff run of this layout, called run core-final here. In it DRC reports no errors and LVS matches. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, 1,452 cap_cmim of which 376 are shorted dummies, and the 60 antenna diodes. The merged netlist holds 3,284 fF of wiring capacitance in 334 capacitors. `make build/layout/biquad_core.gds build/extracted_merged/biquad_core.spice` draws and extracts the core in about 6 s.
 
-The configuration also runs the kit's antenna deck on the core (bench and row antenna, doc/blocks/measure.md). On this layout the row fails. Twenty gate polygons in the north row (x from 275.5 to 348.5 µm) break Ant.b from Metal3 up, with cumulative ratios of 244 to 1,043 against 200, which gives 100 items (`signoff sim signoff/biquad_core.toml antenna`). An antenna diode or a hop to a higher metal beside each of these gates is needed.
+| Planted fault | Patch | Caught by |
+|---|---|---|
+| one unit of F taken out of the unit table and the netlist written from it, so LVS still matches | tests/faults/biquad_core_f_unit.patch | q_error |
+| the antenna diodes of the six p1b gate lines left out of layout and netlist alike | tests/faults/biquad_core_antenna_diode.patch | antenna |
 
 ## Charge bench
 
@@ -65,34 +96,30 @@ The same deck holds the extracted weight array with every pair selected and with
 
 ## Results
 
-Extracted layout, no mismatch, from the run above. The units are the capacitor's charge divided by the weights' extracted unit.
+Extracted layout, no mismatch, from run core-final. The units are the capacitor's charge divided by the weights' extracted unit, whose strip array is not yet redrawn.
 
 | Figure | typ | slow | fast | hot_low |
 |---|---|---|---|---|
 | weights' unit, fF | 14.351 | 15.699 | 13.003 | 15.704 |
-| D, units (305 drawn) | 304.28 | 304.34 | 304.20 | 304.34 |
-| A, units (117) | 117.06 | 117.06 | 117.07 | 117.06 |
-| C, units (27) | 27.041 | 27.038 | 27.046 | 27.038 |
-| B, units (83) | 82.798 | 82.815 | 82.776 | 82.815 |
-| F, units (6) | 6.0228 | 6.0201 | 6.0254 | 6.0208 |
-| f0 error, % | 0.282 | 0.253 | 0.317 | 0.253 |
-| Q error, % | −0.295 | −0.261 | −0.327 | −0.273 |
-| A against the weights, P / N, % | 0.003 / 0.103 | 0.001 / 0.096 | 0.004 / 0.115 | −0.006 / 0.104 |
+| D, units (305 drawn) | 306.93 | 306.76 | 307.13 | 306.76 |
+| A, units (117) | 117.18 | 117.16 | 117.20 | 117.16 |
+| C, units (27) | 27.079 | 27.072 | 27.088 | 27.072 |
+| B, units (83) | 83.283 | 83.259 | 83.313 | 83.258 |
+| F, units (6) | 6.0590 | 6.0542 | 6.0650 | 6.0542 |
+| f0 error, % | −0.330 | −0.307 | −0.359 | −0.307 |
+| Q error, % | −0.918 | −0.846 | −1.007 | −0.847 |
+| A against the weights, P / N, % | 0.126 / 0.181 | 0.110 / 0.171 | 0.141 / 0.198 | 0.107 / 0.174 |
 
-D and B read about 0.24 percent below the weights' unit because the P and N columns alternate, and the top plate of one side couples into the bottom plate of the other side's column beside it, which subtracts in the differential path. F and C read slightly above it. The two errors of the pole mostly cancel in the amplitude (−0.04 percent on the charge equations). A trial at fast with the columns of every capacitor in same-side pairs (P, P, N, N) brought f0 and Q to −0.06 and −0.15 percent but raised A to 0.24 percent against the weights, and pairs for D and B alone left Q at +0.51 percent, so the alternating order stays. The charge of every transfer path is the same on P and N to the six digits that the bench prints. A differs between the sides only through the weight array, whose N unit is 0.1 percent below its P unit.
+Every capacitor now reads above the weights' unit, because in the dense grid the columns beside a column are mostly of its own side. A column's bottom plate couples into the top plate of its neighbour, and where both belong to the same capacitor and side, that adds to the capacitor. D, whose columns stand in runs of three to five, reads 0.6 to 0.7 percent high, and B and C about 0.3 to 0.4 percent. A is held near the weights' unit by its P/N pairs (Floorplan). The pole's sensitivities on the charge equations are, for 1 percent more of each capacitor:
 
-The total capacitance of each internal net is not yet the same on both sides, because the shared horizontal tracks see different neighbours and different numbers of crossing stubs. From the extracted netlist at typ (Magic's wiring capacitance only):
+| Capacitor | f0 | Q |
+|---|---|---|
+| A, C | +0.50 % | +0.50 % |
+| B | −0.48 % | +0.48 % |
+| D | −0.50 % | −0.50 % |
+| F | −0.02 % | −0.97 % |
 
-| Net P / N | P, fF | N, fF | P − N, fF |
-|---|---|---|---|
-| vgp / vgn | 489.0 | 496.2 | −7.2 |
-| v1p / v1n | 628.4 | 636.5 | −8.1 |
-| vg2p / vg2n | 153.2 | 154.7 | −1.5 |
-| outp / outn | 413.4 | 415.5 | −2.1 |
-| ap_vg / an_vg | 236.6 | 231.9 | +4.7 |
-| fp_in / fn_in | 44.5 | 41.4 | +3.1 |
-
-Most of the difference is capacitance to vss, so it moves the feedback factors and loads of the two sides apart rather than the charge ratios. What it costs in the second harmonic will only show in the generator run on the drawn core.
+So D's excess alone takes f0 and Q down by about 0.35 percent. Q loses another 1 percent through F, which reads 1.0 to 1.1 percent high. Its own units are clean, but the top plates of C, which join integrator 2's virtual ground in p1, stand beside B's bottom plates: B's foot in F's column on one hand, and the next band's B column on the other. The two sides differ, because beyond its band C_P meets the other side's B once and the ring once, while C_N meets a B of its own side once and of the other side once (F_P 0.58 percent high, F_N 1.5 percent at fast). Both rows are open (below).
 
 ## Limits
 
@@ -109,13 +136,15 @@ The rows are the project's own. The amplitude budget (Cobwave architecture, Budg
 
 The detuning makes the amplitude fall faster for a low f0 than it rises for a high one. The limits are 0.35 percent on f0, 0.35 percent on Q and 0.2 percent on A, which together cost at most 0.43 + 0.35 + 0.2 = 0.98 percent of amplitude in the worst signs. THD moves by less than 0.1 dB at any of them, so the amplitude sets every limit. A single unit of D moves the pole by only 0.17 percent and would pass. That is why the planted fault takes a unit out of F.
 
-| Row | Figure | Limit | Worst, extracted |
+| Row | Figure | Limit | Worst, extracted (run core-final) |
 |---|---|---|---|
-| f0_error | biquad_core_caps.f0_error_pct, every corner | ±0.35 % | 0.317 % (fast) |
-| q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | −0.327 % (fast) |
-| a_ratio | biquad_core_caps.a_ratio_pct, worse side, every corner | ±0.2 % | 0.115 % (fast) |
+| f0_error | biquad_core_caps.f0_error_pct, every corner | ±0.35 % | −0.359 % (fast), open |
+| q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | −1.007 % (fast), open |
+| a_ratio | biquad_core_caps.a_ratio_pct, worse side, every corner | ±0.2 % | 0.198 % (fast) |
+| antenna | antenna.antenna_violations, typ | 0 | 0 |
+| goal area | biquad_core.area_um2 | ≤ 41,000 µm² | 46,867 µm², open |
 
-The f0 and Q rows pass with little margin at fast, where the MIM is smallest against its wiring.
+f0 misses only at fast, where the MIM is smallest against its wiring, and Q misses at every corner (−0.85 percent at slow). Both come from the same-side coupling between neighbouring columns in D and F (Results). The area misses its goal by 5,900 µm². The grid with its dummy ring is 210.6 × 160.9 µm. The north bundle and switch row add 24.2 µm of height and the south ones 37.5 µm, of which the south row's two tiers of devices take 19.5 µm.
 
 ## The parent on the schematic
 

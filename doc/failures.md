@@ -146,6 +146,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **F reads 1.0 to 1.1 percent high, so Q misses its row.** C's top plate joins integrator 2's virtual ground in p1 and stands beside B's bottom plates (B's foot in F's column, and the next band's B column), which adds to F. Mirroring the column order of every second band of integrator 2 balanced F between P and N but kept C beside B's foot on both sides, and Q fell to −1.16 percent at fast, so it was not kept. Not fixed yet.
 
+**The antenna diodes stalled integrator 1's settling bench.** With the kit's dantenna on every gate line in the extracted core, the integrator1_settle deck did not leave its transient operating point at slow before signoff's time limit ended it after about 30 minutes. The same deck without the diodes, cut to 0.6 clocks, ran in 50 s, and with one diode on each of the ten phase nets it had not left its operating point after 4 minutes. Not fixed yet. The kit's antenna deck counts the metal stage by stage, so a hop to Metal4 beside each gate riser, which keeps the long Metal3 tracks off the gates until Metal4 is made, should protect them with no device at all. That has not been tried.
+
 ## Extraction
 
 **Merged fingers lost their junctions.** The first merged netlist dropped Magic's as, ad, ps and pd and let the kit compute them from w and ng, which assumes shared diffusion between fingers. The drawn switches are single-finger cells with no shared diffusion, and the ratio row moved by up to 0.026 points. Fix: tools/merge_fingers.py sums Magic's junction values over the fingers.

@@ -68,7 +68,7 @@ The reset controls rst and rstb serve both rows and are joined on Metal4 under t
 
 ### Antenna diodes
 
-Each gate riser carries one kit antenna diode (dantenna, 0.45 × 0.45 µm) in the space under the signal tracks, on a Metal2 spur of the riser. That is 60 diodes, two a switch, and tools/biquad_core.py writes the same diodes into spice/biquad_core.sp, so LVS compares them. The kit's antenna deck reports no items on this layout. Note that the deck judges a whole net, so any diode on a phase track protects every gate on it. The planted fault tests/faults/biquad_core_antenna_diode.patch therefore takes out every diode of one control line (the six p1b gate lines of the north row), and the antenna row then reports those six gates at Metal3 to TopMetal2 (30 items). Taking out one gate line's diode alone leaves the report empty.
+Each gate riser carries one kit antenna diode (dantenna, 0.45 × 0.45 µm) in the space under the signal tracks, on a Metal2 spur of the riser. That is 60 diodes, two a switch, and tools/biquad_core.py writes the same diodes into spice/biquad_core.sp, so LVS compares them. The kit's antenna deck reports no items on this layout. Note that the deck judges a whole net, so any diode on a phase track protects every gate on it. The planted fault tests/faults/biquad_core_antenna_diode.patch therefore takes out every diode of one control line (the six p1b gate lines of the north row), and the antenna row then reports those six gates at Metal3 to TopMetal2 (30 items). Taking out one gate line's diode alone leaves the report empty. The diodes are also what stalls integrator 1's settling bench (Limits). A hop to Metal4 beside each gate riser in place of the diodes has not been tried.
 
 ## Checks
 
@@ -142,7 +142,10 @@ The detuning makes the amplitude fall faster for a low f0 than it rises for a hi
 | q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | −1.007 % (fast), open |
 | a_ratio | biquad_core_caps.a_ratio_pct, worse side, every corner | ±0.2 % | 0.198 % (fast) |
 | antenna | antenna.antenna_violations, typ | 0 | 0 |
+| integrator1_settle | integrator1_settle.end_error_pct, every corner | ±0.08 % | not measured, open |
 | goal area | biquad_core.area_um2 | ≤ 41,000 µm² | 46,867 µm², open |
+
+integrator1_settle has no figure on this layout. At slow the bench was still in its transient operating point when signoff's time limit ended it after about 30 minutes, where the strip took 100 to 120 s for the whole run. The antenna diodes cause it. A copy of the slow deck cut to 0.6 clocks ran in 50 s with the 60 diodes taken out of the extracted netlist, and had not left its operating point after 3 minutes with all 60 diodes, or after 4 minutes with one diode on each of the ten phase nets. The diodes are the kit's dantenna subcircuit (three junctions with series resistances of 0.1 to 1.7 MΩ, one of them with no junction capacitance).
 
 f0 misses only at fast, where the MIM is smallest against its wiring, and Q misses at every corner (−0.85 percent at slow). Both come from the same-side coupling between neighbouring columns in D and F (Results). The area misses its goal by 5,900 µm². The grid with its dummy ring is 210.6 × 160.9 µm. The north bundle and switch row add 24.2 µm of height and the south ones 37.5 µm, of which the south row's two tiers of devices take 19.5 µm.
 

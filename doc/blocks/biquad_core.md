@@ -81,6 +81,8 @@ The figures on this page come from one signoff run of this layout, called run co
 | one unit of F taken out of the unit table and the netlist written from it, so LVS still matches | tests/faults/biquad_core_f_unit.patch | q_error |
 | the antenna diodes of the six p1b gate lines left out of layout and netlist alike | tests/faults/biquad_core_antenna_diode.patch | antenna |
 
+In run core-final the antenna fault was caught (30 items). The F fault could not be judged, because q_error already fails without it. Run core-final ended in SIGNOFF FAIL after 59 minutes (118 CPU-minutes on three jobs), with f0_error, q_error, integrator1_settle, the area goal and the F fault failing. Most of that time was integrator 1's settling bench, which signoff stopped at its time limit (Limits). DRC, LVS and the extraction took about 30 s, and the charge bench and the antenna deck about a minute.
+
 ## Charge bench
 
 benches/biquad_core_caps.sp drives the extracted core from ideal bench sources, in the manner of the weight array's ratio bench. The four virtual grounds are held at VCMI by voltage sources, whose currents give the charge, and the integrator outputs are held at VCM and carry a 100 kHz signal of +1 on the P node and −1 on the N node. The phases are held at DC so that one transfer path is closed in each run:

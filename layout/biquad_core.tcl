@@ -334,13 +334,23 @@ proc split_fingers {count slots} {
     return [list $count]
 }
 
-# Antenna diode under a gate riser, cathode centred on (x, y)
-set diode [generate dantenna w 0.45 l 0.45 doports 0]
-proc antenna_diode {x y} {
-    global diode
-    place $diode [expr {$x + 0.46}] [expr {$y + 0.46}]
-    rect m1 [expr {$x - 0.275}] [expr {$y - 0.275}] [expr {$x + 0.275}] [expr {$y + 0.275}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+# Gate riser to its phase track through a Metal4 hop. The riser ends on a Metal3 stub
+# between the bundle and the devices, and a Metal4 jumper takes it over the bundle to the
+# track. The kit's antenna deck counts the metal layer by layer, so the long Metal3 track
+# reaches the gates only once Metal4 is made, and no diode is needed.
+proc gate_hop {side net x y_from} {
+    global track edge
+    set sign [expr {$side eq "north" ? 1 : -1}]
+    set y_via [expr {$edge($side) + $sign * 0.6}]
+    set y_stub [expr {$y_via + $sign * 0.5}]
+    rect m2 [expr {$x - 0.15}] [expr {min($y_stub, $y_from) - 0.15}] [expr {$x + 0.15}] [expr {max($y_stub, $y_from) + 0.15}]
+    rect via2 [expr {$x - 0.15}] [expr {$y_stub - 0.15}] [expr {$x + 0.15}] [expr {$y_stub + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {min($y_via, $y_stub) - 0.15}] [expr {$x + 0.15}] [expr {max($y_via, $y_stub) + 0.15}]
+    rect via3 [expr {$x - 0.15}] [expr {$y_via - 0.15}] [expr {$x + 0.15}] [expr {$y_via + 0.15}]
+    set y $track($side,$net)
+    rect m4 [expr {$x - 0.15}] [expr {min($y, $y_via) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $y_via) + 0.15}]
+    rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    tap $side,$net [expr {$x - 0.15}] [expr {$x + 0.15}]
 }
 
 # Riser on Metal2 from y_from to a track, with a via on the track
@@ -353,7 +363,7 @@ proc riser {side net x y_from} {
 }
 
 proc slice {side x_a a b control family} {
-    global widths slot diode_y
+    global widths slot
     lassign $slot($side) n_slots p_slots
     lassign $widths($family) wn wp
     set ends {}
@@ -390,8 +400,8 @@ proc slice {side x_a a b control family} {
     riser $side $a $x_a [tcl::mathfunc::$pick {*}$far_a]
     riser $side $b $x_b [tcl::mathfunc::$pick {*}$far_b]
 
-    # gate lines to their risers, each riser with its antenna diode in the band
-    foreach type {nmos pmos} net [list $control ${control}b] offset {0.8 1.6} diode_level {0 1} {
+    # gate lines to their risers
+    foreach type {nmos pmos} net [list $control ${control}b] offset {0.8 1.6} {
         set x_g [expr {$x_b + $offset}]
         set far {}
         foreach entry $bars($type) {
@@ -401,20 +411,12 @@ proc slice {side x_a a b control family} {
             rect via1 [expr {$x_g - 0.15}] [expr {$y - 0.15}] [expr {$x_g + 0.15}] [expr {$y + 0.15}]
             lappend far $y
         }
-        set y_far [tcl::mathfunc::$pick {*}$far]
-        set y_diode [lindex $diode_y($side) $diode_level]
-        riser $side $net $x_g $y_far
-        rect m2 [expr {$x_g - 0.15}] [expr {min($y_diode, $y_far) - 0.15}] \
-            [expr {$x_g + 0.15}] [expr {max($y_diode, $y_far) + 0.15}]
-        antenna_diode $x_g $y_diode
+        gate_hop $side $net $x_g [tcl::mathfunc::$pick {*}$far]
     }
     return [expr {$x_b + 2.2}]
 }
 
 foreach side {north south} { set slot($side) [slot_layout $side] }
-# diodes sit under the signal tracks next to the control tracks, two levels apart
-set diode_y(north) [list $level_y(north,12) $level_y(north,9)]
-set diode_y(south) [list $level_y(south,12) $level_y(south,9)]
 
 # Rows of slices: name, a, b, control, family. P and N slices alternate, so every pair
 # sees the same tracks. Integrator 1's slices are centred under its group, integrator 2's

@@ -63,10 +63,6 @@ RESETS = [
 ]
 
 
-# kit antenna diode under every gate riser, cathode on the gate line
-DIODE_UM = 0.45
-
-
 def width(value):
     return f"{value:g}u"
 
@@ -74,14 +70,6 @@ def width(value):
 def switch_line(name, a, b, on, onb, family):
     wn, wp, _ = SWITCHES[family]
     return f"{name} {a} {b} {on} {onb} vdd vss tgate wn={width(wn)} wp={width(wp)}"
-
-
-def diode_lines():
-    switches = [line for key in SWITCH_LINES for line in SWITCH_LINES[key]]
-    switches += [line for _, lines in RESETS for line in lines]
-    size = f"w={width(DIODE_UM)} l={width(DIODE_UM)}"
-    return [f"xd_{name[1:]}_{gate} vss {net} dantenna {size}"
-            for name, _, _, on, onb, _ in switches for gate, net in (("on", on), ("onb", onb))]
 
 
 def capacitor_lines(key, stem, plus_minus_p, plus_minus_n, m_form=False):
@@ -108,8 +96,6 @@ def leaf(name=LEAF, m_form=False):
     for integrator, lines in RESETS:
         out += ["", f"* reset of {integrator}"]
         out += [switch_line(*line) for line in lines]
-    out += ["", "* antenna diodes, one on each gate line of every switch"]
-    out += diode_lines()
     out += ["", f".ends {name}", ""]
     return out
 

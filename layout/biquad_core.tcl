@@ -27,14 +27,13 @@ set unit [generate cap_cmim w $size l $size doports 0]
 # One grid of 44 columns by 33 rows. Columns 0 and 29 ring integrator 1's group (D with A,
 # columns 1 to 28), columns 30 and 43 integrator 2's group (B, C, F, columns 31 to 42), and
 # rows 0 and 32 are dummies across both. Integrator 1's columns mirror about the group's
-# centre, and integrator 2's group is four bands, P N N P from west to east, each a copy of
-# the same column pattern, so every capacitor has its centroid at its group's centre.
+# centre, and in integrator 2's group every capacitor's P and N share a centroid on the
+# group's centre line.
 set height 31
 set rows [expr {$height + 2}]
 set columns 44
 set top [expr {($rows - 1) * $pitch}]
 set right [expr {($columns - 1) * $pitch}]
-set band_sides {p n n p}
 set ring_columns {0 29 30 43}
 set boundary [expr {29.5 * $pitch}]
 
@@ -45,13 +44,6 @@ array set plates {
     b,p {vg2p outn}   b,n {vg2n outp}
     c,p {cp_vg cp_in} c,n {cn_vg cn_in}
     f,p {fp_vg fp_in} f,n {fn_vg fn_in}
-}
-
-# A count that does not halve gives its extra unit to the western band of its side.
-proc band_share {units band} {
-    global band_sides
-    set first [lsearch $band_sides [lindex $band_sides $band]]
-    return [expr {$band == $first ? ($units + 1) / 2 : $units / 2}]
 }
 
 # units of each of a capacitor's columns in a band; spares come off in the given order
@@ -100,34 +92,76 @@ foreach name {d a} {
     }
 }
 
-# Integrator 2: columns B, F, C. F sits at the top of its column with spares beside and
-# below it, because B's and C's top plates reach integrator 2's virtual ground in p1 and
-# next to F's bottom plate they would add to F, which sets Q. B's units that do not fit its
-# own column fill the foot of F's column and are joined to B's column.
-for {set band 0} {$band < 4} {incr band} {
-    set side [lindex $band_sides $band]
-    set units_b [band_share $table(b) $band]
-    set units_c [band_share $table(c) $band]
-    set units_f [band_share $table(f) $band]
-    set free [expr {$height - $units_f - 1}]
-    set own_b [expr {min($units_b, $free)}]
-    set foot_b [expr {$units_b - $own_b}]
-    if {$foot_b > $free || $units_c > $free || $units_f < 1} {
-        error "band $band: B $units_b, C $units_c and F $units_f do not fit"
+# Integrator 2: B fills rows 1 to 14 of every column, P in the three outer columns of each
+# side and N in the six inner ones, and each block of B leaves through one column (32, 34,
+# 39, 41), joined to the rest on Metal5 and TopMetal1. Row 15 is a dummy row. C and F
+# switch onto integrator 2's virtual ground in p1, while B's bottom plates carry the
+# outputs and F's bottom plate carries them in p1, so a top plate of C or F beside either
+# would add to F, which sets Q. C therefore stands above the dummy row between B's risers
+# (columns 31, 33, 40 and 42), and F in columns 35 to 38, staggered in height so that no
+# two of its runs stand side by side and no riser of C runs past it.
+set divider 15
+set lower [expr {$divider - 1}]
+set b_blocks {
+    p {31 32 33} {32}
+    n {34 35 36 37 38 39} {34 39}
+    p {40 41 42} {41}
+}
+# A count that does not halve gives its extra unit to the western block or column of its
+# side. The eastern block's spare comes off the column that keeps P's and N's centroids
+# closest.
+set b_spare(p) 40
+set b_spare(n) 39
+set c_columns {p {31 42} n {33 40}}
+# F: column, side and whether the run sits at the top or four rows lower
+set f_runs {35 n 0 36 p 4 37 p 0 38 n 4}
+
+proc share {units count index} {
+    return [expr {$units / $count + ($index < $units % $count ? 1 : 0)}]
+}
+
+foreach side {p n} {
+    set blocks($side) 0
+    set seen($side) 0
+}
+foreach {side block exits} $b_blocks { incr blocks($side) }
+foreach {side block exits} $b_blocks {
+    set units [share $table(b) $blocks($side) $seen($side)]
+    incr seen($side)
+    set spare [expr {[llength $block] * $lower - $units}]
+    if {$spare < 0 || $spare > 1} { error "B $side: $units units in [llength $block] columns" }
+    set previous ""
+    foreach c $block {
+        set last $lower
+        if {$spare && $c == $b_spare($side)} { set last [expr {$lower - 1}] }
+        set runs($c) [list [list b $side 1 $last [expr {$c in $exits}]]]
+        lappend runs($c) [list dummy - [expr {$last + 1}] $divider 0]
+        if {$previous ne ""} { lappend links [list $previous $c [expr {$lower / 2}]] }
+        set previous $c
     }
-    set c [expr {31 + 3 * $band}]
-    set runs($c) [list [list b $side 1 $own_b 1] [list dummy - [expr {$own_b + 1}] $height 0]]
-    set runs([expr {$c + 1}]) {}
-    if {$foot_b > 0} {
-        lappend runs([expr {$c + 1}]) [list b $side 1 $foot_b 0]
-        lappend links [list $c [expr {$c + 1}] [expr {($foot_b + 1) / 2}]]
+}
+
+# C from the dummy row up, F near the top; every spare reaches the dummy row or the ring row
+foreach {side owned} $c_columns {
+    foreach c $owned index {0 1} {
+        set units [share $table(c) 2 $index]
+        set last [expr {$divider + $units}]
+        if {$last > $height} { error "C $side: $units units do not fit column $c" }
+        lappend runs($c) [list c $side [expr {$divider + 1}] $last 1] [list dummy - [expr {$last + 1}] $height 0]
     }
-    set lowest_f [expr {$height - $units_f + 1}]
-    lappend runs([expr {$c + 1}]) [list dummy - [expr {$foot_b + 1}] [expr {$lowest_f - 1}] 0] \
-        [list f $side $lowest_f $height 1]
-    set runs([expr {$c + 2}]) [list [list c $side 1 $units_c 1] [list dummy - [expr {$units_c + 1}] $height 0]]
-    # the spares between B's foot and F reach the ring through C's column
-    lappend links [list [expr {$c + 1}] [expr {$c + 2}] [expr {max($foot_b, $units_c) + 1}]]
+}
+set f_seen(p) 0
+set f_seen(n) 0
+foreach {c side drop} $f_runs {
+    set units [share $table(f) 2 $f_seen($side)]
+    incr f_seen($side)
+    set last [expr {$height - $drop}]
+    set first [expr {$last - $units + 1}]
+    lappend runs($c) [list dummy - $divider [expr {$first - 1}] 0] [list f $side $first $last 1]
+    if {$last < $height} { lappend runs($c) [list dummy - [expr {$last + 1}] $height 0] }
+}
+foreach c {32 34 39 41} {
+    lappend runs($c) [list dummy - [expr {$divider + 1}] $height 0]
 }
 
 # Units
@@ -142,6 +176,8 @@ foreach y [list 0 $top] {
     rect m5 -$plate [expr {$y - $plate}] [expr {$right + $plate}] [expr {$y + $plate}]
     rect m6 -$pad [expr {$y - $pad}] [expr {$right + $pad}] [expr {$y + $pad}]
 }
+rect m5 [expr {30 * $pitch - $plate}] [expr {$divider * $pitch - $plate}] [expr {$right + $plate}] [expr {$divider * $pitch + $plate}]
+rect m6 [expr {30 * $pitch - $pad}] [expr {$divider * $pitch - $pad}] [expr {$right + $pad}] [expr {$divider * $pitch + $pad}]
 foreach c $ring_columns {
     set x [expr {$c * $pitch}]
     rect m5 [expr {$x - $plate}] -$plate [expr {$x + $plate}] [expr {$top + $plate}]

@@ -144,9 +144,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **A read 0.6 to 0.8 percent above the weights' unit in the compact grid.** The first compact grid ran integrator 1 in four bands of D D A D A D D, so every A column stood between two D columns of its own side. A's bottom plate couples into the top plate beside it (8.5 fF a side into vgp or vgn), which adds to A's charge in p2. Fix: A's columns stand in P/N pairs between runs of D, so each sees its own side's D on one hand and the other side's A on the other, and the two couplings cancel. A now reads 0.11 to 0.20 percent high. The same change took vgp to vgn from 21.2 to 1.1 fF and A's bottom plate to integrator 1's output from 97 to 49 fF a side, but D, now in longer runs of its own side, rose from 0.58 to 0.70 percent high at fast, and f0 went from −0.02 to −0.36 percent.
 
-**F reads 1.0 to 1.1 percent high, so Q misses its row.** C's top plate joins integrator 2's virtual ground in p1 and stands beside B's bottom plates (B's foot in F's column, and the next band's B column), which adds to F. Mirroring the column order of every second band of integrator 2 balanced F between P and N but kept C beside B's foot on both sides, and Q fell to −1.16 percent at fast, so it was not kept. Not fixed yet.
+**F read 1.0 to 1.1 percent high, so Q missed its row.** C's top plate joins integrator 2's virtual ground in p1 and stood beside B's bottom plates (B's foot in F's column, and the next band's B column), which added to F. The extraction gave cp_vg 1.17 fF to outn and cn_vg 1.88 fF to outp. Mirroring the column order of every second band balanced F between P and N but kept C beside B's foot on both sides, and Q fell to −1.16 percent at fast. Fix: B fills the rows below a dummy row and leaves through one column of each block, C stands above the dummy row between B's risers, and F's runs are staggered in height in the middle columns. No top plate of C or F now couples to an output, and Q reads +0.21 to +0.27 percent. F itself now reads 0.2 percent below the weights' unit, because its runs of 3 units carry less of their own plate wiring per unit than the weights' runs of 3 to 9.
 
-**The antenna diodes stalled integrator 1's settling bench.** With the kit's dantenna on every gate line in the extracted core, the integrator1_settle deck did not leave its transient operating point at slow before signoff's time limit ended it after about 30 minutes. The same deck without the diodes, cut to 0.6 clocks, ran in 50 s, and with one diode on each of the ten phase nets it had not left its operating point after 4 minutes. Not fixed yet. The kit's antenna deck counts the metal stage by stage, so a hop to Metal4 beside each gate riser, which keeps the long Metal3 tracks off the gates until Metal4 is made, should protect them with no device at all. That has not been tried.
+**Moving C off B lowered f0.** In the band floorplan C's bottom plate stood beside B's top plates, which added 0.3 percent to C, and B's runs of 27 units had fewer neighbours of their own side. With C between B's risers and B in blocks of three and six columns, C reads 0.17 percent high and B 0.52 percent, so f0 fell from −0.36 to −0.48 percent at fast. A first try with C_P and C_N side by side read C 0.08 percent low and f0 −0.60 percent. Not fixed yet.
+
+**Balancing D's neighbours loaded integrator 1.** Putting six D_P columns beside D_N columns (D_P D_P D_P A_P A_N D_N D_N D_P D_N D_N A_N A_P D_P D_N and its mirror) took D from 0.70 to 0.36 percent high at fast and f0 to −0.31 percent, but Q rose to +0.44 percent, and the extraction gave 61 fF from vgp to vgn and 82 fF from v1p to v1n, against 1.4 and 6.5 fF. That coupling counts twice in integrator 1's differential load, so the change was not kept.
+
+**The antenna diodes stalled integrator 1's settling bench.** With the kit's dantenna on every gate line in the extracted core, the integrator1_settle deck did not leave its transient operating point at slow before signoff's time limit ended it after about 30 minutes. The same deck without the diodes, cut to 0.6 clocks, ran in 50 s, and with one diode on each of the ten phase nets it had not left its operating point after 4 minutes. The diode model is three junctions with series resistances of 0.1 to 1.7 MΩ, one of them with no junction capacitance. Fix: no diodes. Each gate riser reaches its Metal3 phase track through a Metal4 hop, so the track joins the gates only once Metal4 is made, and the kit's antenna deck reports no items. The deck at slow now runs to its end in about 3 minutes.
 
 ## Extraction
 

@@ -32,22 +32,32 @@ The grid is 44 columns by 33 rows. Rows 0 and 32 and columns 0, 29, 30 and 43 ar
 |---|---|
 | 0, 29, 30, 43 | dummy ring columns |
 | 1 to 28 | integrator 1's group, D with A, mirrored about its centre |
-| 31 to 42 | integrator 2's group, B, C and F, four bands of 3 columns |
+| 31 to 42 | integrator 2's group, B below a dummy row, C and F above it |
 
 Integrator 1's west half runs, from the ring inwards, three columns of D_P, a pair A_P A_N, five columns of D_N, a pair A_N A_P and two columns of D_P, and the east half is its mirror image. D takes ten columns a side (305 units in 310 places) and A four (117 in 124), and the spare places at the top of a column are dummies joined to the ring row. The spares come off the columns in mirror pairs, so each capacitor's centroid stays at the group's centre. D_P never stands beside D_N.
 
 A's columns stand in P/N pairs because A is held against the weights' unit. A's bottom plate couples into the top plate of each column beside it, about 0.036 fF for each unit of length. A D of A's own side adds that to A's charge, and the other side's A subtracts it, so each A column sees one of each and the two cancel. In the first compact grid (columns D D A D A D D in four bands), every A column stood between two D columns of its own side, and A read 0.57 to 0.76 percent above the weights' unit.
 
-Integrator 2's group is four bands, P N N P from west to east, and every band is a copy of the same column pattern, so P and N have the same centroid and the same neighbours. A count that does not halve gives its extra unit to the western band of its side. The columns of a band read B, F, C. B fills 27 places of its own column and puts the rest (14 or 15 units) in the foot of the next column, joined to its own on Metal5 and TopMetal1. F takes the top 3 places of that column with dummies below and beside it, because the top plates of B and C reach integrator 2's virtual ground in p1 and next to F's bottom plate they would add to F, which sets Q. C takes the foot of the third column.
+Integrator 2's group is split by a dummy row (row 15) that runs from ring to ring. B fills the 14 rows below it: B_P the three outer columns at either end (31 to 33 and 40 to 42) and B_N the six inner ones (34 to 39). Each block of B leaves through one column (32 and 41 for P, 34 and 39 for N), and its other columns are joined to that one on Metal5 and TopMetal1 at row 7. The spare place of each side is at the top of column 40 (P) and 39 (N), which keeps the centroids of B_P and B_N within 0.06 µm of each other. Above the dummy row:
 
-The grid keeps the P and N sides of D apart, so the P-to-N coupling that counts twice in the differential mode is small. The extraction gives 1.1 fF from vgp to vgn and 6.5 fF from v1p to v1n, against 143.9 and 166.1 fF on the strip floorplan of the first drawn core. Magic's wiring capacitance on integrator 1's nets, the largest items first:
+| Columns | Rows 16 to 31 |
+|---|---|
+| 31, 42 | C_P, 14 and 13 units from row 16 up |
+| 33, 40 | C_N, 14 and 13 units from row 16 up |
+| 32, 34, 39, 41 | dummies, with B's TopMetal2 riser above them |
+| 35, 38 | F_N, 3 units at the top (35) and 3 units four rows lower (38) |
+| 36, 37 | F_P, 3 units four rows down (36) and at the top (37) |
+
+The reason is the charge that reaches integrator 2's virtual ground in p1. The top plates of C and F join vg2p or vg2n in p1, and in that phase B's bottom plates and F's own bottom plate carry the outputs. A top plate of C or F beside either moves charge as F does, and F is only 84 fF, so 1 fF of such coupling is 1.2 percent of F and about 1.2 percent of Q. In this floorplan no top plate of C or F stands beside a bottom plate of B: the dummy row lies between them, and C stands beside the ring or between two of B's risers, whose top plates only add a little to C. F's runs are staggered in height, so no two of them stand side by side, and no riser of C runs past them. F_N's runs stand beside B_N's risers, so the small coupling from F's bottom plate to the riser adds to F_N instead of taking from it. The extraction gives no coupling from cp_vg, cn_vg, fp_vg or fn_vg to outp or outn, where the band floorplan had 0.7 to 1.9 fF. B_P and B_N stand side by side at two column edges, which gives 11.9 fF from vg2p to vg2n, a load on integrator 2 that moves no charge.
+
+The grid keeps the P and N sides of D apart, so the P-to-N coupling that counts twice in the differential mode is small. The extraction gives 1.4 fF from vgp to vgn and 6.5 fF from v1p to v1n, against 143.9 and 166.1 fF on the strip floorplan of the first drawn core. Magic's wiring capacitance on integrator 1's nets, the largest items first:
 
 | Net | Total, fF | Largest items, fF |
 |---|---|---|
-| vgp | 266.6 | v1n 135.2 (D's own plate wiring), vss 76.6, ap_vg 43.6, ap_in 4.3 |
-| vgn | 248.1 | v1p 137.4, vss 55.7, an_vg 43.7, an_in 4.3 |
-| v1p | 342.1 | vgn 137.4, vss 112.3, an_in 48.7, cp_in 23.5, v1n 6.5 |
-| v1n | 365.6 | vss 138.9, vgp 135.2, ap_in 48.6, cn_in 23.5, v1p 6.5 |
+| vgp | 265.2 | v1n 135.2 (D's own plate wiring), vss 76.8, ap_vg 43.6, ap_in 4.3 |
+| vgn | 246.7 | v1p 137.4, vss 55.9, an_vg 43.7, an_in 4.3 |
+| v1p | 340.3 | vgn 137.4, vss 112.5, an_in 48.7, cp_in 23.5, v1n 6.5 |
+| v1n | 364.6 | vss 139.3, vgp 135.2, ap_in 48.6, cn_in 23.5, v1p 6.5 |
 
 About 0.39 fF a unit of each net's total is the capacitor's own plate wiring (for example vgp to v1n), which belongs to the ratios. The capacitance to vss is not yet the same on both sides (21 fF more on vgp than on vgn, 27 fF more on v1n than on v1p), because the tracks of the two sides see different neighbours at the ends of the bundles.
 
@@ -66,22 +76,24 @@ A switch is one slice: a multi-finger NMOS and PMOS with shared diffusion on a 0
 
 The reset controls rst and rstb serve both rows and are joined on Metal4 under the west ring column. vdd and vss are joined on Metal4 east of the grid, where vss also ties the ring and every shield.
 
-### Antenna diodes
+### Antenna protection
 
-Each gate riser carries one kit antenna diode (dantenna, 0.45 × 0.45 µm) in the space under the signal tracks, on a Metal2 spur of the riser. That is 60 diodes, two a switch, and tools/biquad_core.py writes the same diodes into spice/biquad_core.sp, so LVS compares them. The kit's antenna deck reports no items on this layout. Note that the deck judges a whole net, so any diode on a phase track protects every gate on it. The planted fault tests/faults/biquad_core_antenna_diode.patch therefore takes out every diode of one control line (the six p1b gate lines of the north row), and the antenna row then reports those six gates at Metal3 to TopMetal2 (30 items). Taking out one gate line's diode alone leaves the report empty. The diodes are also what stalls integrator 1's settling bench (Limits). A hop to Metal4 beside each gate riser in place of the diodes has not been tried.
+Every gate riser reaches its phase track through a hop to Metal4. The Metal2 riser ends on a short Metal3 stub between the bundle and the devices, a Via3 takes it to a Metal4 jumper that crosses the bundle, and a second Via3 drops onto the Metal3 track. The kit's antenna deck counts the metal layer by layer, each layer with the connections made up to that layer, so a gate sees only its own stub at Metal3, and the long track joins it only once Metal4 is made, when only the jumpers count. The deck reports no items on this layout, with no diode in the leaf.
+
+The planted fault tests/faults/biquad_core_antenna_hop.patch takes the six p1b gate risers of the north row straight to their Metal3 track, as the strip floorplan did. The netlist does not change, so LVS still matches, and the antenna row reports the six gates at every layer from Metal3 to TopMetal2 (30 items).
 
 ## Checks
 
 `signoff run signoff/biquad_core.toml -j 3` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the own rows at the four locked corners, the antenna deck, the area goal and the two planted faults. The configuration lists weight_array too, with its own layout, because the A row needs the extracted weights' unit, so the run checks the array's DRC and LVS again. The array is still the strip array of the first drawn core.
 
-The figures on this page come from one signoff run of this layout, called run core-final here. In it DRC reports no errors and LVS matches. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, 1,452 cap_cmim of which 376 are shorted dummies, and the 60 antenna diodes. The merged netlist holds 3,284 fF of wiring capacitance in 334 capacitors. `make build/layout/biquad_core.gds build/extracted_merged/biquad_core.spice` draws and extracts the core in about 6 s.
+The figures on this page come from one signoff run of this layout, called run core-hop here. In it DRC reports no errors and LVS matches. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, and 1,452 cap_cmim of which 376 are shorted dummies. The merged netlist holds 3,184 fF of wiring capacitance in 329 capacitors. `make build/layout/biquad_core.gds build/extracted_merged/biquad_core.spice` draws and extracts the core in about 5 s.
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
 | one unit of F taken out of the unit table and the netlist written from it, so LVS still matches | tests/faults/biquad_core_f_unit.patch | q_error |
-| the antenna diodes of the six p1b gate lines left out of layout and netlist alike | tests/faults/biquad_core_antenna_diode.patch | antenna |
+| the six p1b gate risers taken straight to their Metal3 track, without the Metal4 hop | tests/faults/biquad_core_antenna_hop.patch | antenna |
 
-In run core-final the antenna fault was caught (30 items). The F fault could not be judged, because q_error already fails without it. Run core-final ended in SIGNOFF FAIL after 59 minutes (118 CPU-minutes on three jobs), with f0_error, q_error, integrator1_settle, the area goal and the F fault failing. Most of that time was integrator 1's settling bench, which signoff stopped at its time limit (Limits). DRC, LVS and the extraction took about 30 s, and the charge bench and the antenna deck about a minute.
+In run core-hop both faults were caught: the antenna row read 30 items and q_error +20.0 to +20.1 percent. Run core-hop ended in SIGNOFF FAIL with f0_error, integrator1_settle and the area goal failing, and with the pending row of the antenna check, which nothing fails any more. The own rows took 5 minutes on three jobs, most of it integrator 1's settling bench (135 to 154 s of analysis a corner), and DRC, LVS and the extraction about 25 s.
 
 ## Charge bench
 
@@ -98,21 +110,21 @@ The same deck holds the extracted weight array with every pair selected and with
 
 ## Results
 
-Extracted layout, no mismatch, from run core-final. The units are the capacitor's charge divided by the weights' extracted unit, whose strip array is not yet redrawn.
+Extracted layout, no mismatch, from run core-hop. The units are the capacitor's charge divided by the weights' extracted unit, whose strip array is not yet redrawn.
 
 | Figure | typ | slow | fast | hot_low |
 |---|---|---|---|---|
 | weights' unit, fF | 14.351 | 15.699 | 13.003 | 15.704 |
 | D, units (305 drawn) | 306.93 | 306.76 | 307.13 | 306.76 |
 | A, units (117) | 117.18 | 117.16 | 117.20 | 117.16 |
-| C, units (27) | 27.079 | 27.072 | 27.088 | 27.072 |
-| B, units (83) | 83.283 | 83.259 | 83.313 | 83.258 |
-| F, units (6) | 6.0590 | 6.0542 | 6.0650 | 6.0542 |
-| f0 error, % | −0.330 | −0.307 | −0.359 | −0.307 |
-| Q error, % | −0.918 | −0.846 | −1.007 | −0.847 |
+| C, units (27) | 27.042 | 27.039 | 27.047 | 27.039 |
+| B, units (83) | 83.389 | 83.356 | 83.430 | 83.356 |
+| F, units (6) | 5.9876 | 5.9886 | 5.9858 | 5.9883 |
+| f0 error, % | −0.440 | −0.407 | −0.480 | −0.407 |
+| Q error, % | +0.236 | +0.214 | +0.272 | +0.218 |
 | A against the weights, P / N, % | 0.126 / 0.181 | 0.110 / 0.171 | 0.141 / 0.198 | 0.107 / 0.174 |
 
-Every capacitor now reads above the weights' unit, because in the dense grid the columns beside a column are mostly of its own side. A column's bottom plate couples into the top plate of its neighbour, and where both belong to the same capacitor and side, that adds to the capacitor. D, whose columns stand in runs of three to five, reads 0.6 to 0.7 percent high, and B and C about 0.3 to 0.4 percent. A is held near the weights' unit by its P/N pairs (Floorplan). The pole's sensitivities on the charge equations are, for 1 percent more of each capacitor:
+A column's bottom plate couples into the top plate of its neighbour, and where both belong to the same capacitor and side, that adds to the capacitor. A long run also carries more of its own plate wiring per unit than the weights' runs of 3 to 9 units. D, in columns of 31 units that stand in runs of three to five, reads 0.6 to 0.7 percent high, B, in blocks of three and six columns, about 0.5 percent, and C, beside the ring and B's risers, 0.15 percent. F, in runs of 3, reads 0.2 percent low. A is held near the weights' unit by its P/N pairs (Floorplan). The pole's sensitivities on the charge equations are, for 1 percent more of each capacitor:
 
 | Capacitor | f0 | Q |
 |---|---|---|
@@ -121,7 +133,7 @@ Every capacitor now reads above the weights' unit, because in the dense grid the
 | D | −0.50 % | −0.50 % |
 | F | −0.02 % | −0.97 % |
 
-So D's excess alone takes f0 and Q down by about 0.35 percent. Q loses another 1 percent through F, which reads 1.0 to 1.1 percent high. Its own units are clean, but the top plates of C, which join integrator 2's virtual ground in p1, stand beside B's bottom plates: B's foot in F's column on one hand, and the next band's B column on the other. The two sides differ, because beyond its band C_P meets the other side's B once and the ring once, while C_N meets a B of its own side once and of the other side once (F_P 0.58 percent high, F_N 1.5 percent at fast). Both rows are open (below).
+So D's excess takes f0 and Q down by about 0.35 percent, and B's takes f0 down by another 0.25 percent and Q up by as much. Q, which the earlier floorplan lost through C's coupling into F, is now within its row at every corner. f0 is not, because only B and F move f0 and Q apart, and F cannot read higher in runs of 3. Lowering D alone moves both together (Design failures, Biquad core layout).
 
 ## Limits
 
@@ -138,18 +150,18 @@ The rows are the project's own. The amplitude budget (Cobwave architecture, Budg
 
 The detuning makes the amplitude fall faster for a low f0 than it rises for a high one. The limits are 0.35 percent on f0, 0.35 percent on Q and 0.2 percent on A, which together cost at most 0.43 + 0.35 + 0.2 = 0.98 percent of amplitude in the worst signs. THD moves by less than 0.1 dB at any of them, so the amplitude sets every limit. A single unit of D moves the pole by only 0.17 percent and would pass. That is why the planted fault takes a unit out of F.
 
-| Row | Figure | Limit | Worst, extracted (run core-final) |
+| Row | Figure | Limit | Worst, extracted (run core-hop) |
 |---|---|---|---|
-| f0_error | biquad_core_caps.f0_error_pct, every corner | ±0.35 % | −0.359 % (fast), open |
-| q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | −1.007 % (fast), open |
+| f0_error | biquad_core_caps.f0_error_pct, every corner | ±0.35 % | −0.480 % (fast), open |
+| q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | +0.272 % (fast) |
 | a_ratio | biquad_core_caps.a_ratio_pct, worse side, every corner | ±0.2 % | 0.198 % (fast) |
 | antenna | antenna.antenna_violations, typ | 0 | 0 |
-| integrator1_settle | integrator1_settle.end_error_pct, every corner | ±0.08 % | not measured, open |
+| integrator1_settle | integrator1_settle.end_error_pct, every corner | ±0.08 % | −0.117 % (slow), open |
 | goal area | biquad_core.area_um2 | ≤ 41,000 µm² | 46,867 µm², open |
 
-integrator1_settle has no figure on this layout. At slow the bench was still in its transient operating point when signoff's time limit ended it after about 30 minutes, where the strip took 100 to 120 s for the whole run. The antenna diodes cause it. A copy of the slow deck cut to 0.6 clocks ran in 50 s with the 60 diodes taken out of the extracted netlist, and had not left its operating point after 3 minutes with all 60 diodes, or after 4 minutes with one diode on each of the ten phase nets. The diodes are the kit's dantenna subcircuit (three junctions with series resistances of 0.1 to 1.7 MΩ, one of them with no junction capacitance).
+Without the antenna diodes the settling bench runs to its end again. In run core-hop it read −0.016, −0.117, −0.006 and −0.029 percent at typ, slow, fast and hot_low, so it misses only at slow. signoff does not judge the row in this configuration, because the switches have no layout of their own (tgate), and reports the figure as from the schematic.
 
-f0 misses only at fast, where the MIM is smallest against its wiring, and Q misses at every corner (−0.85 percent at slow). Both come from the same-side coupling between neighbouring columns in D and F (Results). The area misses its goal by 5,900 µm². The grid with its dummy ring is 210.6 × 160.9 µm. The north bundle and switch row add 24.2 µm of height and the south ones 37.5 µm, of which the south row's two tiers of devices take 19.5 µm.
+f0 misses at every corner, by the most at fast, where the MIM is smallest against its wiring. The area misses its goal by 5,900 µm². The grid with its dummy ring is 210.6 × 160.9 µm. The north bundle and switch row add 24.2 µm of height and the south ones 37.5 µm, of which the south row's two tiers of devices take 19.5 µm.
 
 ## The parent on the schematic
 

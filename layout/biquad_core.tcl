@@ -59,11 +59,11 @@ proc spread {units count order} {
     return $counts
 }
 
-# Column contents: runs of rows {name side first last exits}. A run with exits takes its
-# top plate north on TopMetal2 and its bottom plate south on Metal4; a run without them is
-# joined to a neighbour (links). Spare places are dummies.
+# Column contents: runs of rows {name side first last exits}. A run with exits 1 takes its
+# top plate north on TopMetal2 and its bottom plate south on Metal4, and B's runs (exits
+# south) take only the bottom plate, since their top plates share a strap. Spare places
+# are dummies.
 array set runs {}
-set links {}
 
 # Integrator 1: the west half runs D_P x3, A_P A_N, D_N x5, A_N A_P, D_P x2 and the east half
 # mirrors it. A's columns stand in P/N pairs, so each has a D column of its own side on one
@@ -92,26 +92,28 @@ foreach name {d a} {
     }
 }
 
-# Integrator 2: B fills rows 1 to 14 of every column, P in the three outer columns of each
-# side and N in the six inner ones, and each block of B leaves through one column (32, 34,
-# 39, 41), joined to the rest on Metal5 and TopMetal1. Row 15 is a dummy row. C and F
-# switch onto integrator 2's virtual ground in p1, while B's bottom plates carry the
-# outputs and F's bottom plate carries them in p1, so a top plate of C or F beside either
-# would add to F, which sets Q. C therefore stands above the dummy row between B's risers
-# (columns 31, 33, 40 and 42), and F in columns 35 to 38, staggered in height so that no
-# two of its runs stand side by side and no riser of C runs past it.
+# Integrator 2: B fills rows 1 to 14 of columns 31 to 42, one side a column in the order
+# below. Every column takes its bottom plate south on its own, and each side's top plates
+# are joined by a TopMetal2 strap across B at its own row, which leaves north over a ring
+# column (P over 30, N over 43). Row 15 is a dummy row. C and F switch onto integrator 2's
+# virtual ground in p1, while B's bottom plates carry the outputs and F's bottom plate
+# carries them in p1, so a top plate of C or F beside either would add to F, which sets Q.
+# C therefore stands above the dummy row in columns 31, 33, 40 and 42, and F in columns 35
+# to 38, staggered in height so that no two of its runs stand side by side and no riser of
+# C runs past it.
 set divider 15
 set lower [expr {$divider - 1}]
-set b_blocks {
-    p {31 32 33} {32}
-    n {34 35 36 37 38 39} {34 39}
-    p {40 41 42} {41}
-}
-# A count that does not halve gives its extra unit to the western block or column of its
-# side. The eastern block's spare comes off the column that keeps P's and N's centroids
-# closest.
-set b_spare(p) 40
-set b_spare(n) 39
+# Every column of B beside one of its own side adds to B, and one of the other side takes
+# from it. This order has four edges within a side and seven between the sides, and N is P
+# mirrored about the group's centre, spares included.
+set b_first 31
+set b_order {p n p n n n p p p n p n}
+set b_spare(p) 37
+set b_spare(n) 36
+set b_strap(p) 7
+set b_strap(n) 8
+set b_riser(p) 30
+set b_riser(n) 43
 set c_columns {p {31 42} n {33 40}}
 # F: column, side and whether the run sits at the top or four rows lower
 set f_runs {35 n 0 36 p 4 37 p 0 38 n 4}
@@ -121,23 +123,22 @@ proc share {units count index} {
 }
 
 foreach side {p n} {
-    set blocks($side) 0
-    set seen($side) 0
+    set b_columns($side) {}
 }
-foreach {side block exits} $b_blocks { incr blocks($side) }
-foreach {side block exits} $b_blocks {
-    set units [share $table(b) $blocks($side) $seen($side)]
-    incr seen($side)
-    set spare [expr {[llength $block] * $lower - $units}]
-    if {$spare < 0 || $spare > 1} { error "B $side: $units units in [llength $block] columns" }
-    set previous ""
-    foreach c $block {
+set c $b_first
+foreach side $b_order {
+    lappend b_columns($side) $c
+    incr c
+}
+foreach side {p n} {
+    set spare [expr {[llength $b_columns($side)] * $lower - $table(b)}]
+    if {$spare < 0 || $spare > 1} { error "B $side: $table(b) units in [llength $b_columns($side)] columns" }
+    if {$spare && $b_spare($side) ni $b_columns($side)} { error "B $side: no column $b_spare($side)" }
+    foreach c $b_columns($side) {
         set last $lower
         if {$spare && $c == $b_spare($side)} { set last [expr {$lower - 1}] }
-        set runs($c) [list [list b $side 1 $last [expr {$c in $exits}]]]
+        set runs($c) [list [list b $side 1 $last south]]
         lappend runs($c) [list dummy - [expr {$last + 1}] $divider 0]
-        if {$previous ne ""} { lappend links [list $previous $c [expr {$lower / 2}]] }
-        set previous $c
     }
 }
 
@@ -202,14 +203,6 @@ foreach c [array names runs] {
     }
 }
 
-# Links between neighbouring columns of one net, at one row
-foreach entry $links {
-    lassign $entry west east row
-    set y [expr {$row * $pitch}]
-    rect m5 [expr {$west * $pitch + $plate}] [expr {$y - 1.0}] [expr {$east * $pitch - $plate}] [expr {$y + 1.0}]
-    rect m6 [expr {$west * $pitch + $pad}] [expr {$y - 1.0}] [expr {$east * $pitch - $pad}] [expr {$y + 1.0}]
-}
-
 # Tracks on Metal3, levels counted from the grid outwards. A level of two names carries
 # integrator 1's net west of the groups' boundary and integrator 2's east of it. Every
 # P net and its N twin are apart by a vss shield, and vss closes both edges of each band.
@@ -257,33 +250,65 @@ proc tap {key x0 x1} {
 }
 
 # Exits: bottom plates down to the south tracks, top plates over the ring to a via stack
-# and up to the north tracks
+# and down to the north tracks
+proc drop {net x half} {
+    global stack track
+    rect via6 [expr {$x - 0.95}] [expr {$stack - 0.95}] [expr {$x + 0.95}] [expr {$stack + 0.95}]
+    rect m6 [expr {$x - 1.0}] [expr {$stack - 1.0}] [expr {$x + 1.0}] [expr {$stack + 1.0}]
+    rect via5 [expr {$x - 0.6}] [expr {$stack - 0.6}] [expr {$x + 0.6}] [expr {$stack + 0.6}]
+    rect m5 [expr {$x - 1.0}] [expr {$stack - 1.0}] [expr {$x + 1.0}] [expr {$stack + 1.0}]
+    rect via4 [expr {$x - 0.3}] [expr {$stack - 0.3}] [expr {$x + 0.3}] [expr {$stack + 0.3}]
+    set y $track(north,$net)
+    rect m4 [expr {$x - $half}] [expr {$stack - 0.3}] [expr {$x + $half}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
+    tap north,$net [expr {$x - $half}] [expr {$x + $half}]
+}
+
 foreach c [array names runs] {
     set x [expr {$c * $pitch}]
     foreach run $runs($c) {
         lassign $run name side first last exits
-        if {!$exits} continue
+        if {$exits eq "0"} continue
         lassign $plates($name,$side) plus minus
+        # In B's columns, the foot of B and the drop of C or F above it pass side by side.
+        set x_foot $x
+        set half 0.5
+        if {$c in [concat $b_columns(p) $b_columns(n)]} {
+            set x_foot [expr {$x + ($name eq "b" ? -1.2 : 1.2)}]
+            set half 0.4
+        }
         set foot [expr {$first * $pitch - 2.05}]
         set y $track(south,$minus)
-        rect via4 [expr {$x - 0.5}] $foot [expr {$x + 0.5}] [expr {$foot + 0.3}]
-        rect m4 [expr {$x - 0.5}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$foot + 0.3}]
-        rect via3 [expr {$x - 0.5}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
-        tap south,$minus [expr {$x - 0.5}] [expr {$x + 0.5}]
+        rect via4 [expr {$x_foot - $half}] $foot [expr {$x_foot + $half}] [expr {$foot + 0.3}]
+        rect m4 [expr {$x_foot - $half}] [expr {$y - 0.15}] [expr {$x_foot + $half}] [expr {$foot + 0.3}]
+        rect via3 [expr {$x_foot - $half}] [expr {$y - 0.15}] [expr {$x_foot + $half}] [expr {$y + 0.15}]
+        tap south,$minus [expr {$x_foot - $half}] [expr {$x_foot + $half}]
+        if {$exits eq "south"} continue
 
         set upper [expr {$last * $pitch}]
         rect via6 [expr {$x - 0.95}] [expr {$upper - 0.95}] [expr {$x + 0.95}] [expr {$upper + 0.95}]
         rect m7 [expr {$x - 1.0}] [expr {$upper - 1.0}] [expr {$x + 1.0}] [expr {$stack + 1.0}]
-        rect via6 [expr {$x - 0.95}] [expr {$stack - 0.95}] [expr {$x + 0.95}] [expr {$stack + 0.95}]
-        rect m6 [expr {$x - 1.0}] [expr {$stack - 1.0}] [expr {$x + 1.0}] [expr {$stack + 1.0}]
-        rect via5 [expr {$x - 0.6}] [expr {$stack - 0.6}] [expr {$x + 0.6}] [expr {$stack + 0.6}]
-        rect m5 [expr {$x - 1.0}] [expr {$stack - 1.0}] [expr {$x + 1.0}] [expr {$stack + 1.0}]
-        rect via4 [expr {$x - 0.3}] [expr {$stack - 0.3}] [expr {$x + 0.3}] [expr {$stack + 0.3}]
-        set y $track(north,$plus)
-        rect m4 [expr {$x - 0.5}] [expr {$stack - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.15}]
-        rect via3 [expr {$x - 0.5}] [expr {$y - 0.15}] [expr {$x + 0.5}] [expr {$y + 0.15}]
-        tap north,$plus [expr {$x - 0.5}] [expr {$x + 0.5}]
+        drop $plus $x 0.5
     }
+}
+
+# B's straps. Each side's strap runs from its ring column to its farthest column, so the
+# two never cross. The N riser drops between the vss and vdd risers east of the grid,
+# hence its narrow Metal4.
+foreach side {p n} {
+    set net [lindex $plates(b,$side) 0]
+    set y [expr {$b_strap($side) * $pitch}]
+    set x_riser [expr {$b_riser($side) * $pitch}]
+    set xs [concat $x_riser [lmap c $b_columns($side) {expr {$c * $pitch}}]]
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    rect m7 [expr {$x0 - 1.0}] [expr {$y - 1.0}] [expr {$x1 + 1.0}] [expr {$y + 1.0}]
+    foreach c $b_columns($side) {
+        set x [expr {$c * $pitch}]
+        rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    }
+    rect m7 [expr {$x_riser - 1.0}] [expr {$y - 1.0}] [expr {$x_riser + 1.0}] [expr {$stack + 1.0}]
+    drop $net $x_riser 0.3
 }
 
 # Switches

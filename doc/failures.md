@@ -146,7 +146,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **F read 1.0 to 1.1 percent high, so Q missed its row.** C's top plate joins integrator 2's virtual ground in p1 and stood beside B's bottom plates (B's foot in F's column, and the next band's B column), which added to F. The extraction gave cp_vg 1.17 fF to outn and cn_vg 1.88 fF to outp. Mirroring the column order of every second band balanced F between P and N but kept C beside B's foot on both sides, and Q fell to −1.16 percent at fast. Fix: B fills the rows below a dummy row and leaves through one column of each block, C stands above the dummy row between B's risers, and F's runs are staggered in height in the middle columns. No top plate of C or F now couples to an output, and Q reads +0.21 to +0.27 percent. F itself now reads 0.2 percent below the weights' unit, because its runs of 3 units carry less of their own plate wiring per unit than the weights' runs of 3 to 9.
 
-**Moving C off B lowered f0.** In the band floorplan C's bottom plate stood beside B's top plates, which added 0.3 percent to C, and B's runs of 27 units had fewer neighbours of their own side. With C between B's risers and B in blocks of three and six columns, C reads 0.17 percent high and B 0.52 percent, so f0 fell from −0.36 to −0.48 percent at fast. A first try with C_P and C_N side by side read C 0.08 percent low and f0 −0.60 percent. Not fixed yet.
+**Moving C off B lowered f0.** In the band floorplan C's bottom plate stood beside B's top plates, which added 0.3 percent to C, and B's runs of 27 units had fewer neighbours of their own side. With C between B's risers and B in blocks of three and six columns, C read 0.17 percent high and B 0.52 percent, so f0 fell from −0.36 to −0.48 percent at fast. A first try with C_P and C_N side by side read C 0.08 percent low and f0 −0.60 percent. Fix: B's column order in the next note.
+
+**B read 0.5 percent high, so f0 missed its row.** B stood in blocks of three and six columns of one side, so every column of B had about one neighbour of its own side, whose bottom plate couples into B's top plate and adds to B. At fast B read 83.43 units and f0 −0.48 percent. Fix: B's columns alternate sides in the order P N P N N N P P P N P N, whose N columns are its P columns mirrored, and each side's top plates share a TopMetal2 strap that leaves over a ring column. B now reads 82.98 units and f0 −0.22 to −0.25 percent, with Q +0.01 percent. The P/N edges raised vg2p to vg2n from 11.9 to 34.0 fF and outp to outn from 17.0 to 46.1 fF. Two other orders were tried at fast. P N N P P N N P P N N P (six P/N edges) gave B 83.04 units, f0 −0.29 percent and Q +0.07 percent. P N N P N P N P P N P N (nine edges, P not a mirror of N) gave B 82.83 units, f0 −0.17 percent and Q −0.07 percent, with 42.0 fF from vg2p to vg2n and 57.1 fF from outp to outn.
+
+**B's feet shorted C and F to the outputs.** Once every column of B took its bottom plate south on its own Metal4 foot, the Metal4 drops of C and F above it ran down the same line, and LVS found cp_in, cn_in, fp_in and fn_in joined to outp or outn. Fix: in B's columns the foot of B stands 1.2 µm west of the column's centre and the drop of C or F 1.2 µm east of it.
 
 **Balancing D's neighbours loaded integrator 1.** Putting six D_P columns beside D_N columns (D_P D_P D_P A_P A_N D_N D_N D_P D_N D_N A_N A_P D_P D_N and its mirror) took D from 0.70 to 0.36 percent high at fast and f0 to −0.31 percent, but Q rose to +0.44 percent, and the extraction gave 61 fF from vgp to vgn and 82 fF from v1p to v1n, against 1.4 and 6.5 fF. That coupling counts twice in integrator 1's differential load, so the change was not kept.
 

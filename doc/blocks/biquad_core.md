@@ -38,26 +38,28 @@ Integrator 1's west half runs, from the ring inwards, three columns of D_P, a pa
 
 A's columns stand in P/N pairs because A is held against the weights' unit. A's bottom plate couples into the top plate of each column beside it, about 0.036 fF for each unit of length. A D of A's own side adds that to A's charge, and the other side's A subtracts it, so each A column sees one of each and the two cancel. In the first compact grid (columns D D A D A D D in four bands), every A column stood between two D columns of its own side, and A read 0.57 to 0.76 percent above the weights' unit.
 
-Integrator 2's group is split by a dummy row (row 15) that runs from ring to ring. B fills the 14 rows below it: B_P the three outer columns at either end (31 to 33 and 40 to 42) and B_N the six inner ones (34 to 39). Each block of B leaves through one column (32 and 41 for P, 34 and 39 for N), and its other columns are joined to that one on Metal5 and TopMetal1 at row 7. The spare place of each side is at the top of column 40 (P) and 39 (N), which keeps the centroids of B_P and B_N within 0.06 µm of each other. Above the dummy row:
+Integrator 2's group is split by a dummy row (row 15) that runs from ring to ring. B fills the 14 rows below it, one side a column, in the order P N P N N N P P P N P N from column 31 to 42. The N columns are the P columns mirrored about the group's centre, and both sides' columns average to that centre. The spare place of each side is at the top of column 37 (P) and its mirror image, column 36 (N), which leaves the centroids of B_P and B_N 0.06 µm apart. Every column of B takes its bottom plate south on its own Metal4 foot. Each side's top plates are joined by a TopMetal2 strap across B (P at row 7, N at row 8), which runs on to a ring column and climbs over it to the north via stacks, P over column 30 and N over column 43. Each strap stops at its farthest column of B, so the two never cross. Above the dummy row:
 
 | Columns | Rows 16 to 31 |
 |---|---|
 | 31, 42 | C_P, 14 and 13 units from row 16 up |
 | 33, 40 | C_N, 14 and 13 units from row 16 up |
-| 32, 34, 39, 41 | dummies, with B's TopMetal2 riser above them |
+| 32, 34, 39, 41 | dummies |
 | 35, 38 | F_N, 3 units at the top (35) and 3 units four rows lower (38) |
 | 36, 37 | F_P, 3 units four rows down (36) and at the top (37) |
 
-The reason is the charge that reaches integrator 2's virtual ground in p1. The top plates of C and F join vg2p or vg2n in p1, and in that phase B's bottom plates and F's own bottom plate carry the outputs. A top plate of C or F beside either moves charge as F does, and F is only 84 fF, so 1 fF of such coupling is 1.2 percent of F and about 1.2 percent of Q. In this floorplan no top plate of C or F stands beside a bottom plate of B: the dummy row lies between them, and C stands beside the ring or between two of B's risers, whose top plates only add a little to C. F's runs are staggered in height, so no two of them stand side by side, and no riser of C runs past them. F_N's runs stand beside B_N's risers, so the small coupling from F's bottom plate to the riser adds to F_N instead of taking from it. The extraction gives no coupling from cp_vg, cn_vg, fp_vg or fn_vg to outp or outn, where the band floorplan had 0.7 to 1.9 fF. B_P and B_N stand side by side at two column edges, which gives 11.9 fF from vg2p to vg2n, a load on integrator 2 that moves no charge.
+The reason is the charge that reaches integrator 2's virtual ground in p1. The top plates of C and F join vg2p or vg2n in p1, and in that phase B's bottom plates and F's own bottom plate carry the outputs. A top plate of C or F beside either moves charge as F does, and F is only 84 fF, so 1 fF of such coupling is 1.2 percent of F and about 1.2 percent of Q. In this floorplan no top plate of C or F stands beside a bottom plate of B: the dummy row lies between them, and C and F stand between dummies or beside the ring. F's runs are staggered in height, so no two of them stand side by side, and no riser of C runs past them. The extraction gives no coupling from cp_vg, cn_vg, fp_vg or fn_vg to outp or outn, where the band floorplan had 0.7 to 1.9 fF.
+
+B's column order is set by the same coupling as A's pairs. B always joins vg2p or vg2n, so a column's top plate takes charge from the bottom plate beside it. A column of B's own side adds that to B, and one of the other side takes it off. In the order above, B_P and B_N each have two edges between columns of their own, and the two sides meet at seven, where B in blocks had nine edges within a side and two between the sides. The P/N edges cost wiring between the sides, which counts twice in the differential load of integrator 2 but moves no charge: 34.0 fF from vg2p to vg2n and 46.1 fF from outp to outn, against 11.9 and 17.0 fF with B in blocks. Both sides carry the same wiring (vg2p 122.3 fF and vg2n 121.9 fF in all, outp 299.5 fF and outn 299.9 fF).
 
 The grid keeps the P and N sides of D apart, so the P-to-N coupling that counts twice in the differential mode is small. The extraction gives 1.4 fF from vgp to vgn and 6.5 fF from v1p to v1n, against 143.9 and 166.1 fF on the strip floorplan of the first drawn core. Magic's wiring capacitance on integrator 1's nets, the largest items first:
 
 | Net | Total, fF | Largest items, fF |
 |---|---|---|
-| vgp | 265.2 | v1n 135.2 (D's own plate wiring), vss 76.8, ap_vg 43.6, ap_in 4.3 |
+| vgp | 265.4 | v1n 135.2 (D's own plate wiring), vss 76.4, ap_vg 43.6, ap_in 4.3 |
 | vgn | 246.7 | v1p 137.4, vss 55.9, an_vg 43.7, an_in 4.3 |
-| v1p | 340.3 | vgn 137.4, vss 112.5, an_in 48.7, cp_in 23.5, v1n 6.5 |
-| v1n | 364.6 | vss 139.3, vgp 135.2, ap_in 48.6, cn_in 23.5, v1p 6.5 |
+| v1p | 340.4 | vgn 137.4, vss 112.5, an_in 48.7, cp_in 23.5, v1n 6.5 |
+| v1n | 365.0 | vss 139.3, vgp 135.2, ap_in 48.6, cn_in 23.5, v1p 6.5 |
 
 About 0.39 fF a unit of each net's total is the capacitor's own plate wiring (for example vgp to v1n), which belongs to the ratios. The capacitance to vss is not yet the same on both sides (21 fF more on vgp than on vgn, 27 fF more on v1n than on v1p), because the tracks of the two sides see different neighbours at the ends of the bundles.
 
@@ -86,14 +88,14 @@ The planted fault tests/faults/biquad_core_antenna_hop.patch takes the six p1b g
 
 `signoff run signoff/biquad_core.toml -j 3` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the own rows at the four locked corners, the antenna deck, the area goal and the two planted faults. The configuration lists weight_array too, with its own layout, because the A row needs the extracted weights' unit, so the run checks the array's DRC and LVS again. The array is still the strip array of the first drawn core.
 
-The figures on this page come from one signoff run of this layout, called run core-hop here. In it DRC reports no errors and LVS matches. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, and 1,452 cap_cmim of which 376 are shorted dummies. The merged netlist holds 3,184 fF of wiring capacitance in 329 capacitors. `make build/layout/biquad_core.gds build/extracted_merged/biquad_core.spice` draws and extracts the core in about 5 s.
+The figures on this page come from one signoff run of this layout, called run core-strap here. In it DRC reports no errors and LVS matches. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, and 1,452 cap_cmim of which 376 are shorted dummies. The merged netlist holds 3,231 fF of wiring capacitance in 338 capacitors. `make build/layout/biquad_core.gds build/extracted_merged/biquad_core.spice` draws and extracts the core in about 5 s.
 
 | Planted fault | Patch | Caught by |
 |---|---|---|
 | one unit of F taken out of the unit table and the netlist written from it, so LVS still matches | tests/faults/biquad_core_f_unit.patch | q_error |
 | the six p1b gate risers taken straight to their Metal3 track, without the Metal4 hop | tests/faults/biquad_core_antenna_hop.patch | antenna |
 
-In run core-hop both faults were caught: the antenna row read 30 items and q_error +20.0 to +20.1 percent. Run core-hop ended in SIGNOFF FAIL with f0_error, integrator1_settle and the area goal failing, and with the pending row of the antenna check, which nothing fails any more. The own rows took 5 minutes on three jobs, most of it integrator 1's settling bench (135 to 154 s of analysis a corner), and DRC, LVS and the extraction about 25 s.
+In run core-strap both faults were caught: the antenna row read 30 items and q_error +19.76 to +19.78 percent. Run core-strap ended in SIGNOFF FAIL with integrator1_settle and the area goal failing, and with the pending row of the antenna check, which nothing fails any more. The own rows took 5.5 minutes on three jobs, most of it integrator 1's settling bench, DRC, LVS and the extraction about 25 s, and the two faults 22 s.
 
 ## Charge bench
 
@@ -110,21 +112,21 @@ The same deck holds the extracted weight array with every pair selected and with
 
 ## Results
 
-Extracted layout, no mismatch, from run core-hop. The units are the capacitor's charge divided by the weights' extracted unit, whose strip array is not yet redrawn.
+Extracted layout, no mismatch, from run core-strap. The units are the capacitor's charge divided by the weights' extracted unit, whose strip array is not yet redrawn.
 
 | Figure | typ | slow | fast | hot_low |
 |---|---|---|---|---|
 | weights' unit, fF | 14.351 | 15.699 | 13.003 | 15.704 |
 | D, units (305 drawn) | 306.93 | 306.76 | 307.13 | 306.76 |
 | A, units (117) | 117.18 | 117.16 | 117.20 | 117.16 |
-| C, units (27) | 27.042 | 27.039 | 27.047 | 27.039 |
-| B, units (83) | 83.389 | 83.356 | 83.430 | 83.356 |
-| F, units (6) | 5.9876 | 5.9886 | 5.9858 | 5.9883 |
-| f0 error, % | −0.440 | −0.407 | −0.480 | −0.407 |
-| Q error, % | +0.236 | +0.214 | +0.272 | +0.218 |
+| C, units (27) | 27.023 | 27.021 | 27.025 | 27.021 |
+| B, units (83) | 82.978 | 82.980 | 82.975 | 82.979 |
+| F, units (6) | 5.9844 | 5.9857 | 5.9835 | 5.9861 |
+| f0 error, % | −0.236 | −0.220 | −0.254 | −0.220 |
+| Q error, % | +0.014 | +0.011 | +0.007 | +0.005 |
 | A against the weights, P / N, % | 0.126 / 0.181 | 0.110 / 0.171 | 0.141 / 0.198 | 0.107 / 0.174 |
 
-A column's bottom plate couples into the top plate of its neighbour, and where both belong to the same capacitor and side, that adds to the capacitor. A long run also carries more of its own plate wiring per unit than the weights' runs of 3 to 9 units. D, in columns of 31 units that stand in runs of three to five, reads 0.6 to 0.7 percent high, B, in blocks of three and six columns, about 0.5 percent, and C, beside the ring and B's risers, 0.15 percent. F, in runs of 3, reads 0.2 percent low. A is held near the weights' unit by its P/N pairs (Floorplan). The pole's sensitivities on the charge equations are, for 1 percent more of each capacitor:
+A column's bottom plate couples into the top plate of its neighbour, and where both belong to the same capacitor and side, that adds to the capacitor. A long run also carries more of its own plate wiring per unit than the weights' runs of 3 to 9 units. D, in columns of 31 units that stand in runs of three to five, reads 0.6 to 0.7 percent high. B, whose columns mostly stand beside the other side's (Floorplan), reads 0.03 percent low, where it read 0.43 to 0.52 percent high in blocks of three and six columns. C, between dummies and beside the ring, reads 0.08 to 0.09 percent high. F, in runs of 3, reads 0.2 percent low. A is held near the weights' unit by its P/N pairs (Floorplan). The pole's sensitivities on the charge equations are, for 1 percent more of each capacitor:
 
 | Capacitor | f0 | Q |
 |---|---|---|
@@ -133,7 +135,7 @@ A column's bottom plate couples into the top plate of its neighbour, and where b
 | D | −0.50 % | −0.50 % |
 | F | −0.02 % | −0.97 % |
 
-So D's excess takes f0 and Q down by about 0.35 percent, and B's takes f0 down by another 0.25 percent and Q up by as much. Q, which the earlier floorplan lost through C's coupling into F, is now within its row at every corner. f0 is not, because only B and F move f0 and Q apart, and F cannot read higher in runs of 3. Lowering D alone moves both together (Design failures, Biquad core layout).
+So D's excess takes f0 and Q down by about 0.35 percent. B, which used to take f0 down by another 0.25 percent and Q up by as much, now moves neither by more than 0.02 percent. f0 reads −0.22 to −0.25 percent and Q +0.005 to +0.014 percent, within their rows at every corner. Only B and F move f0 and Q apart, so D's remaining excess leaves f0 about a quarter of a percent low. Lowering D moves both together (Design failures, Biquad core layout).
 
 ## Limits
 
@@ -150,18 +152,18 @@ The rows are the project's own. The amplitude budget (Cobwave architecture, Budg
 
 The detuning makes the amplitude fall faster for a low f0 than it rises for a high one. The limits are 0.35 percent on f0, 0.35 percent on Q and 0.2 percent on A, which together cost at most 0.43 + 0.35 + 0.2 = 0.98 percent of amplitude in the worst signs. THD moves by less than 0.1 dB at any of them, so the amplitude sets every limit. A single unit of D moves the pole by only 0.17 percent and would pass. That is why the planted fault takes a unit out of F.
 
-| Row | Figure | Limit | Worst, extracted (run core-hop) |
+| Row | Figure | Limit | Worst, extracted (run core-strap) |
 |---|---|---|---|
-| f0_error | biquad_core_caps.f0_error_pct, every corner | ±0.35 % | −0.480 % (fast), open |
-| q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | +0.272 % (fast) |
+| f0_error | biquad_core_caps.f0_error_pct, every corner | ±0.35 % | −0.254 % (fast) |
+| q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | +0.014 % (typ) |
 | a_ratio | biquad_core_caps.a_ratio_pct, worse side, every corner | ±0.2 % | 0.198 % (fast) |
 | antenna | antenna.antenna_violations, typ | 0 | 0 |
-| integrator1_settle | integrator1_settle.end_error_pct, every corner | ±0.08 % | −0.117 % (slow), open |
+| integrator1_settle | integrator1_settle.end_error_pct, every corner | ±0.08 % | −0.125 % (slow), open |
 | goal area | biquad_core.area_um2 | ≤ 41,000 µm² | 46,867 µm², open |
 
-Without the antenna diodes the settling bench runs to its end again. In run core-hop it read −0.016, −0.117, −0.006 and −0.029 percent at typ, slow, fast and hot_low, so it misses only at slow. signoff does not judge the row in this configuration, because the switches have no layout of their own (tgate), and reports the figure as from the schematic.
+Without the antenna diodes the settling bench runs to its end again. In run core-strap it read −0.019, −0.125, −0.007 and −0.030 percent at typ, slow, fast and hot_low, so it misses only at slow. B's column order took it from −0.117 to −0.125 percent at slow. signoff does not judge the row in this configuration, because the switches have no layout of their own (tgate), and reports the figure as from the schematic.
 
-f0 misses at every corner, by the most at fast, where the MIM is smallest against its wiring. The area misses its goal by 5,900 µm². The grid with its dummy ring is 210.6 × 160.9 µm. The north bundle and switch row add 24.2 µm of height and the south ones 37.5 µm, of which the south row's two tiers of devices take 19.5 µm.
+f0 is lowest at fast, where the MIM is smallest against its wiring. The area misses its goal by 5,900 µm². The grid with its dummy ring is 210.6 × 160.9 µm. The north bundle and switch row add 24.2 µm of height and the south ones 37.5 µm, of which the south row's two tiers of devices take 19.5 µm.
 
 ## The parent on the schematic
 

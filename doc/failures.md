@@ -144,7 +144,23 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The strip floorplan kept integrator 1 from settling at slow.** The first drawn core put all its capacitors in one strip of 131 columns, with P and N columns alternating and every bus running the length of the strip. That put 489 to 496 fF of wiring on each virtual ground of integrator 1 and 628 to 637 fF on each of its outputs, much of it from P to N, where the parent had estimated 20 and 40 fF. Integrator 1's time constant at slow grew by about 1.57 times, and its output error at the end of the transfer phase read −0.277 percent against 0.08 percent. We first blamed the few femtofarads by which P and N differ, but a run with every P/N pair of wiring capacitors set to its mean moved H2 by 0.3 dB at most. Fix: a near-square leaf with P and N in cross-coupled blocks and buses of about 200 µm with vss shields (doc/blocks/biquad_core.md).
 
-**Every gate of the strip's north row failed the antenna rule.** The 20 gate polygons of rst, rstb, p1b and p2b on the virtual grounds were reached by tracks of several hundred micrometres, and the kit's antenna deck reported 100 items of Ant.b with ratios up to 1,043 against 200. signoff's drawn checks do not include the antenna deck, so nothing caught it. Fix: an antenna diode beside every switch gate, in the layout and in the netlist writer alike, and the kit's antenna deck as a bench with its own row.
+**Every gate of the strip's north row failed the antenna rule.** The 20 gate polygons of rst, rstb, p1b and p2b on the virtual grounds were reached by tracks of several hundred micrometres, and the kit's antenna deck reported 100 items of Ant.b with ratios up to 1,043 against 200. signoff's drawn checks do not include the antenna deck, so nothing caught it. Fix: the kit's antenna deck as a bench with its own row, and in the compact core a Metal4 hop between every gate riser and its long Metal3 track (the last note of this section).
+
+**The compact core's extraction never ended.** Magic wrote a capacitance of inf for p1db, and ext2spice then looped without end while printing it. The last slice of the south row ended flush with the vss riser at the east edge, so its p1db gate riser stood 0.03 µm from the riser's Metal2. That is below the kit's Metal2 spacing and inside the −0.033 µm offset of Magic's Metal2 sidewall rule, whose distance term then vanishes. Fix: the south row's east group ends 0.6 µm short of the vss riser. The extraction now takes about 5 s, and every node's capacitance is finite.
+
+**A read 0.6 to 0.8 percent above the weights' unit in the compact grid.** The first compact grid ran integrator 1 in four bands of D D A D A D D, so every A column stood between two D columns of its own side. A's bottom plate couples into the top plate beside it (8.5 fF a side into vgp or vgn), which adds to A's charge in p2. Fix: A's columns stand in P/N pairs between runs of D, so each sees its own side's D on one hand and the other side's A on the other, and the two couplings cancel. A now reads 0.11 to 0.20 percent high. The same change took vgp to vgn from 21.2 to 1.1 fF and A's bottom plate to integrator 1's output from 97 to 49 fF a side, but D, now in longer runs of its own side, rose from 0.58 to 0.70 percent high at fast, and f0 went from −0.02 to −0.36 percent.
+
+**F read 1.0 to 1.1 percent high, so Q missed its row.** C's top plate joins integrator 2's virtual ground in p1 and stood beside B's bottom plates (B's foot in F's column, and the next band's B column), which added to F. The extraction gave cp_vg 1.17 fF to outn and cn_vg 1.88 fF to outp. Mirroring the column order of every second band balanced F between P and N but kept C beside B's foot on both sides, and Q fell to −1.16 percent at fast. Fix: B fills the rows below a dummy row and leaves through one column of each block, C stands above the dummy row between B's risers, and F's runs are staggered in height in the middle columns. No top plate of C or F now couples to an output, and Q reads +0.21 to +0.27 percent. F itself now reads 0.2 percent below the weights' unit, because its runs of 3 units carry less of their own plate wiring per unit than the weights' runs of 3 to 9.
+
+**Moving C off B lowered f0.** In the band floorplan C's bottom plate stood beside B's top plates, which added 0.3 percent to C, and B's runs of 27 units had fewer neighbours of their own side. With C between B's risers and B in blocks of three and six columns, C read 0.17 percent high and B 0.52 percent, so f0 fell from −0.36 to −0.48 percent at fast. A first try with C_P and C_N side by side read C 0.08 percent low and f0 −0.60 percent. Fix: B's column order in the next note.
+
+**B read 0.5 percent high, so f0 missed its row.** B stood in blocks of three and six columns of one side, so every column of B had about one neighbour of its own side, whose bottom plate couples into B's top plate and adds to B. At fast B read 83.43 units and f0 −0.48 percent. Fix: B's columns alternate sides in the order P N P N N N P P P N P N, whose N columns are its P columns mirrored, and each side's top plates share a TopMetal2 strap that leaves over a ring column. B now reads 82.98 units and f0 −0.22 to −0.25 percent, with Q +0.01 percent. The P/N edges raised vg2p to vg2n from 11.9 to 34.0 fF and outp to outn from 17.0 to 46.1 fF. Two other orders were tried at fast. P N N P P N N P P N N P (six P/N edges) gave B 83.04 units, f0 −0.29 percent and Q +0.07 percent. P N N P N P N P P N P N (nine edges, P not a mirror of N) gave B 82.83 units, f0 −0.17 percent and Q −0.07 percent, with 42.0 fF from vg2p to vg2n and 57.1 fF from outp to outn.
+
+**B's feet shorted C and F to the outputs.** Once every column of B took its bottom plate south on its own Metal4 foot, the Metal4 drops of C and F above it ran down the same line, and LVS found cp_in, cn_in, fp_in and fn_in joined to outp or outn. Fix: in B's columns the foot of B stands 1.2 µm west of the column's centre and the drop of C or F 1.2 µm east of it.
+
+**Balancing D's neighbours loaded integrator 1.** Putting six D_P columns beside D_N columns (D_P D_P D_P A_P A_N D_N D_N D_P D_N D_N A_N A_P D_P D_N and its mirror) took D from 0.70 to 0.36 percent high at fast and f0 to −0.31 percent, but Q rose to +0.44 percent, and the extraction gave 61 fF from vgp to vgn and 82 fF from v1p to v1n, against 1.4 and 6.5 fF. That coupling counts twice in integrator 1's differential load, so the change was not kept.
+
+**The antenna diodes stalled integrator 1's settling bench.** With the kit's dantenna on every gate line in the extracted core, the integrator1_settle deck did not leave its transient operating point at slow before signoff's time limit ended it after about 30 minutes. The same deck without the diodes, cut to 0.6 clocks, ran in 50 s, and with one diode on each of the ten phase nets it had not left its operating point after 4 minutes. The diode model is three junctions with series resistances of 0.1 to 1.7 MΩ, one of them with no junction capacitance. Fix: no diodes. Each gate riser reaches its Metal3 phase track through a Metal4 hop, so the track joins the gates only once Metal4 is made, and the kit's antenna deck reports no items. The deck at slow now runs to its end in about 3 minutes.
 
 ## Extraction
 

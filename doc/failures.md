@@ -38,6 +38,17 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The drawn biquad core brought the second harmonic back.** The redrawn array, with P and N wired alike, read H2 −106.1 dBc at typ with the biquad from its schematic, and with the drawn core −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rose to −93 dBc. The cause is the strip floorplan's wiring load on integrator 1, about 490 fF on each virtual ground and 630 fF on each of its outputs, most of it P-to-N coupling that counts twice in the differential mode, so integrator 1 no longer settled at slow. The P/N differences of up to 8 fF are not the cause: with every P/N pair of wiring capacitors set to its mean, H2 and THD at slow moved by 0.3 dB at most, while the wiring times 0.3 gave H2 −93.7 dBc (design review, findings 59 and 60). Fix: the compact capacitor leaves, with P and N in cross-coupled blocks, short shielded buses and integrator 1's settling on the extracted leaves as a row (integrator1_settle).
 
+**The compact leaves did not bring the second harmonic at slow back.** With both leaves drawn as compact grids, integrator 1's settling error at slow fell from −0.277 to about −0.1 percent, but the generator at slow and 10 MHz still read H2 −84 to −86 dBc and THD −82 to −83 dBc. Four runs of `signoff sim signoff/cobwave.toml generator --corner slow --at fclk=1e7`, outside CI on copies of the configuration or of the extracted netlists, located it in the weight array without naming the mechanism. The first three ran on the first compact core (before B's columns alternated sides) and on the array before its vss track beside vgp, the last on the leaves as committed.
+
+| Run | H2 at slow | THD at slow |
+|---|---|---|
+| biquad core from its schematic, array extracted | −87.8 dBc | −83.86 dBc |
+| core extracted, array from its schematic | −110.7 dBc | −86.37 dBc |
+| both extracted, every P/N pair of wiring capacitors set to its mean | −86.1 dBc | −83.12 dBc |
+| both extracted, every coupling from one pair's top plate to another pair's bottom plate moved to vss | −86.7 dBc | −83.36 dBc |
+
+So the P/N balance of the wiring is not the cause, and neither are the couplings between pairs. The top-plate short of every pair is a 2-finger NMOS whose outer diffusions lie on tp (0.6 µm² more junction than on tn), but making those junctions equal in the netlist left H2 at −83.9 dBc. Not fixed yet. What is left to test is the wiring on each pair's bottom plates (about 54 fF a plate, against the switch junctions alone in the schematic) and the larger unit (14.42 fF against 13.98 fF).
+
 **The OTA's parameters took the model further from the transistors.** With both leaves drawn the transistors read 0.5007 Vpp at typ, the model 0.4985 Vpp and the model with an ideal OTA 0.5018 Vpp, so the goal model_ota_effect_pct reads +0.21 points. The model already takes the biquad's capacitors from the extracted core. Not fixed yet.
 
 ## Analog core

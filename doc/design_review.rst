@@ -300,23 +300,23 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 59
      - The strip floorplan of the first drawn core (131 columns, P and N columns alternating, Metal3 tracks of up to 630 µm) loads each virtual ground of integrator 1 with about 490 fF and each of its outputs with about 630 fF of wiring, mostly P-to-N coupling. At slow THD reads −82.18 dBc and H2 −86.1 dBc. Setting every P/N pair of wiring capacitors to its mean moves them by 0.3 dB at most, so the loss is settling under the wiring load.
      - serious
-     - Both capacitor leaves are drawn again as near-square common-centroid arrays with P and N in cross-coupled blocks, short buses with vss shields and the virtual-ground switches on the OTA side.
-     - integrator1_settle row in signoff/cobwave.toml; the generator at every corner (CI).
+     - Both capacitor leaves are drawn again as near-square common-centroid arrays with P and N in cross-coupled blocks, short buses with vss shields and the virtual-ground switches on the OTA side. The first such pair took integrator 1's error at slow to −0.108 percent but lost THD at typ (−84.01 dBc) and stopped the fit at fast in the CI run of commit e9fa8a4, so it is not landed yet (doc/failures.md).
+     - integrator1_settle row in signoff/cobwave.toml; the generator at every corner (CI); open in signoff/pending.
    * - 60
      - The documents blamed the 8 fF P/N differences for H2, and the strip's tracks were not wired alike (unequal crossings, off-centre centroids).
      - minor
-     - The text is corrected, and the compact leaves copy their slices by translation with shields at both edges of every band.
+     - The text is corrected. The compact leaves copy their slices by translation with shields at both edges of every band (not landed yet).
      - Reading of the README, the datasheet, the block notes, doc/failures.md and signoff/pending.
    * - 61
      - The kit's antenna deck flags the 20 gate polygons of the core's north row (Ant.b, ratios up to 997 against 200).
      - serious
-     - Every gate riser of the core reaches its long Metal3 phase track only through a short Metal4 hop, so the track joins the gate only when Metal4 is made. Kit antenna diodes were tried first and stalled the simulator's operating point (doc/failures.md).
-     - antenna rows of signoff/biquad_core.toml and signoff/weight_array.toml; planted fault tests/faults/biquad_core_antenna_hop.patch.
+     - Every gate riser of the core reaches its long Metal3 phase track only through a short Metal4 hop, so the track joins the gate only when Metal4 is made. Kit antenna diodes were tried first and stalled the simulator's operating point (doc/failures.md). The hop is drawn in the compact core, which is not landed yet.
+     - antenna rows of signoff/biquad_core.toml and signoff/weight_array.toml; the strip's items are open in signoff/pending.
    * - 62
      - The two capacitor leaves take 121,131 µm², 1.5 times the macro's 0.08 mm².
      - serious
-     - Compact leaves with multi-finger switches, and area goals set from the floorplan sum.
-     - area goals in both leaf configurations.
+     - Compact leaves with multi-finger switches, and area goals set from the floorplan sum (doc/blocks/floorplan.md). The first compact pair measured 13,688 and 46,867 µm² and is not landed yet.
+     - area goal of signoff/weight_array.toml, open in signoff/pending.
    * - 63
      - The stretch point at 20 MHz and slow has no figure, because the fit refuses its window.
      - serious
@@ -370,12 +370,12 @@ The plan was reviewed before design by reviewers who had only the specification,
    * - 73
      - With the virtual-ground switches on the OTA edge, integrator 1's virtual ground could run beside integrator 2's output, a coupling the static charge bench books as A while it moves Q by about 0.1 percent per fF.
      - serious
-     - The two nets are shielded from each other in the core's layout.
+     - The two nets are kept apart in the compact core (0 fF between them in its extraction), which is not landed yet.
      - q_error and a_ratio rows of signoff/biquad_core.toml on the extracted core.
    * - 74
      - An antenna row that counts report items passes when the deck stops early, KLayout would run at every corner, and the extracted antenna diodes need to be in the schematics.
      - moderate
-     - The bench fails without the deck's last-rule line in its log and runs with no_corners and its row at typ. The core is protected by Metal4 hops, which add no device, so the schematics need no diodes.
+     - The bench fails without the deck's last-rule line in its log and runs with no_corners and its row at typ. The compact core protects its gates with Metal4 hops, which add no device, so the schematics need no diodes.
      - tests/test_antenna.py (test_a_cut_off_log_fails and the report tests); the antenna rows and their planted fault.
    * - 75
      - The plan's step for the compact core held about 1,000 CPU-minutes of runs, about three times a step's size.

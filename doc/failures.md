@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **The drawn biquad core brought the second harmonic back.** The redrawn array, with P and N wired alike, read H2 −106.1 dBc at typ with the biquad from its schematic, and with the drawn core −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rose to −93 dBc. The cause is the strip floorplan's wiring load on integrator 1, about 490 fF on each virtual ground and 630 fF on each of its outputs, most of it P-to-N coupling that counts twice in the differential mode, so integrator 1 no longer settled at slow. The P/N differences of up to 8 fF are not the cause: with every P/N pair of wiring capacitors set to its mean, H2 and THD at slow moved by 0.3 dB at most, while the wiring times 0.3 gave H2 −93.7 dBc (design review, findings 59 and 60). Fix: the compact capacitor leaves, with P and N in cross-coupled blocks, short shielded buses and integrator 1's settling on the extracted leaves as a row (integrator1_settle).
 
-**The compact leaves did not bring the second harmonic at slow back.** With both leaves drawn as compact grids, integrator 1's settling error at slow fell from −0.277 to about −0.1 percent, but the generator at slow and 10 MHz still read H2 −84 to −86 dBc and THD −82 to −83 dBc. Four runs of `signoff sim signoff/cobwave.toml generator --corner slow --at fclk=1e7`, outside CI on copies of the configuration or of the extracted netlists, located it in the weight array without naming the mechanism. The first three ran on the first compact core (before B's columns alternated sides) and on the array before its vss track beside vgp, the last on the leaves as committed.
+**The first compact leaves lost THD in the generator.** Both leaves were drawn again as near-square common-centroid grids (the weight array in 12 columns a half with P and N parts in cross-coupled halves, 13,688 µm², and the biquad core as one 44 × 33 grid with Metal4 hops on its gates, 46,867 µm²). Integrator 1's settling error at slow fell from −0.277 to −0.108 percent, and f0, Q and the set difference met their rows, but the clean-clone CI run of commit e9fa8a4 read THD −84.01 dBc at typ, −81.80 at slow and −83.50 at hot_low, H2 −88.8, −84.0 and −87.3 dBc, and a fundamental of 0.4932 to 0.4952 Vpp, and at fast the fit refused the window (its pole 15.4 percent off the design's damping), so thd and the fundamental had no value there. The pair is not landed, and the strip layouts stay in place. Four runs of `signoff sim signoff/cobwave.toml generator --corner slow --at fclk=1e7`, outside CI on copies of the configuration or of the extracted netlists, place the second harmonic in the drawn weight array without naming its mechanism:
 
 | Run | H2 at slow | THD at slow |
 |---|---|---|
@@ -47,7 +47,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 | both extracted, every P/N pair of wiring capacitors set to its mean | −86.1 dBc | −83.12 dBc |
 | both extracted, every coupling from one pair's top plate to another pair's bottom plate moved to vss | −86.7 dBc | −83.36 dBc |
 
-So the P/N balance of the wiring is not the cause, and neither are the couplings between pairs. The top-plate short of every pair is a 2-finger NMOS whose outer diffusions lie on tp (0.6 µm² more junction than on tn), but making those junctions equal in the netlist left H2 at −83.9 dBc. Not fixed yet. What is left to test is the wiring on each pair's bottom plates (about 54 fF a plate, against the switch junctions alone in the schematic) and the larger unit (14.42 fF against 13.98 fF).
+So the P/N balance of the wiring is not the cause, and neither are the couplings between pairs. Each pair's top-plate short is a 2-finger NMOS whose outer diffusions lie on tp (0.6 µm² more junction than on tn), but making those junctions equal in the netlist left H2 at −83.9 dBc. Still to test are the wiring on each pair's bottom plates (about 54 fF a plate, against the switch junctions alone in the schematic) and the larger unit (14.42 fF against 13.98 fF). The first three runs used the first compact core and the array before a vss track went in beside vgp, the last the pair of commit e9fa8a4. Two faults of the pair were mended on the way: the kit's antenna diodes on the core's gates stalled ngspice's operating point (a Metal4 hop on each gate riser replaced them), and Magic gave one gate track an infinite capacitance where it stood 0.03 µm from a Metal2 riser, which made ext2spice loop without end.
 
 **The OTA's parameters took the model further from the transistors.** With both leaves drawn the transistors read 0.5007 Vpp at typ, the model 0.4985 Vpp and the model with an ideal OTA 0.5018 Vpp, so the goal model_ota_effect_pct reads +0.21 points. The model already takes the biquad's capacitors from the extracted core. Not fixed yet.
 
@@ -139,9 +139,7 @@ So the P/N balance of the wiring is not the cause, and neither are the couplings
 
 **Every long bottom-plate track was on the P side.** The first order of the switch rows put each pair's switches on the side of its N block, so the P tracks came to 1,796 µm in all against 752 µm for N (from block centres to the centres of the switch groups), and the P virtual ground carried 48 fF more wiring in p2. Fix: the pairs are ordered so that both sides have 1,274 µm of track, counted the same way. 34 fF of imbalance is left, 13 fF of it from the riser order in the bot switches.
 
-**Each pair's P and N bottom-plate tracks differ in length.** The switch rows were ordered so that the P and N tracks have the same total length over all pairs, but within a pair they differ by 14 to 160 µm, and b4's N track runs beside the vgp track. Together with the gate lines' small P/N imbalance, this gives the second harmonic of the drawn array (−90.7 dBc at typ, −87.4 dBc at fast), because the bottom plates carry their parasitics times the virtual grounds' offset from VCMI and a negative step crosses them. Fix: the compact array puts each pair's P and N parts in the same map columns of its two halves, and each track runs over the same stretch as its twin, mirrored about the middle shield of its band, so twins have equal lengths and each has the twins of the other's neighbours. A pair's extracted bottom plates now differ by at most 1.04 fF of wiring. The virtual grounds still differ by about 18 fF to vcmi, and the generator has not been run on the compact array.
-
-**The first compact map missed set_difference.** Its eight-row map gave every weight a shared centroid, but the sets read 0.207 to 0.250 percent apart (w3 on the P side worst) against the row's 0.15 percent. A part's top plate couples about 0.035 fF a row into the bottom plates of the parts beside it, and the parts of a weight's sets had neighbours of different lengths, or a dummy column on one side. A 0.28 µm Metal5 vss line between the columns moved the differences by less than 0.03 fF and broke the Metal5 spacing rule, so it was dropped. Fix: a nine-row map chosen among all maps with a shared centroid by the summed couplings of the extracted layout, with the set labels of each weight ordered the same way. The worst difference is now 0.128 percent (w2, P side, fast) and the block grew from 12,964 to 13,608 µm².
+**Each pair's P and N bottom-plate tracks differ in length.** The switch rows were ordered so that the P and N tracks have the same total length over all pairs, but within a pair they differ by 14 to 160 µm, and b4's N track runs beside the vgp track. Together with the gate lines' small P/N imbalance, this gives the second harmonic of the drawn array (−90.7 dBc at typ, −87.4 dBc at fast), because the bottom plates carry their parasitics times the virtual grounds' offset from VCMI and a negative step crosses them. Not fixed yet: records balanced shows H2 at −123.3 dBc with the two sides made equal, and balancing each pair's tracks comes after the specification stands (datasheet, What the circuit adds).
 
 ## Biquad core layout
 
@@ -155,23 +153,7 @@ So the P/N balance of the wiring is not the cause, and neither are the couplings
 
 **The strip floorplan kept integrator 1 from settling at slow.** The first drawn core put all its capacitors in one strip of 131 columns, with P and N columns alternating and every bus running the length of the strip. That put 489 to 496 fF of wiring on each virtual ground of integrator 1 and 628 to 637 fF on each of its outputs, much of it from P to N, where the parent had estimated 20 and 40 fF. Integrator 1's time constant at slow grew by about 1.57 times, and its output error at the end of the transfer phase read −0.277 percent against 0.08 percent. We first blamed the few femtofarads by which P and N differ, but a run with every P/N pair of wiring capacitors set to its mean moved H2 by 0.3 dB at most. Fix: a near-square leaf with P and N in cross-coupled blocks and buses of about 200 µm with vss shields (doc/blocks/biquad_core.md).
 
-**Every gate of the strip's north row failed the antenna rule.** The 20 gate polygons of rst, rstb, p1b and p2b on the virtual grounds were reached by tracks of several hundred micrometres, and the kit's antenna deck reported 100 items of Ant.b with ratios up to 1,043 against 200. signoff's drawn checks do not include the antenna deck, so nothing caught it. Fix: the kit's antenna deck as a bench with its own row, and in the compact core a Metal4 hop between every gate riser and its long Metal3 track (the last note of this section).
-
-**The compact core's extraction never ended.** Magic wrote a capacitance of inf for p1db, and ext2spice then looped without end while printing it. The last slice of the south row ended flush with the vss riser at the east edge, so its p1db gate riser stood 0.03 µm from the riser's Metal2. That is below the kit's Metal2 spacing and inside the −0.033 µm offset of Magic's Metal2 sidewall rule, whose distance term then vanishes. Fix: the south row's east group ends 0.6 µm short of the vss riser. The extraction now takes about 5 s, and every node's capacitance is finite.
-
-**A read 0.6 to 0.8 percent above the weights' unit in the compact grid.** The first compact grid ran integrator 1 in four bands of D D A D A D D, so every A column stood between two D columns of its own side. A's bottom plate couples into the top plate beside it (8.5 fF a side into vgp or vgn), which adds to A's charge in p2. Fix: A's columns stand in P/N pairs between runs of D, so each sees its own side's D on one hand and the other side's A on the other, and the two couplings cancel. A now reads 0.11 to 0.20 percent high. The same change took vgp to vgn from 21.2 to 1.1 fF and A's bottom plate to integrator 1's output from 97 to 49 fF a side, but D, now in longer runs of its own side, rose from 0.58 to 0.70 percent high at fast, and f0 went from −0.02 to −0.36 percent.
-
-**F read 1.0 to 1.1 percent high, so Q missed its row.** C's top plate joins integrator 2's virtual ground in p1 and stood beside B's bottom plates (B's foot in F's column, and the next band's B column), which added to F. The extraction gave cp_vg 1.17 fF to outn and cn_vg 1.88 fF to outp. Mirroring the column order of every second band balanced F between P and N but kept C beside B's foot on both sides, and Q fell to −1.16 percent at fast. Fix: B fills the rows below a dummy row and leaves through one column of each block, C stands above the dummy row between B's risers, and F's runs are staggered in height in the middle columns. No top plate of C or F now couples to an output, and Q reads +0.21 to +0.27 percent. F itself now reads 0.2 percent below the weights' unit, because its runs of 3 units carry less of their own plate wiring per unit than the weights' runs of 3 to 9.
-
-**Moving C off B lowered f0.** In the band floorplan C's bottom plate stood beside B's top plates, which added 0.3 percent to C, and B's runs of 27 units had fewer neighbours of their own side. With C between B's risers and B in blocks of three and six columns, C read 0.17 percent high and B 0.52 percent, so f0 fell from −0.36 to −0.48 percent at fast. A first try with C_P and C_N side by side read C 0.08 percent low and f0 −0.60 percent. Fix: B's column order in the next note.
-
-**B read 0.5 percent high, so f0 missed its row.** B stood in blocks of three and six columns of one side, so every column of B had about one neighbour of its own side, whose bottom plate couples into B's top plate and adds to B. At fast B read 83.43 units and f0 −0.48 percent. Fix: B's columns alternate sides in the order P N P N N N P P P N P N, whose N columns are its P columns mirrored, and each side's top plates share a TopMetal2 strap that leaves over a ring column. B now reads 82.98 units and f0 −0.22 to −0.25 percent, with Q +0.01 percent. The P/N edges raised vg2p to vg2n from 11.9 to 34.0 fF and outp to outn from 17.0 to 46.1 fF. Two other orders were tried at fast. P N N P P N N P P N N P (six P/N edges) gave B 83.04 units, f0 −0.29 percent and Q +0.07 percent. P N N P N P N P P N P N (nine edges, P not a mirror of N) gave B 82.83 units, f0 −0.17 percent and Q −0.07 percent, with 42.0 fF from vg2p to vg2n and 57.1 fF from outp to outn.
-
-**B's feet shorted C and F to the outputs.** Once every column of B took its bottom plate south on its own Metal4 foot, the Metal4 drops of C and F above it ran down the same line, and LVS found cp_in, cn_in, fp_in and fn_in joined to outp or outn. Fix: in B's columns the foot of B stands 1.2 µm west of the column's centre and the drop of C or F 1.2 µm east of it.
-
-**Balancing D's neighbours loaded integrator 1.** Putting six D_P columns beside D_N columns (D_P D_P D_P A_P A_N D_N D_N D_P D_N D_N A_N A_P D_P D_N and its mirror) took D from 0.70 to 0.36 percent high at fast and f0 to −0.31 percent, but Q rose to +0.44 percent, and the extraction gave 61 fF from vgp to vgn and 82 fF from v1p to v1n, against 1.4 and 6.5 fF. That coupling counts twice in integrator 1's differential load, so the change was not kept.
-
-**The antenna diodes stalled integrator 1's settling bench.** With the kit's dantenna on every gate line in the extracted core, the integrator1_settle deck did not leave its transient operating point at slow before signoff's time limit ended it after about 30 minutes. The same deck without the diodes, cut to 0.6 clocks, ran in 50 s, and with one diode on each of the ten phase nets it had not left its operating point after 4 minutes. The diode model is three junctions with series resistances of 0.1 to 1.7 MΩ, one of them with no junction capacitance. Fix: no diodes. Each gate riser reaches its Metal3 phase track through a Metal4 hop, so the track joins the gates only once Metal4 is made, and the kit's antenna deck reports no items. The deck at slow now runs to its end in about 3 minutes.
+**Every gate of the strip's north row failed the antenna rule.** The 20 gate polygons of rst, rstb, p1b and p2b on the virtual grounds were reached by tracks of several hundred micrometres, and the kit's antenna deck reported 100 items of Ant.b with ratios up to 1,043 against 200. signoff's drawn checks do not include the antenna deck, so nothing caught it. Fix: an antenna diode beside every switch gate, in the layout and in the netlist writer alike, and the kit's antenna deck as a bench with its own row.
 
 ## Extraction
 

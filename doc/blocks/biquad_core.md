@@ -4,7 +4,7 @@ The biquad core holds everything of the Fleischer-Laker biquad except its two OT
 
 ![biquad core layout](../biquad_core_layout.png)
 
-The leaf is 210.6 × 222.5 µm (biquad_core.area_um2 = 46,867 µm² from signoff's LVS), against the 41,000 µm² that the macro's floorplan sum allows it. The capacitor grid fills the middle, the switches on the virtual-ground side (virtual grounds, VCMI) sit in a row on the north edge, which faces the OTAs, and those on the input side (outputs, VCM) in a row on the south edge.
+The leaf is 642 × 119 µm (biquad_core.area_um2 = 76,505 µm² from signoff's LVS). The capacitor grid runs across the middle, the switches on the input side (outputs, VCM) sit in a row below it and those on the virtual-ground side (virtual grounds, VCMI) in a row above it.
 
 ## Ports
 
@@ -18,84 +18,37 @@ The leaf is 210.6 × 222.5 µm (biquad_core.area_um2 = 46,867 µm² from signoff
 | p1d, p1db, p2d, p2db | delayed phases of the input-side switches, on Metal3 tracks south of the grid |
 | rst, rstb | reset, on a track of each row, joined west of the grid on Metal4 |
 | vcm, vcmi | input-side and virtual-ground-side common modes |
-| vdd, vss | Metal1 rails of both switch rows, joined east of the grid; vss also ties every dummy and shield |
+| vdd, vss | Metal1 rails of both switch rows, joined west of the grid; vss also ties every dummy |
 
 Every port is labelled on its Metal3 track at the track's west end, and the internal nets (ap_in, ap_vg and so on) are labelled the same way, so the extracted netlist keeps the schematic's names.
 
 ## Floorplan
 
-Every unit is one instance of the same 3 × 3 µm cap_cmim cell on a 4.8 µm pitch, with the weight array's plate orientation and unit wiring, so that A's unit equals the weights' unit. The Metal5 plates (bottom plates) of a run of units in a column are joined into one strip that leaves south on Metal4, and the TopMetal1 plates (top plates) into one strip that leaves north on TopMetal2 and drops to Metal3 through a via stack beyond the dummy row. The script reads the unit's size and every count from spice/capacitor_units.txt.
+Every unit is one instance of the same 3 × 3 µm cap_cmim cell on a 4.8 µm pitch, with the weight array's plate orientation and unit wiring: the top plate (PLUS, TopMetal1) faces the virtual ground, the Metal5 plates of a column are joined into one strip that leaves south on Metal4, and the TopMetal1 plates into one strip that leaves north on TopMetal2 and drops to Metal4 through a via stack beyond the dummy row. A column holds nine units between a dummy row below and one above, so the grid is 131 columns by 11 rows.
 
-The grid is 44 columns by 33 rows. Rows 0 and 32 and columns 0, 29, 30 and 43 are dummies, so each integrator's group has its own ring. Every dummy has both plates on vss.
+The two groups that set the pole are common-centroid arrays of whole columns. Integrator 2's group (B, C and F) sits in the middle and integrator 1's group (D and A) is split into two halves outside it. The east half of the grid mirrors the west half with P and N swapped, so every capacitor has its centroid at the centre column and the P and N sides are wired alike by construction. Within each half the minor capacitors are spread evenly among the major one, and the columns of each capacitor alternate between P and N.
 
-| Columns | Contents |
-|---|---|
-| 0, 29, 30, 43 | dummy ring columns |
-| 1 to 28 | integrator 1's group, D with A, mirrored about its centre |
-| 31 to 42 | integrator 2's group, B below a dummy row, C and F above it |
+| Group, west half from the edge inwards | Columns | Full columns of 9 | Partial column |
+|---|---|---|---|
+| integrator 1: D | 34 | 33 | 8 units |
+| integrator 1: A | 13 | 13 | none |
+| integrator 2: B | 10 | 9 | 2 units |
+| integrator 2: C | 3 | 3 | none |
+| integrator 2: F | 1 | 0 | 6 units |
 
-Integrator 1's west half runs, from the ring inwards, three columns of D_P, a pair A_P A_N, five columns of D_N, a pair A_N A_P and two columns of D_P, and the east half is its mirror image. D takes ten columns a side (305 units in 310 places) and A four (117 in 124), and the spare places at the top of a column are dummies joined to the ring row. The spares come off the columns in mirror pairs, so each capacitor's centroid stays at the group's centre. D_P never stands beside D_N.
+A dummy column closes each group on both sides and one sits at the centre, so each group has its own ring of dummies with the two dummy rows. The places left over in a partial column are dummies joined to the ring. F has a dummy column on either side as well. It is only six units, and without the fence the top plates of the B columns beside it added 0.7 percent to F, which moved Q by 0.55 percent (first run at typ). All 365 dummies have both plates on vss.
 
-A's columns stand in P/N pairs because A is held against the weights' unit. A's bottom plate couples into the top plate of each column beside it, about 0.036 fF for each unit of length. A D of A's own side adds that to A's charge, and the other side's A subtracts it, so each A column sees one of each and the two cancel. In the first compact grid (columns D D A D A D D in four bands), every A column stood between two D columns of its own side, and A read 0.57 to 0.76 percent above the weights' unit.
+Each net has its own Metal3 track, 0.4 µm wide on a 1.2 µm pitch, from its westmost to its eastmost tap. The phase tracks lie outermost, next to the switch rows. The P tracks are nested about a quiet middle track (vcm south, vcmi north) in the reverse order of the N tracks, so each P track has the mirror image of its N track's neighbours. With v1p placed beside outp and v1n beside neither output, v1p took 16 fF from outp against 1.3 fF for v1n.
 
-Integrator 2's group is split by a dummy row (row 15) that runs from ring to ring. B fills the 14 rows below it, one side a column, in the order P N P N N N P P P N P N from column 31 to 42. The N columns are the P columns mirrored about the group's centre, and both sides' columns average to that centre. The spare place of each side is at the top of column 37 (P) and its mirror image, column 36 (N), which leaves the centroids of B_P and B_N 0.06 µm apart. Every column of B takes its bottom plate south on its own Metal4 foot. Each side's top plates are joined by a TopMetal2 strap across B (P at row 7, N at row 8), which runs on to a ring column and climbs over it to the north via stacks, P over column 30 and N over column 43. Each strap stops at its farthest column of B, so the two never cross. Above the dummy row:
-
-| Columns | Rows 16 to 31 |
-|---|---|
-| 31, 42 | C_P, 14 and 13 units from row 16 up |
-| 33, 40 | C_N, 14 and 13 units from row 16 up |
-| 32, 34, 39, 41 | dummies |
-| 35, 38 | F_N, 3 units at the top (35) and 3 units four rows lower (38) |
-| 36, 37 | F_P, 3 units four rows down (36) and at the top (37) |
-
-The reason is the charge that reaches integrator 2's virtual ground in p1. The top plates of C and F join vg2p or vg2n in p1, and in that phase B's bottom plates and F's own bottom plate carry the outputs. A top plate of C or F beside either moves charge as F does, and F is only 84 fF, so 1 fF of such coupling is 1.2 percent of F and about 1.2 percent of Q. In this floorplan no top plate of C or F stands beside a bottom plate of B: the dummy row lies between them, and C and F stand between dummies or beside the ring. F's runs are staggered in height, so no two of them stand side by side, and no riser of C runs past them. The extraction gives no coupling from cp_vg, cn_vg, fp_vg or fn_vg to outp or outn, where the band floorplan had 0.7 to 1.9 fF.
-
-B's column order is set by the same coupling as A's pairs. B always joins vg2p or vg2n, so a column's top plate takes charge from the bottom plate beside it. A column of B's own side adds that to B, and one of the other side takes it off. In the order above, B_P and B_N each have two edges between columns of their own, and the two sides meet at seven, where B in blocks had nine edges within a side and two between the sides. The P/N edges cost wiring between the sides, which counts twice in the differential load of integrator 2 but moves no charge: 34.0 fF from vg2p to vg2n and 46.1 fF from outp to outn, against 11.9 and 17.0 fF with B in blocks. Both sides carry the same wiring (vg2p 122.3 fF and vg2n 121.9 fF in all, outp 299.5 fF and outn 299.9 fF).
-
-The grid keeps the P and N sides of D apart, so the P-to-N coupling that counts twice in the differential mode is small. The extraction gives 1.4 fF from vgp to vgn and 6.5 fF from v1p to v1n, against 143.9 and 166.1 fF on the strip floorplan of the first drawn core. Magic's wiring capacitance on integrator 1's nets, the largest items first:
-
-| Net | Total, fF | Largest items, fF |
-|---|---|---|
-| vgp | 265.4 | v1n 135.2 (D's own plate wiring), vss 76.4, ap_vg 43.6, ap_in 4.3 |
-| vgn | 246.7 | v1p 137.4, vss 55.9, an_vg 43.7, an_in 4.3 |
-| v1p | 340.4 | vgn 137.4, vss 112.5, an_in 48.7, cp_in 23.5, v1n 6.5 |
-| v1n | 365.0 | vss 139.3, vgp 135.2, ap_in 48.6, cn_in 23.5, v1p 6.5 |
-
-About 0.39 fF a unit of each net's total is the capacitor's own plate wiring (for example vgp to v1n), which belongs to the ratios. The capacitance to vss is not yet the same on both sides (21 fF more on vgp than on vgn, 27 fF more on v1n than on v1p), because the tracks of the two sides see different neighbours at the ends of the bundles.
-
-## Tracks
-
-Every net has its own Metal3 track, 0.3 µm wide on a 0.7 µm pitch, from its westmost to its eastmost tap, and a vss shield lies between every two signal tracks and at both edges of the bundle. A level carries one of integrator 1's nets west of the groups' boundary and one of integrator 2's east of it. The top-plate nets (virtual grounds, VCMI and the phases of the virtual-ground switches) are on the north bundle, and the bottom-plate nets (integrator outputs, VCM and the delayed phases) on the south bundle. Integrator 1's virtual grounds and integrator 2's outputs therefore never share a bundle, and the extraction gives 0 fF between vgp or vgn and outp or outn (design review finding 73). Every P track is run on to the span of its N twin and the reverse, so both have the same length.
-
-## Switches
-
-A switch is one slice: a multi-finger NMOS and PMOS with shared diffusion on a 0.51 µm finger pitch and fingers of at most 2 µm (ng = ceil(w / 2 µm), as in spice/tgate.sp). Sources and drains rise on Metal2 to two Metal3 lines below each device, and a Metal2 riser at either end takes them to the tracks. The gates leave on Metal1 to two risers at the slice's east end, which climb to the phase tracks. Every slice is drawn the same way round, so the P and N slices are translations of each other, and P and N slices alternate along the row. The south row has two tiers of each device type, because the A switches on the outputs (110/138 µm, 55 and 69 fingers) would not fit one line.
-
-| Row | Slices, west group | Slices, east group |
-|---|---|---|
-| north | A's virtual-ground switches (xsa3, xsa4), integrator 1's reset (xr1p, xr1n), centred under integrator 1's group | C's and F's virtual-ground switches, integrator 2's reset, centred under integrator 2's group |
-| south | A's input switches (xsa1, xsa2) and the output reset xr1o, centred under integrator 1's group | xr2o and the input switches of F and C, ending 0.6 µm west of the vss riser at the east edge |
-
-The reset controls rst and rstb serve both rows and are joined on Metal4 under the west ring column. vdd and vss are joined on Metal4 east of the grid, where vss also ties the ring and every shield.
-
-### Antenna protection
-
-Every gate riser reaches its phase track through a hop to Metal4. The Metal2 riser ends on a short Metal3 stub between the bundle and the devices, a Via3 takes it to a Metal4 jumper that crosses the bundle, and a second Via3 drops onto the Metal3 track. The kit's antenna deck counts the metal layer by layer, each layer with the connections made up to that layer, so a gate sees only its own stub at Metal3, and the long track joins it only once Metal4 is made, when only the jumpers count. The deck reports no items on this layout, with no diode in the leaf.
-
-The planted fault tests/faults/biquad_core_antenna_hop.patch takes the six p1b gate risers of the north row straight to their Metal3 track, as the strip floorplan did. The netlist does not change, so LVS still matches, and the antenna row reports the six gates at every layer from Metal3 to TopMetal2 (30 items).
+The switches are slices as in the weight array: Metal2 risers for the two terminals at the ends, single-finger devices of at most 2 µm between them on a 1.1 µm pitch (ng = ceil(w/2 µm), as in spice/tgate.sp), and Metal3 source and drain lines. Each slice takes its two gate lines to the phase tracks on Metal2 risers beyond its end. The P switches run westward from the centre and each N switch is the mirror image of its P switch. The output resets xr1o and xr2o, which join P to N, sit at the centre of the south row. The A switches on the outputs (110/138 µm) take 69 fingers each, so the south row is 430 µm long.
 
 ## Checks
 
-`signoff run signoff/biquad_core.toml -j 3` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the own rows at the four locked corners, the antenna deck, the area goal and the two planted faults. The configuration lists weight_array too, with its own layout, because the A row needs the extracted weights' unit, so the run checks the array's DRC and LVS again. The array is still the strip array of the first drawn core.
+`signoff run signoff/biquad_core.toml -j 2` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the three rows at the four locked corners and the planted fault. The configuration lists weight_array too, with its own layout, because the A row needs the extracted weights' unit, so the run checks the array's DRC and LVS again. The run on commit eaa8ec1 passed every check in about 2 minutes: zero DRC errors, LVS matched (1,136 devices and 22 ports for the core), the extraction holds 4,308 fF of wiring capacitance, and the fault was caught. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, and 1,441 cap_cmim of which 365 are shorted dummies. The generator with the drawn core has not been run.
 
-The figures on this page come from one signoff run of this layout, called run core-strap here. In it DRC reports no errors and LVS matches. Magic extracts 710 single-finger MOSFETs where the schematic has the 60 devices of 30 transmission gates, and 1,452 cap_cmim of which 376 are shorted dummies. The merged netlist holds 3,231 fF of wiring capacitance in 338 capacitors. `make build/layout/biquad_core.gds build/extracted_merged/biquad_core.spice` draws and extracts the core in about 5 s.
+The planted fault (tests/faults/biquad_core_f_unit.patch) takes one unit of F out of the unit table and out of the netlist written from it. The layout follows the table, so LVS still matches, and the q_error row reads 19.2 to 19.3 percent at every corner.
 
-| Planted fault | Patch | Caught by |
-|---|---|---|
-| one unit of F taken out of the unit table and the netlist written from it, so LVS still matches | tests/faults/biquad_core_f_unit.patch | q_error |
-| the six p1b gate risers taken straight to their Metal3 track, without the Metal4 hop | tests/faults/biquad_core_antenna_hop.patch | antenna |
-
-In run core-strap both faults were caught: the antenna row read 30 items and q_error +19.76 to +19.78 percent. Run core-strap ended in SIGNOFF FAIL with integrator1_settle and the area goal failing, and with the pending row of the antenna check, which nothing fails any more. The own rows took 5.5 minutes on three jobs, most of it integrator 1's settling bench, DRC, LVS and the extraction about 25 s, and the two faults 22 s.
+The configuration also runs the kit's antenna deck on the core (bench and row antenna, doc/blocks/measure.md). On this layout the row fails. Twenty gate polygons in the north row (x from 275.5 to 348.5 µm) break Ant.b from Metal3 up, with cumulative ratios of 244 to 1,043 against 200, which gives 100 items (`signoff sim signoff/biquad_core.toml antenna`). An antenna diode or a hop to a higher metal beside each of these gates is needed.
 
 ## Charge bench
 
@@ -112,30 +65,34 @@ The same deck holds the extracted weight array with every pair selected and with
 
 ## Results
 
-Extracted layout, no mismatch, from run core-strap. The units are the capacitor's charge divided by the weights' extracted unit, whose strip array is not yet redrawn.
+Extracted layout, no mismatch, from the run above. The units are the capacitor's charge divided by the weights' extracted unit.
 
 | Figure | typ | slow | fast | hot_low |
 |---|---|---|---|---|
 | weights' unit, fF | 14.351 | 15.699 | 13.003 | 15.704 |
-| D, units (305 drawn) | 306.93 | 306.76 | 307.13 | 306.76 |
-| A, units (117) | 117.18 | 117.16 | 117.20 | 117.16 |
-| C, units (27) | 27.023 | 27.021 | 27.025 | 27.021 |
-| B, units (83) | 82.978 | 82.980 | 82.975 | 82.979 |
-| F, units (6) | 5.9844 | 5.9857 | 5.9835 | 5.9861 |
-| f0 error, % | −0.236 | −0.220 | −0.254 | −0.220 |
-| Q error, % | +0.014 | +0.011 | +0.007 | +0.005 |
-| A against the weights, P / N, % | 0.126 / 0.181 | 0.110 / 0.171 | 0.141 / 0.198 | 0.107 / 0.174 |
+| D, units (305 drawn) | 304.28 | 304.34 | 304.20 | 304.34 |
+| A, units (117) | 117.06 | 117.06 | 117.07 | 117.06 |
+| C, units (27) | 27.041 | 27.038 | 27.046 | 27.038 |
+| B, units (83) | 82.798 | 82.815 | 82.776 | 82.815 |
+| F, units (6) | 6.0228 | 6.0201 | 6.0254 | 6.0208 |
+| f0 error, % | 0.282 | 0.253 | 0.317 | 0.253 |
+| Q error, % | −0.295 | −0.261 | −0.327 | −0.273 |
+| A against the weights, P / N, % | 0.003 / 0.103 | 0.001 / 0.096 | 0.004 / 0.115 | −0.006 / 0.104 |
 
-A column's bottom plate couples into the top plate of its neighbour, and where both belong to the same capacitor and side, that adds to the capacitor. A long run also carries more of its own plate wiring per unit than the weights' runs of 3 to 9 units. D, in columns of 31 units that stand in runs of three to five, reads 0.6 to 0.7 percent high. B, whose columns mostly stand beside the other side's (Floorplan), reads 0.03 percent low, where it read 0.43 to 0.52 percent high in blocks of three and six columns. C, between dummies and beside the ring, reads 0.08 to 0.09 percent high. F, in runs of 3, reads 0.2 percent low. A is held near the weights' unit by its P/N pairs (Floorplan). The pole's sensitivities on the charge equations are, for 1 percent more of each capacitor:
+D and B read about 0.24 percent below the weights' unit because the P and N columns alternate, and the top plate of one side couples into the bottom plate of the other side's column beside it, which subtracts in the differential path. F and C read slightly above it. The two errors of the pole mostly cancel in the amplitude (−0.04 percent on the charge equations). A trial at fast with the columns of every capacitor in same-side pairs (P, P, N, N) brought f0 and Q to −0.06 and −0.15 percent but raised A to 0.24 percent against the weights, and pairs for D and B alone left Q at +0.51 percent, so the alternating order stays. The charge of every transfer path is the same on P and N to the six digits that the bench prints. A differs between the sides only through the weight array, whose N unit is 0.1 percent below its P unit.
 
-| Capacitor | f0 | Q |
-|---|---|---|
-| A, C | +0.50 % | +0.50 % |
-| B | −0.48 % | +0.48 % |
-| D | −0.50 % | −0.50 % |
-| F | −0.02 % | −0.97 % |
+The total capacitance of each internal net is not yet the same on both sides, because the shared horizontal tracks see different neighbours and different numbers of crossing stubs. From the extracted netlist at typ (Magic's wiring capacitance only):
 
-So D's excess takes f0 and Q down by about 0.35 percent. B, which used to take f0 down by another 0.25 percent and Q up by as much, now moves neither by more than 0.02 percent. f0 reads −0.22 to −0.25 percent and Q +0.005 to +0.014 percent, within their rows at every corner. Only B and F move f0 and Q apart, so D's remaining excess leaves f0 about a quarter of a percent low. Lowering D moves both together (Design failures, Biquad core layout).
+| Net P / N | P, fF | N, fF | P − N, fF |
+|---|---|---|---|
+| vgp / vgn | 489.0 | 496.2 | −7.2 |
+| v1p / v1n | 628.4 | 636.5 | −8.1 |
+| vg2p / vg2n | 153.2 | 154.7 | −1.5 |
+| outp / outn | 413.4 | 415.5 | −2.1 |
+| ap_vg / an_vg | 236.6 | 231.9 | +4.7 |
+| fp_in / fn_in | 44.5 | 41.4 | +3.1 |
+
+Most of the difference is capacitance to vss, so it moves the feedback factors and loads of the two sides apart rather than the charge ratios. What it costs in the second harmonic will only show in the generator run on the drawn core.
 
 ## Limits
 
@@ -152,18 +109,13 @@ The rows are the project's own. The amplitude budget (Cobwave architecture, Budg
 
 The detuning makes the amplitude fall faster for a low f0 than it rises for a high one. The limits are 0.35 percent on f0, 0.35 percent on Q and 0.2 percent on A, which together cost at most 0.43 + 0.35 + 0.2 = 0.98 percent of amplitude in the worst signs. THD moves by less than 0.1 dB at any of them, so the amplitude sets every limit. A single unit of D moves the pole by only 0.17 percent and would pass. That is why the planted fault takes a unit out of F.
 
-| Row | Figure | Limit | Worst, extracted (run core-strap) |
+| Row | Figure | Limit | Worst, extracted |
 |---|---|---|---|
-| f0_error | biquad_core_caps.f0_error_pct, every corner | ±0.35 % | −0.254 % (fast) |
-| q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | +0.014 % (typ) |
-| a_ratio | biquad_core_caps.a_ratio_pct, worse side, every corner | ±0.2 % | 0.198 % (fast) |
-| antenna | antenna.antenna_violations, typ | 0 | 0 |
-| integrator1_settle | integrator1_settle.end_error_pct, every corner | ±0.08 % | −0.125 % (slow), open |
-| goal area | biquad_core.area_um2 | ≤ 41,000 µm² | 46,867 µm², open |
+| f0_error | biquad_core_caps.f0_error_pct, every corner | ±0.35 % | 0.317 % (fast) |
+| q_error | biquad_core_caps.q_error_pct, every corner | ±0.35 % | −0.327 % (fast) |
+| a_ratio | biquad_core_caps.a_ratio_pct, worse side, every corner | ±0.2 % | 0.115 % (fast) |
 
-Without the antenna diodes the settling bench runs to its end again. In run core-strap it read −0.019, −0.125, −0.007 and −0.030 percent at typ, slow, fast and hot_low, so it misses only at slow. B's column order took it from −0.117 to −0.125 percent at slow. signoff does not judge the row in this configuration, because the switches have no layout of their own (tgate), and reports the figure as from the schematic.
-
-f0 is lowest at fast, where the MIM is smallest against its wiring. The area misses its goal by 5,900 µm². The grid with its dummy ring is 210.6 × 160.9 µm. The north bundle and switch row add 24.2 µm of height and the south ones 37.5 µm, of which the south row's two tiers of devices take 19.5 µm.
+The f0 and Q rows pass with little margin at fast, where the MIM is smallest against its wiring.
 
 ## The parent on the schematic
 

@@ -50,14 +50,6 @@ The weight drivers sit between the sequencer and the array's south edge. Each pa
 
 The goals follow from the sum and are own goals, not rows. A leaf that misses its goal stays in signoff/pending with its figure, and the sum is then redone with the other blocks drawn.
 
-## The drawn leaves against the sum
+## The first compact leaves against the sum
 
-Both capacitor leaves are now drawn as compact grids. The areas are those that signoff's LVS prints for build/layout/*.gds.
-
-| Leaf | Goal, µm² | Drawn | Area, µm² |
-|---|---|---|---|
-| weight array | 14,000 (own goal 30,000) | 134.0 × 102.2 µm | 13,688 |
-| biquad core | 41,000 | 210.6 × 222.5 µm | 46,867 |
-| both | 55,000 | | 60,555 |
-
-The array fits its share. The core is 5,867 µm² over, because its south switch row stands on two tiers for A's 55- and 69-finger switches and its two track bundles add 62 µm to the 161 µm of its grid. With the other blocks at their estimates the sum comes to 85,555 µm², 7 percent over 0.08 mm². The core's goal stays open in signoff/pending. The shapes have moved too: the array is wider and lower than the 110 × 127 µm of the sketch above, and the core is 211 µm wide and 223 µm high against 200 × 205 µm, so the OTA band and the west column have to be placed again once the other blocks are drawn.
+A first pair of compact grids was drawn and run through both leaf configurations outside CI, where the weight array ended in SIGNOFF PASS and the biquad core missed its A row (A 0.36 percent low against the new array's unit) and its area goal. The weight array measured 134.0 × 102.2 µm (13,688 µm²), inside its share. The biquad core measured 210.6 × 222.5 µm (46,867 µm²), 5,867 µm² over its goal, because its south switch row stood on two tiers for A's 55- and 69-finger switches and its two track bundles added 62 µm to the 161 µm of its grid. With the other blocks at their estimates that pair sums to 85,555 µm², 7 percent over 0.08 mm². The pair lost THD in the generator (CI run of commit e9fa8a4), so the strip layouts stay in place for now (doc/failures.md), and the areas in the README are still the strip's.

@@ -4,22 +4,22 @@ The weight array holds the three sets of sine weights (C, A and B, each w1 to w4
 
 ![weight array layout](../weight_array_layout.png)
 
-The block is 134.0 × 102.2 µm (13,688 µm², weight_array.area_um2), inside the 14,000 µm² that the macro floorplan gives it. The capacitor grid fills the middle. The top-plate tracks run under its south rows, with the two rows of top-plate switches and the reference buses below it, and the bottom-plate tracks, the bottom-plate switches and the virtual-ground buses lie above it. The grid sets the width.
+The block is 454 × 98 µm (44,626 µm², weight_array.area_um2). The capacitor grid runs across the middle, the top-plate switches and the reference buses sit below it and the bottom-plate switches and the virtual-ground buses above it. The south switch row is the widest part and sets the width.
 
 ## Ports
 
 | Port | Function |
 |---|---|
-| vrefp, vrefn, vcm | reference side: top plates in p1, on the Metal3 bus band between the two south switch rows |
-| vcmi, vgp, vgn | virtual-ground side: bottom plates, on the Metal3 band north of the bottom-plate switches |
+| vrefp, vrefn, vcm | reference side: top plates in p1, on Metal3 tracks south of the grid |
+| vcmi, vgp, vgn | virtual-ground side: bottom plates, on Metal3 tracks north of the grid |
 | bot_XX ... crsb_XX | the twelve switch controls of pair XX (c1 to b4), on the Metal1 gate lines of the switch rows |
-| vdd, vss | Metal1 rails of the three switch rows, joined on straps west of the grid, and vss also ties the dummy ring, the gap plates and the band shields |
+| vdd, vss | Metal1 rails of both switch rows, joined west of the block, and vss also ties every dummy unit |
 
 The internal nets tp_XX, tn_XX (top plates) and bp_XX, bn_XX (bottom plates) of every pair are labelled on their tracks, so the extracted netlist keeps the schematic's names. The ports are those of the earlier layout.
 
 ## Reference window and switches
 
-The reference is specified with a common-mode window of 0.55 to 0.65 V and a differential range VREFP − VREFN of 0 to 0.3 V, so VREFP spans 0.55 to 0.80 V and VREFN 0.40 to 0.65 V. The top plates swing between these levels and VCM, so the ref, cm and sht switches must conduct anywhere from 0.40 to 0.80 V. The worst point of a transmission gate is mid-rail at slow, where both devices have about 0.55 V of gate drive, so all top-plate families get the same size per unit they charge. The bottom-plate switches only ever see VCMI and the virtual grounds, which sit together, and keep their earlier sizes.
+The reference is specified with a common-mode window of 0.55 to 0.65 V and a differential range VREFP − VREFN of 0 to 0.3 V, so VREFP spans 0.55 to 0.80 V and VREFN 0.40 to 0.65 V. The top plates swing between these levels and VCM, so the ref, cm and sht switches must conduct anywhere from 0.40 to 0.80 V. The worst point of a transmission gate is mid-rail at slow, where both devices have about 0.55 V of gate drive, so all four top-plate families end up with the same size per unit they charge. The ref switches were 0.3/3.6 µm (P side) and 3.0/0.3 µm (N side) for the old narrow bands, and VREFN's reached 60 to 68 kΩ near 0.64 V at slow.
 
 | Family | Wn / Wp, µm | Node band, V | Load | Ron·C / 0.5 ns, typ | slow | fast | hot_low |
 |---|---|---|---|---|---|---|---|
@@ -27,72 +27,50 @@ The reference is specified with a common-mode window of 0.55 to 0.65 V and a dif
 | ref, N side | 8 / 12 | 0.40 to 0.65 | 9 units | 0.177 | 0.863 | 0.071 | 0.365 |
 | cm | 8 / 12 | 0.40 to 0.80 | 9 units | 0.177 | 0.863 | 0.075 | 0.365 |
 | sht | 4 / 6 | 0.40 to 0.80 | 4.5 units | 0.177 | 0.863 | 0.075 | 0.365 |
-| bot | 0.9 / 0.3 | VCMI | 9 units | | | | |
-| str, crs | 0.8 / 0.3 | VCMI | 9 units | | | | |
+| bot, str, crs | unchanged | unchanged | 9 units | | | | |
 
-The figures are from benches/tgate_ron.sp on the schematic (`signoff sim signoff/cobwave.toml tgate_ron --corner ...`) with the nominal 13.98 fF unit. With the corner's own unit they become 0.947 at slow, 0.067 at fast and 0.400 at hot_low, so the worst top-plate switch uses 95 percent of the 0.5 ns budget. A 6/12 µm ref switch read 0.988 (1.083 with the corner's unit) at slow, which is why the ref switches are not smaller than cm. The switch sizes did not change with the compact floorplan, so these schematic figures still hold. They were not rerun on the extracted array.
+The figures are from benches/tgate_ron.sp on the schematic (`signoff sim signoff/cobwave.toml tgate_ron --corner ...`) with the nominal 13.98 fF unit. With the corner's own unit they become 0.947 at slow, 0.067 at fast and 0.400 at hot_low, so the worst top-plate switch uses 95 percent of the 0.5 ns budget. A 6/12 µm ref switch read 0.988 (1.083 with the corner's unit) at slow, which is why the ref switches are not smaller than cm. The larger ref and sht switches inject more charge and load the weight drivers more than before.
 
 ## Floorplan
 
-The grid has 27 columns and 11 rows of places on a 4.8 µm pitch (the unit side plus 1.8 µm, which leaves 0.6 µm of Metal5 around every MIM and 0.6 µm between plates). Columns 1 to 12 are the west half and columns 14 to 25 the east half. The outer columns, the centre column 13 and the south row 0 form a dummy ring on vss. Rows 1 to 9 hold the weights, and row 10 holds for every column the exit unit of its north part (below).
+The grid is 81 columns by 5 rows of units on a pitch of the unit side plus 1.8 µm (4.8 µm for the 3 µm unit), which leaves 0.6 µm of Metal5 around every MIM and 0.6 µm between plates. Every unit is its own instance of one generated cap_cmim cell. The outer columns and rows form a ring of dummy units, and there are no spare columns.
 
-Every column of a half holds two parts: a north part, which ends at row 9, and a south part, which starts at row 1. In the west half the north parts are P-side parts and the south parts N-side parts, and the east half repeats the west half's map with P and N exchanged. A set-weight's P side is therefore its north part in the west half and its south part in the east half, in the same map columns, and its N side the other two. P and N of every pair see the same neighbours, shifted by half the array. Each weight is split the same way in every set:
+layout/weight_array.tcl reads the unit side and the four unit counts from spice/capacitor_units.txt, the table that tools/weight_array.py reads for the netlist, and `make build/layout/weight_array.gds` redraws the layout when the table changes. Each weight is drawn as a block of whole columns for each side, three units a column, so a block is ceil(w/3) columns wide. With 3, 6, 8 and 9 units, w1 is one column, w2 two, w3 and w4 three, and the 8-unit w3 has one short column of two units whose third place is a dummy joined to the ring. A pair's P block and N block are mirrored about the centre column, so every pair has its centroid at the centre of the array. The blocks are placed from the centre outwards:
 
-| Weight | Units | North part | South part |
-|---|---|---|---|
-| w1 | 3 | 2 | 1 |
-| w2 | 6 | 3 | 3 |
-| w3 | 8 | 4 | 4 |
-| w4 | 9 | 4 | 5 |
-
-The places between a column's two parts hold Metal5 and TopMetal1 plates on vss without a MIM, tied down to the south ring on Metal4, so that no plate floats. Every unit is its own instance of one generated cap_cmim cell.
-
-The kit's cap_cmim has PLUS on TopMetal1 (through Vmim) and MINUS on Metal5. The schematic puts the bottom plate, the virtual-ground side, on PLUS, so in this layout the top plates (tp, tn) are the Metal5 plates and the bottom plates (bp, bn) the TopMetal1 plates. Within a part the Metal5 plates are joined into one strip that leaves south on Metal4 to the top-plate band, and the TopMetal1 plates into one strip. A north part's TopMetal1 leaves through the unit in row 10, whose Metal5 is tied to its TopMetal1 so that it is a shorted unit on the bottom-plate net. A south part's TopMetal1 rises on a 2 µm TopMetal2 strip over its own column to a via stack beyond row 10. Both then reach the bottom-plate band on Metal4.
-
-layout/weight_array.tcl reads the unit side and the four unit counts from spice/capacitor_units.txt, the table that tools/weight_array.py reads for the netlist, and `make build/layout/weight_array.gds` redraws the layout when the table changes. The script refuses a map whose sets do not share their centroid, so a new unit table needs a new map.
-
-## Column map
-
-The map of the west half, column 1 first:
-
-| Column | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+| Pair | c4 | a4 | b4 | b3 | c3 | a3 | a2 | b2 | c2 | c1 | a1 | b1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| north part | c2 | b4 | a3 | a2 | b3 | c3 | c4 | b2 | a1 | c1 | b1 | a4 |
-| south part | c3 | b3 | a4 | a3 | b2 | b1 | c4 | c1 | a2 | a1 | b4 | c2 |
+| west half | P | N | P | N | P | N | P | N | P | N | P | N |
 
-The three sets of every weight share one centroid on each side. This matters because a gradient of the MIM's capacitance across the array then moves the three sets of a weight alike, and an error common to the sets cancels at the third harmonic (Limits, below). The north parts of a weight all span the same rows, as do its south parts, so the rows agree by themselves. Along the rows a set-weight with its north part in map column j and its south part in map column k puts its P-side units at n·j + s·(k + 13) on the sum of column numbers, where n and s are the part sizes from the table above, so the map needs n·j + s·k to be the same for the three sets. For w4, set C has both parts in column 7 (4·7 + 5·7 = 63), set A its north part in column 12 and its south part in column 3 (48 + 15), and set B its north part in column 2 and its south part in column 11 (8 + 55). A 4-unit north part with a 5-unit south part leaves w4 very few places. Only ten maps with a shared centroid fit in eight rows, and none of them came within the set_difference row on the summed couplings below, so the grid has nine.
+The east half mirrors the west half with the sides swapped. A dummy column separates every block from the next, and one sits at the centre, so every block of a weight sees the same neighbours whatever its set.
 
-A shared centroid does not make the sets equal by itself. A part's top plate couples about 0.035 fF a row into the bottom plates of the parts in the neighbouring columns, and the bench counts every such coupling into its own side's virtual ground (Ratio bench). The couplings depend on the lengths of the neighbouring parts, and the parts in columns 1 and 12 have a dummy column on one side and lose one neighbour. All 128 maps with a shared centroid in at most nine rows were ranked by these couplings, with a table of them taken from the extraction of sample maps. The best two dozen were drawn and extracted, the labels C, A and B were given to the three places of each weight in the order that made the extracted sets closest, and the map whose sets came closest was kept. The map that the compact floorplan started from, with eight rows, read 0.207 to 0.250 percent between sets and missed the set_difference row (Design failures, Weight array layout).
+The kit's cap_cmim has PLUS on the top plate (TopMetal1, through Vmim) and MINUS on Metal5. The schematic lists the bottom-plate (virtual-ground) node first, so the MIM's top plate faces the virtual grounds and the summing nodes carry the smaller plate parasitic. In each column the Metal5 plates are joined into one strip that leaves south on Metal4 under the ring, and the TopMetal1 plates into a strip that leaves north on TopMetal2 over the ring and drops to Metal4 through a via stack beyond it.
 
 ## Tracks and switch rows
 
-Every band is Metal3 on a 0.6 µm pitch with vss at both edges and between the P group and the N group. The N group lies in the reverse order of the P group, so twins mirror each other about the middle shield and each has the twins of the other's neighbours. Each track runs between its outermost taps, and twins run over the same stretch, the union of both, so they have equal lengths. The top-plate band (tp and tn of the twelve pairs) runs under the southern rows of the grid, the bottom-plate band (bn and bp) above the via stacks north of the grid.
+Every net has its own Metal3 track, 0.4 µm wide on a 0.8 µm pitch. From the grid outwards the south tracks are vcm, tp of the twelve pairs, tn of the twelve pairs in the reverse order, then vcm, vrefp, vcm, vrefn and vcm. The north side is the same with vcmi, bp, bn, vgp and vgn. So every N track has the twins of its P track's neighbours (tp_b4 lies between tp_b3 and tn_b4, and tn_b4 between tp_b4 and tn_b3), and vgp and vgn, vrefp and vrefn each run between two tracks of the still net. The still net's tracks run past the ends of all others and are strapped on Metal4 at both ends, and the switches tap it on its outermost track.
 
-South of the grid the first switch row holds the ref and sht switches of each pair, then comes the bus band (vss, vrefp, vcm, vrefn, vss), then the second row with the cm switches, shifted so that their Metal2 risers pass the first row between two devices. North of the bottom-plate band one row holds the bot, str and crs switches of each pair, and above it the virtual-ground band (vss, vcmi, vss, vgp, vss, vgn, vss), where each virtual ground has vss on both hands. A switch is a transmission gate of the kit's multi-finger devices, NMOS over PMOS, fingers of at most 2 µm as in spice/tgate.sp. The P and N switches of a family stand side by side as copies by translation and share the gate lines that carry the family's control ports. Within str and crs the first device taps vgp and the second vgn, so crs is drawn N first. Each row has its own n-well with an ntap rail to vdd and a ptap rail to vss.
+The switches stand in two rows centred under the weights: the five top-plate switches of each pair (ref, cm and sht) south, the six bottom-plate switches (crs, bot and str) north. A switch is a slice with Metal2 risers for its two terminals at its ends and single-finger devices between them on a 1.1 µm pitch, with the fingers of tgate.sp (at most 2 µm, ng = ceil(w/2 µm)). The P and N slices of a family sit side by side, share the gate lines and face each other with their plate terminals, so their bus terminals lie on the outside. The str pair is drawn N first, so that in every group vgp and vgn each face exactly one vcmi riser. Each row has its own n-well with an ntap rail to vdd and a ptap rail to vss.
+
+The switch rows are not mirrored about the centre of the array. To keep the wiring alike anyway, each P track is run on until it covers the mirror image of its N twin's span and the reverse, so twins have equal lengths and equal overlaps with their neighbours. What stays unequal is the length of the Metal4 stubs and Metal2 risers that reach a track, because the P tracks lie nearer the grid than their N twins. This shows up almost only as capacitance to vss (see below).
 
 ## Checks
 
-`signoff run signoff/weight_array.toml -j 3` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the ratio rows at the four locked corners, the antenna row, the area goal and the planted fault. On the last run of this layout DRC had zero errors, LVS matched, the extraction matched Magic's capacitance, every row was met, the kit's antenna deck found nothing and the layout fault was caught. The run ended in SIGNOFF PASS. The configuration simulates the project's own extraction with parallel fingers merged (build/extracted_merged/weight_array.spice), which signoff checks against the schematic and Magic's capacitance. tools/merge_fingers.py refuses a flat netlist that stops before its .ends, and reads its own output back to check that the wiring capacitance, the MOSFET width and fingers of each model, the junction area and perimeter of each model on each net and the cap_cmim units are the same as in Magic's netlist. tgate has no layout of its own and is noted as such, because its devices are drawn inside the array.
+`signoff run signoff/weight_array.toml -j 2` runs DRC (the kit's KLayout deck), LVS (Magic and Netgen), the extraction, the ratio rows at the four locked corners, the area goal and the planted fault. On the last run DRC had zero errors, LVS matched, every ratio row was met and the layout fault was caught. The run ends in SIGNOFF OPEN, because the area goal is missed (44,626 µm² against 30,000 µm²) and listed in signoff/pending. The configuration simulates the project's own extraction with parallel fingers merged (build/extracted_merged/weight_array.spice), which signoff checks against the schematic and Magic's capacitance. tools/merge_fingers.py refuses a flat netlist that stops before its .ends, and reads its own output back to check that the wiring capacitance, the MOSFET width and fingers of each model, the junction area and perimeter of each model on each net and the cap_cmim units are the same as in Magic's netlist. `signoff extract signoff/weight_array.toml` writes build/extracted/weight_array.spice with capacitance only. tgate has no layout of its own and is noted as such, because its devices are drawn inside the array.
 
 ## Ratio bench
 
-benches/weight_ratio.sp drives the extracted array from ideal bench sources. Both virtual grounds are held at VCMI by voltage sources, the phases are held so that the transfer path of the selected pair is closed (top plates on the references, bottom plates straight to the virtual grounds), and every other pair holds its top plates at VCM as an unselected pair does. A 100 kHz signal of +1 on VREFP and −1 on VREFN then moves C × 2πf into each virtual ground, where C is the charge the pair delivers per volt of reference step, including its share of the wiring. The switch time constants are under 1 ns, so the error of this small-signal reading is below 1e-6. A run with no pair selected gives the references' own coupling into the virtual grounds, which is taken off every pair. measure/weight_ratio.py turns the twelve pairs into figures: the ratio error of each weight against 3 : 6 : 8 : 9 within its set and side, the difference of each weight between sets C, A and B, and the signed deviation of sets A and B from set C.
-
-Because every bottom plate sits on a virtual ground, the P figure of a pair is its units plus the coupling of its tp net into every other bp net and vgp, minus the coupling of its tn net into every bp net and vgp. Summing these terms from the extracted netlist reproduces the bench's differences between sets within about 0.01 fF, which is how the column map was compared.
+benches/weight_ratio.sp drives the extracted array from ideal bench sources. Both virtual grounds are held at VCMI by voltage sources, the phases are held so that the transfer path of the selected pair is closed (top plates on the references, bottom plates straight to the virtual grounds), and every other pair holds its top plates at VCM as an unselected pair does. A 100 kHz signal of +1 on VREFP and −1 on VREFN then moves C × 2πf into each virtual ground, where C is the charge the pair delivers per volt of reference step, including its share of the wiring. The switch time constants are under 1 ns, so the error of this small-signal reading is below 1e-6. A run with no pair selected gives the references' own coupling into the virtual grounds (0.11 fF on each side), which is taken off every pair. measure/weight_ratio.py turns the twelve pairs into figures: the ratio error of each weight against 3 : 6 : 8 : 9 within its set and side, the difference of each weight between sets C, A and B, and the signed deviation of sets A and B from set C.
 
 | Figure, extracted layout, no mismatch, last `signoff run` | typ | slow | fast | hot_low |
 |---|---|---|---|---|
-| unit, fF (cap_cmim and wiring) | 14.419 | 15.768 | 13.072 | 15.773 |
-| ratio error w1 P / N, % | 0.133 / 0.138 | 0.132 / 0.116 | 0.143 / 0.156 | 0.133 / 0.115 |
-| ratio error w2 P / N, % | −0.038 / 0.042 | −0.034 / 0.038 | −0.043 / 0.046 | −0.034 / 0.038 |
-| ratio error w3 P / N, % | 0.048 / 0.068 | 0.042 / 0.064 | 0.053 / 0.075 | 0.042 / 0.064 |
-| ratio error w4 P / N, % | −0.085 / −0.064 | −0.081 / −0.056 | −0.093 / −0.072 | −0.081 / −0.056 |
-| difference between sets w1 P / N, % | 0.062 / 0.064 | 0.056 / 0.059 | 0.069 / 0.071 | 0.057 / 0.059 |
-| difference between sets w2 P / N, % | 0.116 / 0.051 | 0.106 / 0.046 | 0.128 / 0.056 | 0.106 / 0.046 |
-| difference between sets w3 P / N, % | 0.098 / 0.093 | 0.090 / 0.085 | 0.108 / 0.102 | 0.090 / 0.085 |
-| difference between sets w4 P / N, % | 0.061 / 0.044 | 0.056 / 0.040 | 0.066 / 0.048 | 0.056 / 0.040 |
+| unit, fF (cap_cmim and wiring) | 14.351 | 15.699 | 13.003 | 15.704 |
+| ratio error w1 P / N, % | −0.22 / −0.27 | −0.19 / −0.25 | −0.24 / −0.30 | −0.19 / −0.26 |
+| ratio error w2 P / N, % | −0.011 / −0.015 | −0.009 / −0.014 | −0.012 / −0.017 | −0.009 / −0.015 |
+| ratio error w3 P / N, % | 0.016 / 0.025 | 0.014 / 0.024 | 0.017 / 0.028 | 0.013 / 0.024 |
+| ratio error w4 P / N, % | 0.065 / 0.079 | 0.058 / 0.073 | 0.071 / 0.087 | 0.057 / 0.074 |
+| difference between sets, worst weight and side, % | 0.0130 | 0.0119 | 0.0144 | 0.0117 |
 
-The extracted unit is about 3 percent above the 13.98 fF of the kit's model at typ, from the wiring between each unit's own plates. It scales with the units, so the ratios hold. The differences between sets are fixed in femtofarads by the wiring, so they read largest at fast, where the unit is smallest. The worst, w2 on the P side, is 0.128 percent against the row's 0.15 percent.
+The extracted unit is 2.6 percent above the 13.98 fF of the kit's model at typ, from the wiring between each unit's own top-plate metal and its Metal5 plate. It scales with the units, so the ratios hold. w1 reads low because the columns of a block couple to each other, which adds to w2, w3 and w4 but not to the single column of w1. Every pair delivers about 0.045 fF more on its P side than on its N side once the no-pair run is taken off (typ), the same in every pair, which is why the N ratio errors are a little larger.
 
 ## Limits
 
@@ -117,47 +95,59 @@ We allow a systematic difference between sets to cost at most about 3 dB of the 
 
 | Row | Figure | Limit | Worst, extracted |
 |---|---|---|---|
-| ratio | weight_ratio.ratio_max_pct, every weight, set and side, every corner | ≤ 0.5 % | 0.156 % (fast) |
-| set_difference | weight_ratio.set_diff_max_pct, every weight and side, every corner | ≤ 0.15 % | 0.128 % (fast) |
-| set_mismatch_a | weight_ratio.delta_a_w4_p_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.158 % |
-| set_mismatch_b | weight_ratio.delta_b_w4_n_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.164 % |
+| ratio | weight_ratio.ratio_max_pct, every weight, set and side, every corner | ≤ 0.5 % | 0.300 % (fast) |
+| set_difference | weight_ratio.set_diff_max_pct, every weight and side, every corner | ≤ 0.15 % | 0.0144 % (fast) |
+| set_mismatch_a | weight_ratio.delta_a_w4_p_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.145 % |
+| set_mismatch_b | weight_ratio.delta_b_w4_n_pct, sigma of 30 fixed-seed samples at typ | ≤ 0.2 % | 0.168 % |
 
 ## Spread over mismatch
 
-The mismatch rows of the last `signoff run` read a sigma of 0.158 percent for w4 of set A against set C on the P side and 0.164 percent for w4 of set B against set C on the N side, over 30 fixed-seed samples at typ. `make ratio-spread` (the same bench with tools/ratio_spread.py, which also puts every sample through the cancellation of the weighted input with w4 2 percent high) was not run on this layout. The draws depend on the order of the devices in the extracted netlist, so a new layout gives new samples from the same seeds.
+`make ratio-spread` runs the ratio bench on the extracted layout at typ for 30 fixed seeds (`signoff sim ... --samples 30`) and reports each figure's spread with tools/ratio_spread.py, which also puts every sample's differential weights through the cancellation of the weighted input with w4 2 percent high. The last run on this layout gave:
+
+| Figure (extracted layout, typ, 30 samples) | Mean | Sigma | Least | Greatest |
+|---|---|---|---|---|
+| ratio_max_pct | 0.459 | 0.130 | 0.251 | 0.725 |
+| set_diff_max_pct | 0.432 | 0.120 | 0.245 | 0.829 |
+| set_diff_w4_p_pct | 0.170 | 0.087 | 0.032 | 0.372 |
+| set_diff_w4_n_pct | 0.196 | 0.094 | 0.033 | 0.427 |
+| delta_a_w4_p_pct | 0.008 | 0.145 | −0.371 | 0.253 |
+| delta_b_w4_n_pct | −0.001 | 0.168 | −0.335 | 0.258 |
+
+The improvement of the third harmonic with these weights has a median of 30.3 dB and a least value of 19.7 dB over the 30 samples, against a median of 30.0 dB for mismatch alone in the 2,001 draws above. The draws depend on the order of the devices in the extracted netlist, so a new layout gives new samples from the same seeds.
 
 ## P and N balance
 
-The totals below were summed from the extracted netlist of the last `signoff run`, comparing each P net with its N twin:
+`signoff extract signoff/weight_array.toml` gives the coupling of every net to every other. Each P net's coupling to each other net was compared with its N twin's coupling to the twin of that net (vgp with vgn, vrefp with vrefn, tp_XX with tn_XX, bp_XX with bn_XX, every other net with itself). The largest differences on the drawn layout are:
 
-| Nets compared | Largest difference |
-|---|---|
-| a pair's bottom plates, all wiring | 1.04 fF, bp_c1 (54.72 fF) against bn_c1 (53.68 fF) |
-| a pair's top plates, all wiring | 1.62 fF, tp_c2 (65.27 fF) against tn_c2 (66.89 fF) |
-| virtual grounds, all wiring | 3.2 fF, vgp (63.0 fF) against vgn (66.2 fF) |
-| virtual grounds to vcmi | 0.17 fF, vgp (2.58 fF) against vgn (2.41 fF) |
+| Nets compared | Largest difference | Where |
+|---|---|---|
+| bottom plates to signal nets | 0.58 fF | bp_b1 to vcmi (2.38 fF) against bn_b1 to vcmi (2.96 fF) |
+| top plates to signal nets | 1.16 fF | tp_c2 to vcm (16.02 fF) against tn_c2 to vcm (14.86 fF) |
+| bottom plates to vss | 2.16 fF | bp_c1 (11.25 fF) against bn_c1 (9.08 fF) |
+| top plates to vss | 4.96 fF | tp_c1 (15.94 fF) against tn_c1 (10.99 fF) |
+| each pair's own top to bottom plate wiring | 0.00 fF | every pair |
 
-The plates of a pair are close, because the two sides of every pair use the same map columns in the two halves and twin tracks have equal lengths. In the first band order (vss, vcmi, vgp, vss, vgn, vss) vcmi ran beside vgp alone, and vgp coupled 18.0 fF more to vcmi (20.4 against 2.4 fF) while vgn coupled as much more to vss. A vss track between vcmi and vgp took that to 0.17 fF and added 0.6 µm to the height.
+The vss differences come from the stubs and risers, which are longer to the P tracks because those lie nearer the grid. A plate's capacitance to a supply only shifts the common mode of its charge, so it matters much less for the second harmonic than a coupling to a switched or virtual-ground net. Nothing here makes P and N alike by construction in the strict sense, since the switch rows are not mirrored about the centre of the array. The generator bench of `make run` (`signoff sim benches/records/records.toml tone --corner typ`, this extracted array with the rest of the circuit from its schematic) read THD −85.81 dBc, H2 −106.1 dBc and 0.5123 Vpp at typ, where the earlier layout gave H2 −90.7 dBc.
 
 ## Wiring on the shared nets
 
-Extracted wiring capacitance of the shared nets (capacitance only, to every other net), against the strip layout that came before:
+Extracted wiring capacitance of the shared nets (capacitance only, to every other net):
 
-| Net | This layout | Strip layout |
+| Net | This layout | Earlier layout |
 |---|---|---|
-| vgp | 63.0 fF | 99.5 fF |
-| vgn | 66.2 fF | 93.5 fF |
-| vrefp | 97.1 fF | 288.8 fF |
-| vrefn | 101.1 fF | 302.1 fF |
-| vcm | 140.9 fF | 714.7 fF |
-| vcmi | 57.8 fF | 245.9 fF |
+| vgp | 99.5 fF | 81.1 fF |
+| vgn | 93.5 fF | 76.1 fF |
+| vrefp | 288.8 fF | 91.4 fF |
+| vrefn | 302.1 fF | 89.6 fF |
+| vcm | 714.7 fF | 443 fF |
+| vcmi | 245.9 fF | 76.3 fF |
 
-The switch junctions come on top of this in the device models, as in the schematic.
+The still nets now run beside the buses and on extra tracks, which adds to vcm, vcmi and the references and adds about 18 fF to each virtual ground. vgp still carries 6 fF more than vgn, mostly to vss. The switch junctions come on top of this in the device models, as in the schematic.
 
 ## Planted fault
 
-tests/faults/dummy_tie_dropped.patch leaves out the TopVia1 west of the south-west corner that ties the dummy ring's TopMetal1 to its Metal5 on vss, a slip that leaves every unit of the ring with a floating plate. It is a [[fault]] of signoff/weight_array.toml with `fails = "lvs"`, and LVS catches it on this layout: the layout has one cap_cmim class more than the schematic (25 against 24, parallel ones as one) and one net more, the ring's floating plate.
+tests/faults/dummy_tie_dropped.patch leaves out the TopVia1 that ties the ring's top plates to vss, a slip that leaves every dummy unit with a floating plate. It is a [[fault]] of signoff/weight_array.toml with `fails = "lvs"`, and LVS catches it on this layout: the layout has one cap_cmim class more than the schematic (25 against 24, parallel ones as one) and one net more.
 
 ## Not done
 
-The generator has not been run with this layout, so its THD, H2 and settling with the compact array are still to be measured, and the virtual grounds' difference above is open. The differences between sets leave 15 percent of the row at fast, and w2 on the P side is the closest. The layout has no LEF, and the extraction has no wire resistance.
+The area goal is missed. The south switch row, with the ref, cm and sht switches of all twelve pairs side by side, is 479 µm wide and sets the width, and the 60 tracks take about 47 µm of the height. Reaching 30,000 µm² needs the top-plate switches in two rows and a grid of taller columns at least, or a floorplan with the switches of every pair centred on the axis of the array, which would also make P and N alike by construction. The generator was run on this layout at typ only (above), so its figures at slow, fast and hot_low and on the mismatch samples are still to be measured. The layout has no LEF, and the extraction has no wire resistance. The kit's antenna deck finds no violation on it (row antenna, doc/blocks/measure.md).

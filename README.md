@@ -22,10 +22,10 @@ The capacitor core is drawn: the weight array and the biquad core (the biquad's 
 
 | Row (figure) | Limit | typ | slow | fast | hot_low | View |
 |---|---|---|---|---|---|---|
-| THD, generator.thd_dbc (rows thd, thd_typical) | ≤ −60 dBc | −85.69 dBc | −82.25 dBc | −85.81 dBc | −85.12 dBc | both leaves extracted |
+| THD, generator.thd_dbc (rows thd, thd_typical) | ≤ −60 dBc | −85.72 dBc | −82.18 dBc | −85.82 dBc | −85.11 dBc | both leaves extracted |
 | Fundamental, generator.fund_vpp | 0.475 to 0.525 Vpp | 0.5007 Vpp | 0.5013 Vpp | 0.4999 Vpp | 0.4988 Vpp | both leaves extracted |
-| Second harmonic, generator.h2_dbc (own row h2, open) | ≤ −100 dBc | −98.7 dBc | −86.2 dBc | −108.2 dBc | −93.9 dBc | both leaves extracted |
-| THD with mismatch, 5 fixed seeds at typ, worst (thd_mismatch) | ≤ −60 dBc | −83.49 dBc (samples −83.49 to −86.37) | | | | both leaves extracted |
+| Second harmonic, generator.h2_dbc (own row h2, open) | ≤ −100 dBc | −99.2 dBc | −86.1 dBc | −105.8 dBc | −93.8 dBc | both leaves extracted |
+| THD with mismatch, 5 fixed seeds at typ, worst (thd_mismatch) | ≤ −60 dBc | −83.49 dBc (samples −83.49 to −86.38) | | | | both leaves extracted |
 | Fundamental with mismatch, 5 seeds at typ | | 0.4996 to 0.5016 Vpp | | | | both leaves extracted |
 | Supply current, generator.idd_ma | ≤ 1.7 mA at typ | 0.767 mA | 0.584 mA | 1.101 mA | 0.946 mA | both leaves extracted |
 | OTA DC gain in its integrator's load, worst stage (ota_gain) | ≥ 55 dB | | | | 62.9 dB (stage 1), 62.9 to 68.2 dB over all | schematic |
@@ -40,6 +40,7 @@ The capacitor core is drawn: the weight array and the biquad core (the biquad's 
 | Model against the transistors' fundamental (own goal) | ≤ 1 % | 0.43 % | | | | model and extracted |
 | Model closer than with an ideal OTA (own goal, open) | ≤ 0 points | +0.21 points | | | | model and extracted |
 | THD at 20 MHz (stretch thd_20mhz) | ≤ −60 dBc | | not measured: the fit refuses the window (signoff/pending) | | | both leaves extracted |
+| Integrator 1's error at the end of its transfer phase (own row integrator1_settle, open) | ±0.08 % | | −0.277 % | | | both leaves extracted |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | Icarus |
 | Flow setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 1.64 ns / 0.12 ns | | | | OpenROAD flow |
 | Flow violations after detailed routing | 0 | 0 | | | | OpenROAD flow |
@@ -58,7 +59,7 @@ The capacitor core is drawn: the weight array and the biquad core (the biquad's 
 
 The weight array, the biquad core and their planted faults pass DRC and LVS in their own configurations. All five planted faults are caught: the NMOS cascode gates on vbpc (ota_gain), the boosters' loads wired as diodes (model_fundamental), CANCEL taken from the first synchronizer stage (logic_bench), the dummy ring's top-plate tie left out of the weight array (LVS) and one unit taken out of F in the unit table (the biquad core's q_error, which LVS cannot see).
 
-The ideal charge equations give −86.15 dBc. At typ and fast the drawn core lands within 0.5 dB of it, with the fundamental within 0.3 percent of 0.5 Vpp at every corner, where the earlier view (drawn array against a schematic biquad) read up to 0.5137 Vpp. The redrawn array, with P and N wired alike, took the second harmonic from −90.7 to −106.1 dBc at typ with the biquad still a schematic (records tone, typ). The drawn biquad core brings it back to −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rises to −93 dBc, so the core's wiring misses the own h2 row of −100 dBc at three corners. Its strip floorplan loads integrator 1 with about 490 fF on each virtual ground and 630 fF on each output, so integrator 1 no longer settles at slow; the P/N differences of a few fF are not the cause (doc/failures.md). This is the first attempt at that row and at the capacitor core's targets, and both stay open in signoff/pending. The sequencer runs in d_cosim and its current is not in the supply figure, and the flow's power report puts its share near 40 µA at 10 MHz.
+The ideal charge equations give −86.15 dBc. At typ and fast the drawn core lands within 0.5 dB of it, with the fundamental within 0.3 percent of 0.5 Vpp at every corner, where the earlier view (drawn array against a schematic biquad) read up to 0.5137 Vpp. The redrawn array, with P and N wired alike, took the second harmonic from −90.7 to −106.1 dBc at typ with the biquad still a schematic (records tone, typ). The drawn biquad core brings it back to −99.2 dBc at typ and −86.1 dBc at slow, where H3 also rises to −93 dBc, so the drawn leaves miss the own h2 row of −100 dBc at three corners. The strip floorplan loads integrator 1 with about 490 fF on each virtual ground and 630 fF on each output, so integrator 1 no longer settles at slow (−0.277 percent against the own row's 0.08 percent); the P/N differences of a few fF are not the cause (doc/failures.md). A first pair of compact leaves (13,688 and 46,867 µm²) brought integrator 1 to −0.108 percent but read THD −84.01 dBc at typ and −81.80 dBc at slow, and at fast the fit refused its window (CI run of commit e9fa8a4), so it is not landed and the strip leaves stay. Runs outside CI place the second harmonic of that pair in the drawn weight array. The h2 row, integrator 1's settling and the capacitor core's targets stay open in signoff/pending. The sequencer runs in d_cosim and its current is not in the supply figure, and the flow's power report puts its share near 40 µA at 10 MHz.
 
 signoff/pending, which CI prints, lists everything still open with its reason.
 
@@ -96,7 +97,7 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 
 ## CI
 
-CI runs .ci/run, which installs what it uses, calls `make test` and prints its wall time and CPU time at the end. The clean-clone run of commit 2fed1dc, beside a copy of ../shared with an empty HOME on this 8-core machine, passed in 2,034 s (34 minutes) of wall time and 11,138 s (186 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF PASS on signoff/biquad_core.toml and SIGNOFF OPEN on signoff/cobwave.toml and signoff/weight_array.toml, whose open items are the ones in signoff/pending. One reference run (records tight at fast) shared the machine during that run. The clean-clone run of commit f7c34ae, which adds the fixed order of the extraction's wiring capacitors and the layout scripts' shared primitives, passed the same way with nothing else on the machine in 1,820 s (30 minutes) of wall time and 10,477 s (175 CPU-minutes) of CPU time. Its generator figures differ from the table's by at most 0.09 dB of THD, 0.9 dB of H2 and 0.001 percent of the fundamental, which is what the order of Magic's wiring capacitors had moved between identical layouts. Later commits change only the documents. On a 2-core machine the same work comes to about 90 to 95 minutes, counted from the CPU time.
+CI runs .ci/run, which installs what it uses, calls `make test` and prints its wall time and CPU time at the end. The clean-clone run of commit e2f4957, beside a copy of ../shared with an empty HOME on this 8-core machine and nothing else running, passed in 1,710 s (28.5 minutes) of wall time and 10,390 s (173 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF OPEN on signoff/cobwave.toml, signoff/weight_array.toml and signoff/biquad_core.toml, whose open items are the ones in signoff/pending. The table's figures are from that run. Against the earlier run of commit 2fed1dc (2,034 s and 186 CPU-minutes, with a reference run sharing the machine) its generator figures moved by at most 0.07 dB of THD and 2.4 dB of H2 (at fast, −105.8 against −108.2 dBc), since the fit now reports no harmonic below its own floor, and it adds integrator 1's settling bench at four corners. The clean-clone run of commit e9fa8a4, with the first compact leaves, failed in 1,596 s (27 minutes) of wall time and 9,986 s (166 CPU-minutes) of CPU time, because the fit refused the window at fast. Later commits change only the documents. On a 2-core machine the same work comes to about 90 minutes, counted from the CPU time.
 
 Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Each run is now 48.5 clocks, a settle of 10 clocks and 36 samples after the 2.5 clocks of reset and idle, where it was 43.5 with a 5-clock settle. Each prints its Newton iterations (`rusage` in benches/generator.sp).
 

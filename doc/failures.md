@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **With both leaves drawn, the fit refused the window at fast.** The 5-clock settle left a second decaying mode of about 0.9 a clock, a real decay that the fit does not model, and the residual's floor stood at −92.6 dBc against a THD of −84.0 dBc, inside the 10 dB refusal, so thd, fundamental and h2 had no value at fast. Fix: the window starts 10 clocks after the first step (12 dB of margin at fast, and records settle15 within 0.26 dB), at 11.5 percent more Newton iterations. The mode's source is not traced.
 
-**The drawn biquad core brought the second harmonic back.** The redrawn array, with P and N wired alike, read H2 −106.1 dBc at typ with the biquad from its schematic, and with the drawn core −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rose to −93 dBc. The cause is the strip floorplan's wiring load on integrator 1, about 490 fF on each virtual ground and 630 fF on each of its outputs, most of it P-to-N coupling that counts twice in the differential mode, so integrator 1 no longer settled at slow. The P/N differences of up to 8 fF are not the cause: with every P/N pair of wiring capacitors set to its mean, H2 and THD at slow moved by 0.3 dB at most, while the wiring times 0.3 gave H2 −93.7 dBc (design review, findings 59 and 60). Fix: the compact capacitor leaves, with P and N in cross-coupled blocks, short shielded buses and integrator 1's settling on the extracted leaves as a row (integrator1_settle).
+**The drawn biquad core brought the second harmonic back.** The redrawn array, with P and N wired alike, read H2 −106.1 dBc at typ with the biquad from its schematic, and with the drawn core −98.7 dBc at typ and −86.2 dBc at slow, where H3 also rose to −93 dBc. The strip floorplan's wiring load on integrator 1, about 490 fF on each virtual ground and 630 fF on each of its outputs, most of it P-to-N coupling that counts twice in the differential mode, kept integrator 1 from settling at slow and was taken for the cause. The first compact leaves settled three times closer and still read H2 −84 dBc at slow (next note), so the cause is not yet named. The P/N differences of up to 8 fF are not the cause: with every P/N pair of wiring capacitors set to its mean, H2 and THD at slow moved by 0.3 dB at most, while the wiring times 0.3 gave H2 −93.7 dBc (design review, findings 59 and 60). Fix tried: the compact capacitor leaves, with P and N in cross-coupled blocks, short shielded buses and integrator 1's settling on the extracted leaves as a row (integrator1_settle). Not fixed yet.
 
 **The first compact leaves lost THD in the generator.** Both leaves were drawn again as near-square common-centroid grids (the weight array in 12 columns a half with P and N parts in cross-coupled halves, 13,688 µm², and the biquad core as one 44 × 33 grid with Metal4 hops on its gates, 46,867 µm²). Integrator 1's settling error at slow fell from −0.277 to −0.108 percent, and f0, Q and the set difference met their rows, but the clean-clone CI run of commit e9fa8a4 read THD −84.01 dBc at typ, −81.80 at slow and −83.50 at hot_low, H2 −88.8, −84.0 and −87.3 dBc, and a fundamental of 0.4932 to 0.4952 Vpp, and at fast the fit refused the window (its pole 15.4 percent off the design's damping), so thd and the fundamental had no value there. The pair is not landed, and the strip layouts stay in place. Four runs of `signoff sim signoff/cobwave.toml generator --corner slow --at fclk=1e7`, outside CI on copies of the configuration or of the extracted netlists, place the second harmonic in the drawn weight array without naming its mechanism:
 
@@ -151,9 +151,9 @@ So the P/N balance of the wiring is not the cause, and neither are the couplings
 
 **Paired column sides traded one error for another.** At fast, drawing every capacitor's columns in same-side pairs (P, P, N, N) gave f0 −0.06 percent and Q −0.15 percent, but A rose to 0.24 percent against the weights' unit, and pairs for D and B alone gave Q +0.51 percent. The alternating order was kept.
 
-**The strip floorplan kept integrator 1 from settling at slow.** The first drawn core put all its capacitors in one strip of 131 columns, with P and N columns alternating and every bus running the length of the strip. That put 489 to 496 fF of wiring on each virtual ground of integrator 1 and 628 to 637 fF on each of its outputs, much of it from P to N, where the parent had estimated 20 and 40 fF. Integrator 1's time constant at slow grew by about 1.57 times, and its output error at the end of the transfer phase read −0.277 percent against 0.08 percent. We first blamed the few femtofarads by which P and N differ, but a run with every P/N pair of wiring capacitors set to its mean moved H2 by 0.3 dB at most. Fix: a near-square leaf with P and N in cross-coupled blocks and buses of about 200 µm with vss shields (doc/blocks/biquad_core.md).
+**The strip floorplan kept integrator 1 from settling at slow.** The first drawn core put all its capacitors in one strip of 131 columns, with P and N columns alternating and every bus running the length of the strip. That put 489 to 496 fF of wiring on each virtual ground of integrator 1 and 628 to 637 fF on each of its outputs, much of it from P to N, where the parent had estimated 20 and 40 fF. Integrator 1's time constant at slow grew by about 1.57 times, and its output error at the end of the transfer phase read −0.277 percent against 0.08 percent. We first blamed the few femtofarads by which P and N differ, but a run with every P/N pair of wiring capacitors set to its mean moved H2 by 0.3 dB at most. Fix: a near-square leaf with P and N in cross-coupled blocks and buses of about 200 µm with vss shields, which took the error to −0.108 percent at slow but is not landed (the first compact leaves, in the Generator section).
 
-**Every gate of the strip's north row failed the antenna rule.** The 20 gate polygons of rst, rstb, p1b and p2b on the virtual grounds were reached by tracks of several hundred micrometres, and the kit's antenna deck reported 100 items of Ant.b with ratios up to 1,043 against 200. signoff's drawn checks do not include the antenna deck, so nothing caught it. Fix: an antenna diode beside every switch gate, in the layout and in the netlist writer alike, and the kit's antenna deck as a bench with its own row.
+**Every gate of the strip's north row failed the antenna rule.** The 20 gate polygons of rst, rstb, p1b and p2b on the virtual grounds were reached by tracks of several hundred micrometres, and the kit's antenna deck reported 100 items of Ant.b with ratios up to 1,043 against 200. signoff's drawn checks do not include the antenna deck, so nothing caught it. Fix: the kit's antenna deck as a bench with its own row, which lists the strip's items as open. Kit antenna diodes beside every gate stalled ngspice's operating point, so the compact core reaches each gate through a Metal4 hop and reads 0 items, but it is not landed.
 
 ## Extraction
 

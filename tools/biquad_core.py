@@ -24,7 +24,7 @@ SWITCHES = {
     "c_vg": (2.4, 0.3, "C on integrator 2's virtual ground and VCMI"),
     "f_out": (5.4, 8.6, "F on the outputs and VCM, 6 units at mid-rail"),
     "f_vg": (0.6, 0.3, "F on integrator 2's virtual ground and VCMI"),
-    "r_vg": (0.56, 0.3, "reset of the virtual grounds to VCMI, sized for Ron*C under 30 ns on 300 units, clears in two clocks"),
+    "r_vg": (0.56, 0.3, "reset of the virtual grounds to VCMI, sized for Ron*C under 30 ns on 300 units, clears in 200 ns, two clocks at 10 MHz"),
     "r_out": (4.7, 7.4, "reset across the outputs, mid-rail"),
 }
 

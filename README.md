@@ -97,7 +97,7 @@ The circuit is hand-written SPICE under spice/, one block a file, and the sequen
 
 ## CI
 
-CI runs .ci/run, which installs what it uses, calls `make test` and prints its wall time and CPU time at the end. The clean-clone run of commit 8eeceb0, beside a copy of ../shared with an empty HOME on this 8-core machine and nothing else running, passed in 1,585 s (26.4 minutes) of wall time and 9,630 s (160.5 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF OPEN on signoff/cobwave.toml, signoff/weight_array.toml and signoff/biquad_core.toml, whose open items are the ones in signoff/pending. The table's figures are from that run. Its THD, fundamental, mismatch, supply current and H2 at slow, read against the clean-clone run of commit e2f4957 (1,710 s and 10,390 s), are the same to the printed digits; the two commits' netlists differ in one comment. Against the earlier run of commit 2fed1dc (2,034 s and 186 CPU-minutes, with a reference run sharing the machine) its generator figures moved by at most 0.07 dB of THD and 2.4 dB of H2 (at fast, −105.8 against −108.2 dBc), since the fit now reports no harmonic below its own floor, and it adds integrator 1's settling bench at four corners. The clean-clone run of commit e9fa8a4, with the first compact leaves, failed in 1,596 s (27 minutes) of wall time and 9,986 s (166 CPU-minutes) of CPU time, because the fit refused the window at fast. Later commits change only the documents. On a 2-core machine the same work comes to about 80 minutes, counted from the CPU time.
+CI runs .ci/run, which installs what it uses, calls `make test` and prints its wall time and CPU time at the end. The clean-clone run of commit 8eeceb0, beside a copy of ../shared with an empty HOME on this 8-core machine and nothing else running, passed in 1,585 s (26.4 minutes) of wall time and 9,630 s (160.5 CPU-minutes) of CPU time, against CI's budget of 45 minutes and 200 CPU-minutes, with SIGNOFF OPEN on signoff/cobwave.toml, signoff/weight_array.toml and signoff/biquad_core.toml, whose open items are the ones in signoff/pending. The table's figures are from that run. Its THD, fundamental, mismatch, supply current and H2 at slow, read against the clean-clone run of commit e2f4957 (1,710 s and 10,390 s), are the same to the printed digits; the two commits' netlists differ in one comment. Against the earlier run of commit 2fed1dc (2,034 s and 186 CPU-minutes, with a reference run sharing the machine) its generator figures moved by at most 0.07 dB of THD and 2.4 dB of H2 (at fast, −105.8 against −108.2 dBc), since the fit now reports no harmonic below its own floor, and it adds integrator 1's settling bench at four corners. The clean-clone run of commit e9fa8a4, with the first compact leaves, failed in 1,596 s (27 minutes) of wall time and 9,986 s (166 CPU-minutes) of CPU time, because the fit refused the window at fast. Later commits change only the documents and the reset switch's comment in the biquad core's netlist. On a 2-core machine the same work comes to about 80 minutes, counted from the CPU time.
 
 Nearly all of it is the ten generator runs, which go in one wave with two jobs more than cores. Each run is now 48.5 clocks, a settle of 10 clocks and 36 samples after the 2.5 clocks of reset and idle, where it was 43.5 with a 5-clock settle. Each prints its Newton iterations (`rusage` in benches/generator.sp).
 

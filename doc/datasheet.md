@@ -32,7 +32,7 @@ While RST_N is low, reset switches tie both virtual grounds of each integrator t
 | Event | When |
 |---|---|
 | OUTP−OUTN valid | at the end of p2 (CLK low), one new value a clock; integrator 2 moves it during p1 |
-| reset | RST_N low clears both integrators within two clocks (record reset_midtone, below) and holds the sequencer at step 0 with nothing selected. RST_N must therefore stay low for at least two clocks: a pulse of about 30 ns, the reset switches' time constant, leaves much of integrator 1's state |
+| reset | RST_N low clears both integrators within two clocks at 10 MHz, 200 ns (record reset_midtone, below, which reads the output at typ), and holds the sequencer at step 0 with nothing selected. The reset switches are driven from RST_N through a buffer, not from the clock, so the clearing time is set by their time constant of about 30 ns and does not shrink with a faster clock. RST_N must therefore stay low for at least 200 ns, two clocks at 10 MHz and four at 20 MHz: a pulse of about 30 ns leaves much of integrator 1's state |
 | first step | on the third rise of CLK after RST_N rises (two synchronizer stages), so step 1 is integrated in the p2 that follows |
 | settled tone | the start decays with the biquad's pole pair (radius 0.9657 a clock): within 1 percent of the steady state about 130 clocks after the first step, within 0.01 percent after about 265 |
 | CANCEL change | on the third rise of CLK after CANCEL changes; the amplitude then moves to its new value with the same decay |
